@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# __main__.py : command line of arorampbias
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import netlist, spec
+
+DEFAULT_POINT = "designs/rampbias.toml"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m arorampbias")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist_command = commands.add_parser("netlist", help="write the schematic netlists")
+    netlist_command.add_argument("--point", default=DEFAULT_POINT, help="spec point (TOML)")
+    netlist_command.add_argument("--out", default="build/netlist", help="output folder")
+
+    layout_command = commands.add_parser("layout", help="write the Magic Tcl and draw the layout")
+    layout_command.add_argument("--point", default=DEFAULT_POINT, help="spec point (TOML)")
+    layout_command.add_argument("--out", default="build/layout", help="output folder")
+    layout_command.add_argument("--tcl-only", action="store_true", help="write the Tcl, do not run Magic")
+
+    args = parser.parse_args(argv)
+    try:
+        point = spec.load(args.point)
+        if args.command == "netlist":
+            for path in netlist.write(point, args.out, source=args.point):
+                print(f"wrote {path}")
+        elif args.command == "layout":
+            from . import layout
+            for path in layout.write(point, args.out, run_magic=not args.tcl_only):
+                print(f"wrote {path}")
+    except spec.SpecError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

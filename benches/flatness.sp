@@ -1,0 +1,37 @@
+* flatness : ramp current over the ramp node range, 0.3 V to 1.0 V
+
+* Until the reference exists, the reference current and the cascode bias are
+* ideal. The cascode gate follows the gate line by a fixed shift, as the
+* low-voltage bias branch of the reference will.
+.param iref_ua     = 1.0
+.param vcasc_shift = 0.23
+
+Xdut iref vcasc iout1 iout2 iout3 iout4 iramp 0 rampsink
+
+* reference and cascode bias
+Iref   0     iref  {iref_ua*1e-6}
+Eline  vline 0     iref 0 1
+Vshift vcasc vline {vcasc_shift}
+
+* outputs held at mid-range, ramp node swept
+Vout1  iout1 0 0.5
+Vout2  iout2 0 0.5
+Vout3  iout3 0 0.5
+Vout4  iout4 0 0.5
+Vramp  iramp 0 0.65
+
+.control
+dc Vramp 0.3 1.0 0.005
+let iramp = -i(vramp)
+meas dc i_mid find iramp at=0.65
+meas dc i_low find iramp at=0.5
+meas dc i_high find iramp at=0.8
+let change = 100 * (vecmax(iramp) - vecmin(iramp)) / i_mid
+let rout   = 0.3 / (i_high - i_low) / 1e6
+let imid_ua = i_mid * 1e6
+echo "ramp_change_pct = $&change"
+echo "rout_mohm = $&rout"
+echo "iramp_ua = $&imid_ua"
+.endc
+
+.end
