@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# test_netlist.py : rampsink netlist and bad spec points
+# ---------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from arorampbias import cells, netlist, spec
+from arorampbias.__main__ import main
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+POINT = ROOT / "designs" / "rampbias.toml"
+
+
+def _instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+# ---------------------------------------------------------------------------
+# Netlist of the default point
+# ---------------------------------------------------------------------------
+
+def test_rampsink_units_and_ports():
+    point = spec.load(POINT)
+    text = netlist.rampsink(point)
+    assert ".subckt rampsink iref vcasc iout1 iout2 iout3 iout4 iramp vss" in text
+    lines = _instances(text)
+    units = [fields for fields in lines if fields[0].startswith(("XREF", "XOUT", "XSINK", "XDUM"))]
+    assert len(units) == 2 + 4 * 2 + 4 + 4
+    drains = [fields[1] for fields in units if not fields[0].startswith("XDUM")]
+    assert drains.count("iref") == 2
+    assert drains.count("sink") == 4
+    for k in range(1, 5):
+        assert drains.count(f"iout{k}") == 2
+    sizes = {(fields[6], fields[7]) for fields in units}
+    assert sizes == {(f"w={point['rampsink']['unit_w']:g}", f"l={point['rampsink']['unit_l']:g}")}
+
+    cascode = [fields for fields in lines if fields[0] == "XCASC"]
+    assert cascode == [["XCASC", "iramp", "vcasc", "sink", "vss", "sky130_fd_pr__nfet_01v8_lvt",
+                        f"w={point['rampsink']['casc_w']:g}", f"l={point['rampsink']['casc_l']:g}"]]
+    caps = [fields for fields in lines if fields[0].startswith("XCAP")]
+    assert len(caps) == point["rampsink"]["cap_fingers"]
+    assert all(fields[1:5] == ["vss", "iref", "vss", "vss"] for fields in caps)
+
+
+def test_no_multiplier_on_any_instance():
+    text = netlist.rampsink(spec.load(POINT))
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_branch_count_is_a_parameter():
+    point = spec.load(CASES / "point_six_branches.toml")
+    text = netlist.rampsink(point)
+    assert " iout6 iramp vss" in text
+    drains = [fields[1] for fields in _instances(text)]
+    assert all(drains.count(f"iout{k}") == 2 for k in range(1, 7))
+
+
+def test_array_is_common_centroid():
+    rows = cells.array_rows(spec.load(POINT))
+    assert len(rows) == 2 and rows[1] == rows[0][::-1]
+    assert all(row[0] == row[-1] == "dummy" for row in rows)
+    centre = (len(rows[0]) - 1) / 2
+    for role in {role for row in rows for role in row}:
+        places = [k for row in rows for k, name in enumerate(row) if name == role]
+        assert sum(places) / len(places) == pytest.approx(centre)
+
+
+# ---------------------------------------------------------------------------
+# Bad spec points
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("point_nokit.toml",          "kit 'nokit' is not on this machine"),
+    ("point_negative_width.toml", "unit_w = -1.5 must be a positive"),
+    ("point_zero_length.toml",    "casc_l = 0.0 must be a positive"),
+    ("point_missing_key.toml",    "cap_fingers is missing"),
+    ("point_garbled.toml",        "not a readable TOML file"),
+    ("point_absent.toml",         "spec point not found"),
+])
+def test_bad_point_stops_and_writes_nothing(case, message, tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert main(["netlist", "--point", str(CASES / case), "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_good_point_writes_the_netlist(tmp_path):
+    out = tmp_path / "netlist"
+    assert main(["netlist", "--point", str(POINT), "--out", str(out)]) == 0
+    assert (out / "rampsink.spice").read_text().startswith("* rampsink.spice")

@@ -1,0 +1,54 @@
+# arorampbias
+
+arorampbias is a Python sizing tool and the analog block that it sizes. The block, `rampbias`, is the bias generator that feeds the ramp of a time-based ADC on SKY130 at a 1.2 V supply: a beta-multiplier reference on `res_xhigh_po` with a start-up leg, four mirrored 1 µA outputs and a cascoded 2 µA ramp sink. The tool writes the netlists from Jinja2 templates and the layout as Magic Tcl, and the machine's sign-off command judges the result on the extracted netlist at every corner.
+
+The first cell built is `rampsink`, the distribution array with the cascoded ramp sink and the gate-line capacitor. The reference, the start-up leg and the top cell `rampbias` are not built yet. `signoff/pending` lists every row, cell, view and fault that is still open.
+
+## 1. Set-up
+
+The project needs the tools below on PATH. They are not installed by the project.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list. |
+| ngspice 45 | benches and studies, on the kit's combined model library |
+| Magic 8.3 and Netgen | layout, extraction and LVS |
+| KLayout | the kit's DRC deck |
+| sky130A | the process kit, under `$PDK_ROOT` |
+
+Two commands set up and check the project:
+
+    make         # creates .venv, installs the Python packages, writes the netlists and the layout, runs signoff
+    make test    # runs the tests
+
+The Python packages are pinned in `requirements.txt` (numpy 2.4.6, scipy 1.17.1, jinja2 3.1.6, spicelib 1.6.4, pytest 9.2.0). Every pinned version is served by PyPI.
+
+## 2. Commands
+
+The table below lists the make targets.
+
+| Target | Result |
+|---|---|
+| `make netlist` | `build/netlist/*.spice` from `designs/rampbias.toml` |
+| `make layout` | `build/layout/rampsink.tcl`, `.mag` and `.gds` |
+| `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
+| `make study` | reruns `studies/sink_first_point/` |
+| `make test` | pytest |
+
+`python -m arorampbias netlist --point FILE` and `python -m arorampbias layout --point FILE` take another spec point. A missing or garbled spec point, a size that is zero or negative, or an unknown kit stops the command with a message, and nothing is written.
+
+## 3. Layout of the repository
+
+| Path | Content |
+|---|---|
+| `arorampbias/` | the package: spec point, equations, device plan, netlist and layout writers |
+| `arorampbias/templates/` | Jinja2 netlist templates |
+| `designs/` | spec points |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configuration, the locked copy of the specification's limits, `pending` |
+| `studies/` | scripted studies and their reports |
+| `doc/` | design review table |
+| `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted patches |
+| `build/` | everything generated, ignored by git |
+
+`.ci/run` is the CI job. It runs the tests, builds every netlist and the layout from source, runs `signoff run` whole, prints `signoff/pending` and the time of each step, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
