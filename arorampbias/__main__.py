@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import netlist, spec
+from . import Error, netlist, spec
 
 DEFAULT_POINT = "designs/rampbias.toml"
 
@@ -33,7 +33,7 @@ def main(argv=None):
             from . import layout
             for path in layout.write(point, args.out, run_magic=not args.tcl_only):
                 print(f"wrote {path}")
-    except spec.SpecError as error:
+    except Error as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

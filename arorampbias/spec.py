@@ -6,6 +6,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from . import Error
+
 KITS    = ("sky130",)
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "nfet_03v3_nvt", "pfet_01v8_lvt")
 
@@ -26,7 +28,7 @@ REQUIRED = {
 }
 
 
-class SpecError(ValueError):
+class SpecError(Error, ValueError):
     """A spec point that can't be used."""
 
 
