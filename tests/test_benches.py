@@ -2,6 +2,7 @@
 # test_benches.py : bench figures against hand calculations
 # ---------------------------------------------------------------------------
 
+import math
 import re
 import shutil
 import subprocess
@@ -35,10 +36,23 @@ def _run(deck, folder):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
 
 
-def _flatness(tmp_path, i0, r):
-    bench = (BENCHES / "flatness.sp").read_text()
+RAMP_STAND_IN = """
+.subckt rampsink iref vcasc iout1 iout2 iout3 iout4 iramp vss
+Rref  iref  vss 100k
+Rcasc vcasc vss 1g
+Gramp iramp vss value={{ {i0} * (1 + {k} * (v(iramp, vss) - 0.65)) * (1 + {boost} * u(time - {t_boost})) }}
+.ends rampsink
+"""
+
+
+def _bench(name, stand_in, tmp_path):
+    bench = (BENCHES / f"{name}.sp").read_text()
     title, rest = bench.split("\n", 1)
-    return _run(title + "\n" + STAND_IN.format(i0=i0, r=r) + rest, tmp_path)
+    return _run(title + "\n" + stand_in + rest, tmp_path)
+
+
+def _flatness(tmp_path, i0, r):
+    return _bench("flatness", STAND_IN.format(i0=i0, r=r), tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -71,3 +85,37 @@ def test_flatness_bench_follows_the_spec_point():
     iref = float(re.search(r"^\.param iref_ua\s*=\s*(\S+)", bench, re.M).group(1))
     assert shift == point["rampsink"]["vcasc_shift_v"]
     assert iref == point["array"]["ref_ua"]
+
+
+# ---------------------------------------------------------------------------
+# Ramp bench
+# ---------------------------------------------------------------------------
+
+def _segment_current(i0, k, high, low, cap=100e-15):
+    # I = i0 (1 + k (V - 0.65)) discharging C: t = C / (i0 k) ln(I(high) / I(low))
+    current = lambda v: i0 * (1 + k * (v - 0.65))
+    time = cap / (i0 * k) * math.log(current(high) / current(low))
+    return cap * (high - low) / time
+
+
+@pytest.mark.parametrize("k", [0.1, -0.1])
+def test_ramp_slope_change_against_hand_value(tmp_path, k):
+    # a current that rises or falls by 10 %/V; segments 0.95 V to 0.35 V
+    figures = _bench("ramp", RAMP_STAND_IN.format(i0=2e-6, k=k, boost=0, t_boost=0), tmp_path)
+    edges = [0.95, 0.85, 0.75, 0.65, 0.55, 0.45, 0.35]
+    segments = [_segment_current(2e-6, k, high, low) for high, low in zip(edges, edges[1:])]
+    middle = _segment_current(2e-6, k, 0.7, 0.6)
+    expected = 100 * (max(segments) - min(segments)) / middle
+    assert expected == pytest.approx(5.0, rel=0.01)
+    assert figures["slope_change_pct"] == pytest.approx(expected, rel=0.01)
+    assert figures["icap_ua"] == pytest.approx(middle * 1e6, rel=1e-3)
+    assert figures["repeat_err_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ramp_repeat_error_sense_and_size(tmp_path):
+    # From 10 us on, the current is 1 % high, so ramps A and B take 1/1.01
+    # of the steady time over 0.5 V and read 0.5 V (1/1.01 - 1) = -4.95 mV.
+    figures = _bench("ramp", RAMP_STAND_IN.format(i0=2e-6, k=0, boost=0.01, t_boost=10e-6), tmp_path)
+    assert figures["repeat_err_mv"] == pytest.approx(4.95, rel=0.01)
+    assert figures["zero_err_mv"] == pytest.approx(-4.95, rel=0.01)
+    assert figures["slope_change_pct"] == pytest.approx(0.0, abs=0.01)
