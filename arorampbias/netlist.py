@@ -35,13 +35,20 @@ def rampsink(point, source="designs/rampbias.toml"):
                            groups=RAMPSINK_GROUPS)
 
 
+def bench_bias(point, source="designs/rampbias.toml"):
+    template = environment().get_template("bench_bias.spice.j2")
+    return template.render(source=source, iref_ua=point["array"]["ref_ua"],
+                           vcasc_shift=point["rampsink"]["vcasc_shift_v"])
+
+
 def _natural(device):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", device.name)]
 
 
 def write(point, folder, source="designs/rampbias.toml"):
     """Renders every netlist first, then writes them, so a failure writes nothing."""
-    texts = {"rampsink.spice": rampsink(point, source)}
+    texts = {"rampsink.spice":   rampsink(point, source),
+             "bench_bias.spice": bench_bias(point, source)}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []

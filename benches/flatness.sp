@@ -3,8 +3,7 @@
 * Until the reference exists, the reference current and the cascode bias are
 * ideal. The cascode gate follows the gate line by a fixed shift, as the
 * low-voltage bias branch of the reference will.
-.param iref_ua     = 1.0
-.param vcasc_shift = 0.23
+.include $ROOT/build/netlist/bench_bias.spice
 
 Xdut iref vcasc iout1 iout2 iout3 iout4 iramp 0 rampsink
 

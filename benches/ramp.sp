@@ -5,8 +5,7 @@
 * track, which keeps iramp above 0.3 V as the ports table requires. Ramp B
 * follows 10 us with the node left at 0 V, which the ports table forbids;
 * its error is printed for the record and judged by no row.
-.param iref_ua     = 1.0
-.param vcasc_shift = 0.23
+.include $ROOT/build/netlist/bench_bias.spice
 .param cramp       = 100f
 .param vsample     = 1.0
 .param t_track     = 60n

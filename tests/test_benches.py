@@ -6,10 +6,11 @@ import math
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from arorampbias import netlist, spec
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -46,7 +47,11 @@ Gramp iramp vss value={{ {i0} * (1 + {k} * (v(iramp, vss) - 0.65)) * (1 + {boost
 
 
 def _bench(name, stand_in, tmp_path):
-    bench = (BENCHES / f"{name}.sp").read_text()
+    # $ROOT is the project's root to signoff; here it is a folder with the bias
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    bias = netlist.bench_bias(spec.load(POINT))
+    (tmp_path / "build" / "netlist" / "bench_bias.spice").write_text(bias)
+    bench = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(tmp_path))
     title, rest = bench.split("\n", 1)
     return _run(title + "\n" + stand_in + rest, tmp_path)
 
@@ -78,13 +83,17 @@ def test_flatness_sense_of_slope(tmp_path, sign):
     assert figures["rout_mohm"] == pytest.approx(sign * 70.0, rel=1e-3)
 
 
-def test_flatness_bench_follows_the_spec_point():
-    point = tomllib.loads(POINT.read_text())
-    bench = (BENCHES / "flatness.sp").read_text()
-    shift = float(re.search(r"^\.param vcasc_shift\s*=\s*(\S+)", bench, re.M).group(1))
-    iref = float(re.search(r"^\.param iref_ua\s*=\s*(\S+)", bench, re.M).group(1))
+@pytest.mark.parametrize("name", ["flatness", "ramp"])
+def test_bench_takes_its_bias_from_the_spec_point(name):
+    point = spec.load(POINT)
+    bias = netlist.bench_bias(point)
+    shift = float(re.search(r"^\.param vcasc_shift\s*=\s*(\S+)", bias, re.M).group(1))
+    iref = float(re.search(r"^\.param iref_ua\s*=\s*(\S+)", bias, re.M).group(1))
     assert shift == point["rampsink"]["vcasc_shift_v"]
     assert iref == point["array"]["ref_ua"]
+    bench = (BENCHES / f"{name}.sp").read_text()
+    assert ".include $ROOT/build/netlist/bench_bias.spice" in bench
+    assert not re.search(r"^\.param\s+(vcasc_shift|iref_ua)\b", bench, re.M)
 
 
 # ---------------------------------------------------------------------------

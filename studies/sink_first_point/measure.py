@@ -1,0 +1,186 @@
+# ---------------------------------------------------------------------------
+# measure.py : figures of the sink study from ngspice output
+# ---------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+ZERO_C    = 273.15
+
+FIGURE     = re.compile(r"^\s*([A-Za-z_][\w.]*) = (.*?)\s*$")
+LOG_FAULTS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class MeasureError(ValueError):
+    """ngspice output that does not give a figure."""
+
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+
+def check_log(text, where):
+    if not text or not text.strip():
+        raise MeasureError(f"{where}: ngspice wrote nothing")
+    fault = LOG_FAULTS.search(text)
+    if fault:
+        line = text[text.rfind("\n", 0, fault.start()) + 1:].splitlines()[0]
+        raise MeasureError(f"{where}: ngspice reports a fault: {line.strip()}")
+
+
+def read_figures(text, names, where):
+    """Every name must appear exactly once as `name = value`."""
+    wanted = set(names)
+    found  = {}
+    for line in (text or "").splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{where}: figure {name} is printed twice")
+        found[name] = number(value, f"{where}: figure {name}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{where}: figures missing from the ngspice output: {', '.join(missing)}")
+    return found
+
+
+def read_curve(path, columns, where):
+    """A wrdata table with one scale column and the named vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{where}: {path.name} was not written")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{where}: {path.name} is empty")
+
+    header = lines[0].split()
+    if header[1:] != list(columns):
+        raise MeasureError(f"{where}: {path.name} holds {header[1:]}, expected {list(columns)}")
+
+    table = {name: [] for name in ["scale", *columns]}
+    for line_number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{where}: {path.name} line {line_number} has {len(fields)} "
+                               f"fields, expected {len(header)}")
+        for name, field in zip(table, fields):
+            table[name].append(number(field, f"{where}: {path.name} line {line_number}"))
+    if len(table["scale"]) < 2:
+        raise MeasureError(f"{where}: {path.name} holds fewer than two points")
+    return table
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def interpolate(xs, ys, x):
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("a curve needs two or more points and one y for every x")
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise MeasureError("the sweep must rise strictly")
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x} lies outside the sweep {xs[0]} to {xs[-1]}")
+    for k in range(1, len(xs)):
+        if x <= xs[k]:
+            fraction = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+            return ys[k - 1] + fraction * (ys[k] - ys[k - 1])
+    return ys[-1]
+
+
+def flatness_pct(vcap, current, at=0.65):
+    """The bench's figure, 100 (max - min) / I(at)."""
+    reference = interpolate(vcap, current, at)
+    if reference <= 0:
+        raise MeasureError(f"the ramp current at {at} V is {reference}, not a sink current")
+    return 100.0 * (max(current) - min(current)) / reference
+
+
+def change_pct(vcap, current, low, high, at=0.65):
+    reference = interpolate(vcap, current, at)
+    if reference <= 0:
+        raise MeasureError(f"the ramp current at {at} V is {reference}, not a sink current")
+    return 100.0 * (interpolate(vcap, current, high) - interpolate(vcap, current, low)) / reference
+
+
+def gm_over_id(gm, drain_current):
+    if drain_current <= 0 or gm <= 0:
+        raise MeasureError(f"gm {gm} and drain current {drain_current} must both be positive")
+    return gm / drain_current
+
+
+def ratio_error_pct(output_unit, ramp_unit):
+    """Error of the ramp sink's copy against an output, per unit device."""
+    if output_unit <= 0 or ramp_unit <= 0:
+        raise MeasureError(f"unit currents {output_unit} and {ramp_unit} must both be positive")
+    return 100.0 * (output_unit / ramp_unit - 1.0)
+
+
+def capacitance_f(admittance_imag, frequency_hz):
+    if frequency_hz <= 0:
+        raise MeasureError("the frequency must be positive")
+    return admittance_imag / (2.0 * math.pi * frequency_hz)
+
+
+def kt_c_share_mv(gm_id, span_v, temp_c, cap_f):
+    """Ramp noise of the gate line's kT/C, (gm/ID span)^2 kT/C, in mV rms."""
+    if cap_f <= 0:
+        raise MeasureError(f"the gate-line capacitance {cap_f} F must be positive")
+    return 1e3 * gm_id * span_v * math.sqrt(BOLTZMANN * (temp_c + ZERO_C) / cap_f)
+
+
+def cap_for_share_f(gm_id, span_v, temp_c, share_mv):
+    if share_mv <= 0:
+        raise MeasureError("the noise share must be positive")
+    return (gm_id * span_v) ** 2 * BOLTZMANN * (temp_c + ZERO_C) / (share_mv * 1e-3) ** 2
+
+
+def meets(value, limit):
+    return value <= limit
+
+
+# ---------------------------------------------------------------------------
+# Picks over corners and points
+# ---------------------------------------------------------------------------
+
+def worst(values):
+    """The greatest value and its key; the first key wins a tie."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def least(values):
+    if not values:
+        raise MeasureError("nothing to pick from")
+    key = min(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def widen(values, gain):
+    """Steps up the sorted keys while each step lowers the value by at least gain."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    keys   = sorted(values)
+    chosen = keys[0]
+    for key in keys[1:]:
+        if values[key] > values[chosen] - gain:
+            break
+        chosen = key
+    return chosen, values[chosen]
