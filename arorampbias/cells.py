@@ -2,6 +2,7 @@
 # cells.py : device plan of the cell rampsink
 # ---------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 
 from . import spec
@@ -27,7 +28,7 @@ class Device:
 
     @property
     def group(self):
-        return "output" if self.role.startswith("out") else self.role
+        return "output" if re.fullmatch(r"out\d+", self.role) else self.role
 
 
 # ---------------------------------------------------------------------------
@@ -71,10 +72,11 @@ def rampsink_devices(point):
     """Every device of rampsink, unit by unit, in array order."""
     sink = point["rampsink"]
     unit = dict(model=sink["unit_device"], w=sink["unit_w"], l=sink["unit_l"], body="vss", source="vss")
+    branches = range(1, point["array"]["branches"] + 1)
     drains = {"ref": "iref", "ramp": "sink", "dummy": "vss"}
-    drains.update({f"out{k}": f"iout{k}" for k in range(1, point["array"]["branches"] + 1)})
+    drains.update({f"out{k}": f"odrain{k}" for k in branches})
     names = {"ref": "XREF", "ramp": "XSINK", "dummy": "XDUM"}
-    names.update({f"out{k}": f"XOUT{k}_" for k in range(1, point["array"]["branches"] + 1)})
+    names.update({f"out{k}": f"XOUT{k}_" for k in branches})
 
     devices = []
     used = {}
@@ -88,14 +90,22 @@ def rampsink_devices(point):
     devices.append(Device(name="XCASC", role="cascode", drain="iramp", gate="vcasc",
                           source="sink", body="vss", model=sink["casc_device"],
                           w=sink["casc_w"], l=sink["casc_l"]))
+    for k in branches:
+        devices.append(Device(name=f"XOCASC{k}", role="output_cascode", drain=f"iout{k}",
+                              gate="vcasco", source=f"odrain{k}", body="vss",
+                              model=sink["casc_device"], w=sink["output_casc_w"], l=sink["casc_l"]))
 
-    for k in range(1, sink["cap_fingers"] + 1):
-        devices.append(Device(name=f"XCAP{k}", role="cap", drain="vss", gate="iref",
-                              source="vss", body="vss", model=sink["cap_device"],
-                              w=sink["cap_w"], l=sink["cap_l"]))
+    # MOS capacitors: the gate line and the two cascode lines
+    for prefix, role, line, count in (("XCAP",  "cap",             "iref",   sink["cap_fingers"]),
+                                      ("XCCAP", "casc_cap",        "vcasc",  sink["casc_cap_fingers"]),
+                                      ("XOCAP", "output_casc_cap", "vcasco", sink["output_casc_cap_fingers"])):
+        for k in range(1, count + 1):
+            devices.append(Device(name=f"{prefix}{k}", role=role, drain="vss", gate=line,
+                                  source="vss", body="vss", model=sink["cap_device"],
+                                  w=sink["cap_w"], l=sink["cap_l"]))
     return devices
 
 
 def rampsink_ports(point):
     outputs = [f"iout{k}" for k in range(1, point["array"]["branches"] + 1)]
-    return ["iref", "vcasc", *outputs, "iramp", "vss"]
+    return ["iref", "vcasc", "vcasco", *outputs, "iramp", "vss"]

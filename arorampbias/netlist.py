@@ -12,12 +12,15 @@ from . import cells
 TEMPLATES = Path(__file__).parent / "templates"
 
 RAMPSINK_GROUPS = [
-    ("ref",     "reference diode"),
-    ("output",  "outputs"),
-    ("ramp",    "ramp sink"),
-    ("cascode", "ramp cascode"),
-    ("cap",     "gate-line capacitor"),
-    ("dummy",   "dummies"),
+    ("ref",             "reference diode"),
+    ("output",          "outputs"),
+    ("output_cascode",  "output cascodes"),
+    ("ramp",            "ramp sink"),
+    ("cascode",         "ramp cascode"),
+    ("cap",             "gate-line capacitor"),
+    ("casc_cap",        "ramp cascode line capacitor"),
+    ("output_casc_cap", "output cascode line capacitor"),
+    ("dummy",           "dummies"),
 ]
 
 
@@ -38,7 +41,8 @@ def rampsink(point, source="designs/rampbias.toml"):
 def bench_bias(point, source="designs/rampbias.toml"):
     template = environment().get_template("bench_bias.spice.j2")
     return template.render(source=source, iref_ua=point["array"]["ref_ua"],
-                           vcasc_shift=point["rampsink"]["vcasc_shift_v"])
+                           vcasc_shift=point["rampsink"]["vcasc_shift_v"],
+                           bias_source_kohm=point["bench"]["bias_source_kohm"])
 
 
 def _natural(device):

@@ -24,7 +24,9 @@ REQUIRED = {
     "supply":   ("vdd_v", "vdd_min_v", "vdd_max_v"),
     "array":    ("branches", "branch_ua", "unit_ua", "ref_ua"),
     "rampsink": ("unit_device", "unit_w", "unit_l", "casc_device", "casc_w", "casc_l",
-                 "cap_device", "cap_w", "cap_l", "cap_fingers", "vcasc_shift_v"),
+                 "output_casc_w", "cap_device", "cap_w", "cap_l", "cap_fingers",
+                 "casc_cap_fingers", "output_casc_cap_fingers", "vcasc_shift_v"),
+    "bench":    ("bias_source_kohm",),
 }
 
 
@@ -70,14 +72,15 @@ def check(point, where="spec point"):
             _positive(value, f"{where}: [{table}] {key}")
 
     _whole(point["array"]["branches"], f"{where}: [array] branches")
-    _whole(point["rampsink"]["cap_fingers"], f"{where}: [rampsink] cap_fingers")
+    for key in ("cap_fingers", "casc_cap_fingers", "output_casc_cap_fingers"):
+        _whole(point["rampsink"][key], f"{where}: [rampsink] {key}")
     for part in ("ramp", "array", "ref"):
         _units(point, part, where)
 
     sink = point["rampsink"]
-    for prefix in ("unit", "casc", "cap"):
-        limits = DEVICE_LIMITS[sink[f"{prefix}_device"]]
-        w, l = sink[f"{prefix}_w"], sink[f"{prefix}_l"]
+    for prefix, device in (("unit", "unit"), ("casc", "casc"), ("output_casc", "casc"), ("cap", "cap")):
+        limits = DEVICE_LIMITS[sink[f"{device}_device"]]
+        w, l = sink[f"{prefix}_w"], sink[f"{device}_l"]
         if not limits["l_min"] <= l <= limits["l_max"]:
             raise SpecError(f"{where}: [rampsink] {prefix}_l = {l} um is outside the model's "
                             f"{limits['l_min']} to {limits['l_max']} um")

@@ -1,16 +1,18 @@
 * flatness : ramp current over the ramp node range, 0.3 V to 1.0 V
 
 * Until the reference exists, the reference current and the cascode bias are
-* ideal. The cascode gate follows the gate line by a fixed shift, as the
-* low-voltage bias branch of the reference will.
+* ideal sources. The cascode lines follow the gate line by a fixed shift, as
+* the low-voltage bias branches of the reference will.
 .include $ROOT/build/netlist/bench_bias.spice
 
-Xdut iref vcasc iout1 iout2 iout3 iout4 iramp 0 rampsink
+Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 iramp 0 rampsink
 
-* reference and cascode bias
-Iref   0     iref  {iref_ua*1e-6}
-Eline  vline 0     iref 0 1
-Vshift vcasc vline {vcasc_shift}
+* reference and cascode bias, each line through the bias branch's resistance
+Iref   0      iref   {iref_ua*1e-6}
+Eline  vline  0      iref 0 1
+Vshift vbias  vline  {vcasc_shift}
+Rcasc  vbias  vcasc  {r_bias}
+Rcasco vbias  vcasco {r_bias}
 
 * outputs held at mid-range, ramp node swept
 Vout1  iout1 0 0.5

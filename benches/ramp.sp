@@ -20,12 +20,14 @@
 .param t_b         = {t_a + t_ramp + t_idle + t_track}
 .param t_stop      = {t_b + t_ramp}
 
-Xdut iref vcasc iout1 iout2 iout3 iout4 ramp 0 rampsink
+Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 ramp 0 rampsink
 
-* reference and cascode bias
-Iref   0     iref  {iref_ua*1e-6}
-Eline  vline 0     iref 0 1
-Vshift vcasc vline {vcasc_shift}
+* reference and cascode bias, each line through the bias branch's resistance
+Iref   0      iref   {iref_ua*1e-6}
+Eline  vline  0      iref 0 1
+Vshift vbias  vline  {vcasc_shift}
+Rcasc  vbias  vcasc  {r_bias}
+Rcasco vbias  vcasco {r_bias}
 
 * outputs at mid-range
 Vout1  iout1 0 0.5

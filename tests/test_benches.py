@@ -19,9 +19,10 @@ POINT   = ROOT / "designs" / "rampbias.toml"
 # Stand-in for the cell: the ramp port draws i0 + (V - 0.65 V) / r, the
 # other ports draw nothing. Only the bench's arithmetic is under test.
 STAND_IN = """
-.subckt rampsink iref vcasc iout1 iout2 iout3 iout4 iramp vss
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
 Rref  iref  vss 100k
 Rcasc vcasc vss 1g
+Rcasco vcasco vss 1g
 Gramp iramp vss value={{ {i0} + (v(iramp, vss) - 0.65) / {r} }}
 .ends rampsink
 """
@@ -38,9 +39,10 @@ def _run(deck, folder):
 
 
 RAMP_STAND_IN = """
-.subckt rampsink iref vcasc iout1 iout2 iout3 iout4 iramp vss
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
 Rref  iref  vss 100k
 Rcasc vcasc vss 1g
+Rcasco vcasco vss 1g
 Gramp iramp vss value={{ {i0} * (1 + {k} * (v(iramp, vss) - 0.65)) * (1 + {boost} * u(time - {t_boost})) }}
 .ends rampsink
 """

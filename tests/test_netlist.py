@@ -26,7 +26,7 @@ def _instances(text):
 def test_rampsink_units_and_ports():
     point = spec.load(POINT)
     text = netlist.rampsink(point)
-    assert ".subckt rampsink iref vcasc iout1 iout2 iout3 iout4 iramp vss" in text
+    assert ".subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss" in text
     lines = _instances(text)
     units = [fields for fields in lines if fields[0].startswith(("XREF", "XOUT", "XSINK", "XDUM"))]
     assert len(units) == 2 + 4 * 2 + 4 + 4
@@ -34,16 +34,23 @@ def test_rampsink_units_and_ports():
     assert drains.count("iref") == 2
     assert drains.count("sink") == 4
     for k in range(1, 5):
-        assert drains.count(f"iout{k}") == 2
+        assert drains.count(f"odrain{k}") == 2
     sizes = {(fields[6], fields[7]) for fields in units}
     assert sizes == {(f"w={point['rampsink']['unit_w']:g}", f"l={point['rampsink']['unit_l']:g}")}
 
     cascode = [fields for fields in lines if fields[0] == "XCASC"]
     assert cascode == [["XCASC", "iramp", "vcasc", "sink", "vss", "sky130_fd_pr__nfet_01v8_lvt",
                         f"w={point['rampsink']['casc_w']:g}", f"l={point['rampsink']['casc_l']:g}"]]
-    caps = [fields for fields in lines if fields[0].startswith("XCAP")]
-    assert len(caps) == point["rampsink"]["cap_fingers"]
-    assert all(fields[1:5] == ["vss", "iref", "vss", "vss"] for fields in caps)
+    for k in range(1, 5):
+        assert [fields for fields in lines if fields[0] == f"XOCASC{k}"] == [[
+            f"XOCASC{k}", f"iout{k}", "vcasco", f"odrain{k}", "vss", "sky130_fd_pr__nfet_01v8_lvt",
+            f"w={point['rampsink']['output_casc_w']:g}", f"l={point['rampsink']['casc_l']:g}"]]
+
+    for prefix, line, key in (("XCAP", "iref", "cap_fingers"), ("XCCAP", "vcasc", "casc_cap_fingers"),
+                              ("XOCAP", "vcasco", "output_casc_cap_fingers")):
+        caps = [fields for fields in lines if re.fullmatch(prefix + r"\d+", fields[0])]
+        assert len(caps) == point["rampsink"][key]
+        assert all(fields[1:5] == ["vss", line, "vss", "vss"] for fields in caps)
 
 
 def test_no_multiplier_on_any_instance():
@@ -56,7 +63,7 @@ def test_branch_count_is_a_parameter():
     text = netlist.rampsink(point)
     assert " iout6 iramp vss" in text
     drains = [fields[1] for fields in _instances(text)]
-    assert all(drains.count(f"iout{k}") == 2 for k in range(1, 7))
+    assert all(drains.count(f"odrain{k}") == 2 and drains.count(f"iout{k}") == 1 for k in range(1, 7))
 
 
 def test_array_is_common_centroid():

@@ -31,13 +31,22 @@ ref_ua    = 1.0
 [rampsink]
 source        = "studies/sink_first_point"
 unit_device   = "nfet_01v8_lvt"
-unit_w        = 1.5
-unit_l        = 14.0
+unit_w        = 1.56
+unit_l        = 13.5
 casc_device   = "nfet_01v8_lvt"
-casc_w        = 8.0
+casc_w        = 40.0
 casc_l        = 1.0
+output_casc_w = 20.0
 cap_device    = "nfet_01v8_lvt"
 cap_w         = 5.0
 cap_l         = 5.0
-cap_fingers   = 100
-vcasc_shift_v = 0.23
+cap_fingers   = 140
+casc_cap_fingers        = 40
+output_casc_cap_fingers = 60
+vcasc_shift_v = 0.04
+
+# Bench conditions that stand in for the reference until it exists. The
+# cascode lines are driven through the output resistance of a diode-connected
+# bias device at about 0.5 uA.
+[bench]
+bias_source_kohm = 100.0

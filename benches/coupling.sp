@@ -1,0 +1,85 @@
+* coupling : an output step during a ramp, seen on the ramp and the outputs
+
+* Ramp A runs with every output held at 0.3 V. During ramp B output 1 steps
+* from 0.3 V to 1.2 V in 10 ns, and during ramp C it steps back. The errors
+* are the ramps' times from 0.95 V to 0.45 V against ramp A, referred to the
+* input at ramp A's slope. The output figure is the largest change of
+* output 2 while output 1 steps, against its value before the first step.
+.include $ROOT/build/netlist/bench_bias.spice
+.param cramp   = 100f
+.param vsample = 1.0
+.param t_edge  = 100p
+.param t_step  = 10n
+.param t_delay = 10n
+.param t_ramp  = 50n
+.param t_wait  = 2u
+.param t_a     = {t_wait}
+.param t_b     = {t_a + t_ramp + t_wait}
+.param t_c     = {t_b + t_ramp + t_wait}
+.param t_stop  = {t_c + t_ramp}
+
+Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 ramp 0 rampsink
+
+* reference and cascode bias, each line through the bias branch's resistance
+Iref   0      iref   {iref_ua*1e-6}
+Eline  vline  0      iref 0 1
+Vshift vbias  vline  {vcasc_shift}
+Rcasc  vbias  vcasc  {r_bias}
+Rcasco vbias  vcasco {r_bias}
+
+* output 1 steps during ramps B and C; the others stay at 0.3 V
+Vout1  iout1 0 PWL(0 0.3 {t_b + t_delay} 0.3 {t_b + t_delay + t_step} 1.2
++                  {t_c + t_delay} 1.2 {t_c + t_delay + t_step} 0.3)
+Vout2  iout2 0 0.3
+Vout3  iout3 0 0.3
+Vout4  iout4 0 0.3
+
+* sampling switch and ramp capacitor; track is ctl = 1
+Vin     vin   0     {vsample}
+Ssample ramp  vin   ctl 0 sample
+Cramp   ramp  0     {cramp}
+.model sample sw vt=0.5 vh=0.1 ron=100 roff=1e12
+Vctl    ctl   0     PWL(0 1 {t_a} 1 {t_a + t_edge} 0 {t_a + t_ramp} 0 {t_a + t_ramp + t_edge} 1
++                       {t_b} 1 {t_b + t_edge} 0 {t_b + t_ramp} 0 {t_b + t_ramp + t_edge} 1
++                       {t_c} 1 {t_c + t_edge} 0)
+
+.csparam t_a = {t_a}
+.csparam t_b = {t_b}
+.csparam t_c = {t_c}
+.csparam t_stop = {t_stop}
+.tran 0.05n {t_stop} 0 1n
+
+.control
+set num_threads=1
+run
+
+* times from 0.95 V to 0.45 V, as trig-targ delays
+meas tran a_time trig v(ramp) val=0.95 fall=1 td=$&t_a targ v(ramp) val=0.45 fall=1 td=$&t_a
+meas tran b_time trig v(ramp) val=0.95 fall=1 td=$&t_b targ v(ramp) val=0.45 fall=1 td=$&t_b
+meas tran c_time trig v(ramp) val=0.95 fall=1 td=$&t_c targ v(ramp) val=0.45 fall=1 td=$&t_c
+
+* output 2 before and during the steps
+let iout2 = -i(vout2)
+meas tran i2_before find iout2 at=$&t_b
+meas tran i2_high max iout2 from=$&t_b to=$&t_stop
+meas tran i2_low  min iout2 from=$&t_b to=$&t_stop
+
+let slope = 0.5 / a_time
+let rise_err = 1e3 * slope * (b_time - a_time)
+let fall_err = 1e3 * slope * (c_time - a_time)
+let ramp_err = abs(rise_err)
+if abs(fall_err) > ramp_err
+    let ramp_err = abs(fall_err)
+end
+let out_dev = 100 * (i2_high - i2_before) / i2_before
+if i2_before - i2_low > i2_high - i2_before
+    let out_dev = 100 * (i2_before - i2_low) / i2_before
+end
+
+echo "rise_err_mv = $&rise_err"
+echo "fall_err_mv = $&fall_err"
+echo "ramp_err_mv = $&ramp_err"
+echo "output_dev_pct = $&out_dev"
+.endc
+
+.end
