@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from arorampbias import netlist, spec
@@ -48,14 +50,19 @@ Gramp iramp vss value={{ {i0} * (1 + {k} * (v(iramp, vss) - 0.65)) * (1 + {boost
 """
 
 
-def _bench(name, stand_in, tmp_path):
+def _bench(name, stand_in, tmp_path, kit=False):
     # $ROOT is the project's root to signoff; here it is a folder with the bias
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     bias = netlist.bench_bias(spec.load(POINT))
     (tmp_path / "build" / "netlist" / "bench_bias.spice").write_text(bias)
     bench = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(tmp_path))
     title, rest = bench.split("\n", 1)
-    return _run(title + "\n" + stand_in + rest, tmp_path)
+    header = ".param vdd = 1.2\n"
+    if kit:
+        combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+        shutil.copy(combined / "spinit", tmp_path / ".spiceinit")
+        header += f".lib {combined / 'sky130.lib.spice'} tt\n"
+    return _run(title + "\n" + header + stand_in + rest, tmp_path)
 
 
 def _flatness(tmp_path, i0, r):
@@ -130,3 +137,88 @@ def test_ramp_repeat_error_sense_and_size(tmp_path):
     assert figures["repeat_err_mv"] == pytest.approx(4.95, rel=0.01)
     assert figures["zero_err_mv"] == pytest.approx(-4.95, rel=0.01)
     assert figures["slope_change_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Compliance bench
+# ---------------------------------------------------------------------------
+
+# Outputs 1 and 2 draw 1 uA (1 + a (V - 0.3 V)) with V their own port, the
+# others 1 uA, the ramp 2 uA. On a diode load the port follows the load's
+# supply one for one, less the diode's small change in V_SG.
+COMPLIANCE_STAND_IN = """
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
+Rref  iref   vss 100k
+Rcasc vcasc  vss 1g
+Rcasco vcasco vss 1g
+G1    iout1  vss value={{ 1e-6 * (1 + {a1} * (v(iout1, vss) - 0.3)) }}
+G2    iout2  vss value={{ 1e-6 * (1 + {a2} * (v(iout2, vss) - 0.3)) }}
+G3    iout3  vss value={{ 1e-6 }}
+G4    iout4  vss value={{ 1e-6 }}
+Gramp iramp  vss value={{ 2e-6 }}
+.ends rampsink
+"""
+
+
+@pytest.mark.parametrize("a1, a2", [(0.04, -0.03), (-0.03, 0.04)])
+def test_compliance_share_and_line_pick_the_worst_output(tmp_path, a1, a2):
+    figures = _bench("compliance", COMPLIANCE_STAND_IN.format(a1=a1, a2=a2), tmp_path, kit=True)
+    # share: worst |a| over 0.3 V to 1.2 V is 0.04 * 0.9 V = 3.6 %
+    assert figures["ratio_pct"] == pytest.approx(3.6, rel=1e-3)
+    # line: about 100 a / (1 + a (V_d - 0.3)) %/V for the steeper output, with
+    # V_d near 1.2 V - V_SG; 4 %/V less a few percent
+    assert 3.6 < figures["line_pct_per_v"] < 4.0
+
+
+def test_compliance_share_just_past_five_percent(tmp_path):
+    # 0.0556 * 0.9 V = 5.004 %
+    figures = _bench("compliance", COMPLIANCE_STAND_IN.format(a1=0.0556, a2=0), tmp_path, kit=True)
+    assert figures["ratio_pct"] == pytest.approx(5.004, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Coupling bench
+# ---------------------------------------------------------------------------
+
+# The ramp draws 2 uA (1 + b (V1 - 0.3 V)) and output 2 draws
+# 1 uA (1 + c (V1 - 0.3 V)), with V1 the stepping output's port.
+COUPLING_STAND_IN = """
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
+Rref  iref   vss 100k
+Rcasc vcasc  vss 1g
+Rcasco vcasco vss 1g
+G1    iout1  vss value={{ 1e-6 }}
+G2    iout2  vss value={{ 1e-6 * (1 + {c} * (v(iout1, vss) - 0.3)) }}
+G3    iout3  vss value={{ 1e-6 }}
+G4    iout4  vss value={{ 1e-6 }}
+Gramp iramp  vss value={{ 2e-6 * (1 + {b} * (v(iout1, vss) - 0.3)) }}
+.ends rampsink
+"""
+
+
+def _ramp_time(b, step_up, cap=100e-15, i0=2e-6, delay=10e-9, rise=10e-9):
+    """Time from 0.95 V to 0.45 V with the output stepping at delay after release."""
+    times = np.linspace(0, 60e-9, 600001)
+    level = np.clip((times - delay) / rise, 0, 1)
+    v1 = 0.3 + 0.9 * (level if step_up else 1 - level)
+    current = i0 * (1 + b * (v1 - 0.3))
+    charge = np.concatenate([[0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(times))])
+    volts = 1.0 - charge / cap
+    cross = lambda level: np.interp(-level, -volts, times)
+    return cross(0.45) - cross(0.95)
+
+
+@pytest.mark.parametrize("c", [0.02, -0.02])
+def test_coupling_errors_against_integration(tmp_path, c):
+    b = 0.01
+    figures = _bench("coupling", COUPLING_STAND_IN.format(b=b, c=c), tmp_path)
+    still = 0.5 * 100e-15 / 2e-6
+    rise = 1e3 * 0.5 / still * (_ramp_time(b, True) - still)
+    # ramp C starts with output 1 at 1.2 V, so it runs fast until the step back
+    fall = 1e3 * 0.5 / still * (_ramp_time(b, False) - still)
+    assert rise < 0 and fall < rise
+    assert figures["rise_err_mv"] == pytest.approx(rise, rel=0.02)
+    assert figures["fall_err_mv"] == pytest.approx(fall, rel=0.02)
+    assert figures["ramp_err_mv"] == pytest.approx(max(abs(rise), abs(fall)), rel=0.02)
+    # output 2 moves by c * 0.9 V
+    assert figures["output_dev_pct"] == pytest.approx(100 * abs(c) * 0.9, rel=1e-2)
