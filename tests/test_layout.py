@@ -2,6 +2,7 @@
 # test_layout.py : tests of the rampsink layout writer
 # ---------------------------------------------------------------------------
 
+import copy
 import re
 from pathlib import Path
 
@@ -12,6 +13,16 @@ from arorampbias.__main__ import main
 
 ROOT  = Path(__file__).resolve().parents[1]
 POINT = ROOT / "designs" / "rampbias.toml"
+
+# Points apart from the default: branches, cascode sizes, finger counts
+SPREAD = {
+    "two_large":   ({"branches": 2}, {"output_casc_w": 40.0, "casc_w": 40.0, "casc_l": 0.5,
+                                      "cap_fingers": 200, "casc_cap_fingers": 10, "output_casc_cap_fingers": 10}),
+    "eight_small": ({"branches": 8}, {"output_casc_w": 3.0, "casc_w": 3.0, "casc_l": 1.0,
+                                      "cap_fingers": 17, "casc_cap_fingers": 13, "output_casc_cap_fingers": 11}),
+    "eight_large": ({"branches": 8}, {"output_casc_w": 40.0, "casc_l": 0.5,
+                                      "cap_fingers": 150, "casc_cap_fingers": 60, "output_casc_cap_fingers": 200}),
+}
 
 
 @pytest.fixture
@@ -24,6 +35,36 @@ def port_labels(mag):
     lines = mag.read_text().splitlines()
     return [line.split()[-1] for line, after in zip(lines, lines[1:])
             if line.startswith("rlabel") and after.startswith("port ")]
+
+
+def plans(log):
+    """The PLAN lines of a Magic log, by what they size."""
+    text = log.read_text()
+    capacitors = {match[1]: (float(match[2]), float(match[3]), [int(n) for n in match[4].split()])
+                  for match in re.finditer(r"^PLAN capacitor (\S+) \d+ fingers of w (\S+) l (\S+) in rows of (.*)$",
+                                           text, re.M)}
+    outputs = re.search(r"^PLAN output cascodes (\d+) x (\d+) fingers of w (\S+) l (\S+)$", text, re.M)
+    cascode = re.search(r"^PLAN cascode (\d+) fingers of w (\S+) l (\S+)$", text, re.M)
+    return capacitors, outputs, cascode
+
+
+def assert_drawn_as_planned(point, out):
+    sink = point["rampsink"]
+    assert sorted(port_labels(out / "rampsink.mag")) == sorted(cells.rampsink_ports(point))
+    capacitors, outputs, cascode = plans(out / "rampsink.magic.log")
+
+    # capacitor fingers at the schematic's own size, as many as it has
+    for line, key in (("iref", "cap_fingers"), ("vcasc", "casc_cap_fingers"),
+                      ("vcasco", "output_casc_cap_fingers")):
+        w, l, rows = capacitors[line]
+        assert (w, l) == (sink["cap_w"], sink["cap_l"])
+        assert sum(rows) == sink[key]
+
+    # cascodes whose fingers add up within the 1 % that LVS allows
+    assert int(outputs[1]) == point["array"]["branches"]
+    assert int(outputs[2]) * float(outputs[3]) == pytest.approx(sink["output_casc_w"], rel=0.005)
+    assert float(outputs[4]) == sink["casc_l"]
+    assert int(cascode[1]) * float(cascode[2]) == pytest.approx(sink["casc_w"], rel=0.005)
 
 
 # ---------------------------------------------------------------------------
@@ -52,9 +93,26 @@ def test_driver_follows_the_spec_point(point):
     point["rampsink"]["unit_w"] = 1.25
     point["rampsink"]["unit_l"] = 16.0
     point["rampsink"]["cap_fingers"] = 60
+    point["rampsink"]["output_casc_w"] = 12.5
     text = layout.driver(point)
-    assert "set unit      {model nfet_01v8_lvt w 1.25 l 16}" in text
+    assert "set unit    {model nfet_01v8_lvt w 1.25 l 16}" in text
+    assert "set outputs {model nfet_01v8_lvt w 12.5 l 1 gate vcasco devices {" in text
     assert "XCAP60" in text and "XCAP61" not in text
+
+
+def test_driver_wires_each_output_cascode(point):
+    text = layout.driver(point)
+    for k in range(1, point["array"]["branches"] + 1):
+        assert f"    {{XOCASC{k} iout{k} odrain{k}}}" in text
+
+
+def test_driver_groups_the_capacitors_by_line(point):
+    text = layout.driver(point)
+    groups = re.findall(r"^    \{model \S+ w \S+ l \S+ gate (\S+) names \{\n(.*?)\n    \}\}$", text, re.M | re.S)
+    sink = point["rampsink"]
+    counts = {line: len(names.split()) for line, names in groups}
+    assert counts == {"iref": sink["cap_fingers"], "vcasc": sink["casc_cap_fingers"],
+                      "vcasco": sink["output_casc_cap_fingers"]}
 
 
 # ---------------------------------------------------------------------------
@@ -66,7 +124,10 @@ def test_driver_follows_the_spec_point(point):
     ("rampsink", "unit_w", 0),
     ("rampsink", "casc_l", -1.0),
     ("rampsink", "cap_fingers", 2.5),
+    ("rampsink", "casc_cap_fingers", 0),
+    ("rampsink", "output_casc_w", -3.0),
     ("rampsink", "unit_l", 40.0),
+    ("rampsink", "cap_w", 30.0),
     ("rampsink", "casc_device", "pfet_01v8_lvt"),
 ])
 def test_bad_point_raises_and_writes_nothing(point, tmp_path, table, key, value):
@@ -110,18 +171,40 @@ def test_magic_draws_the_cell(point, tmp_path):
     gds = out / "rampsink.gds"
     assert gds in written
     assert gds.read_bytes()[:4] == b"\x00\x06\x00\x02"
-    assert sorted(port_labels(out / "rampsink.mag")) == sorted(cells.rampsink_ports(point))
+    assert_drawn_as_planned(point, out)
 
-    sink = point["rampsink"]
-    plan = re.search(r"^PLAN capacitor 2 x (\d+) fingers of w (\S+) ",
-                     (out / "rampsink.magic.log").read_text(), re.M)
-    drawn = 2 * int(plan[1]) * float(plan[2])
-    assert drawn == pytest.approx(sink["cap_w"] * sink["cap_fingers"], rel=0.002)
+
+@pytest.mark.parametrize("name", sorted(SPREAD))
+def test_magic_draws_a_spread_of_points(point, tmp_path, name):
+    array, sizes = SPREAD[name]
+    changed = copy.deepcopy(point)
+    changed["array"].update(array)
+    changed["rampsink"].update(sizes)
+    out = tmp_path / name
+    layout.write(changed, out)
+    assert_drawn_as_planned(changed, out)
+
+
+def test_every_subcell_is_written_and_stale_ones_go(point, tmp_path):
+    out = tmp_path / "layout"
+    out.mkdir()
+    stale = out / "rampsink_capacitor_999.mag"
+    stale.write_text("magic\n")
+    written = layout.write(point, out)
+    used = set(re.findall(r"^use (\S+)", (out / "rampsink.mag").read_text(), re.M))
+    assert {path.stem for path in written if path.suffix == ".mag"} == used | {"rampsink"}
+    assert not stale.exists()
 
 
 def test_magic_failure_raises(point, tmp_path, monkeypatch):
     monkeypatch.setattr(layout, "driver", lambda point: 'puts "LAYOUT FAILED: planted"\nquit -noprompt\n')
     with pytest.raises(layout.LayoutError, match="planted"):
+        layout.write(point, tmp_path / "layout")
+
+
+def test_cell_that_does_not_fit_raises(point, tmp_path):
+    point["rampsink"]["output_casc_w"] = 0.6
+    with pytest.raises(layout.LayoutError, match="output cascodes"):
         layout.write(point, tmp_path / "layout")
 
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -14,10 +15,11 @@ PROCS         = Path(__file__).resolve().parent
 LIBRARY       = ("draw.tcl", "rampsink.tcl")
 CHECKOUT      = PROCS.parents[1]
 MAGICRC       = "sky130A/libs.tech/magic/sky130A.magicrc"
-SUBCELLS      = ("unit", "cascode", "capacitor_upper", "capacitor_lower")
 DONE          = "LAYOUT WRITTEN"
 UNIT_L_MAX    = 26.0
+CAP_W_MAX     = 26.0
 MODELS        = ("nfet_01v8", "nfet_01v8_lvt")
+CAPACITORS    = ("cap", "casc_cap", "output_casc_cap")
 
 
 class LayoutError(Error):
@@ -61,20 +63,51 @@ def plan(point):
         raise LayoutError("the array units differ in model or size")
     if any(device.source != ground for device in units):
         raise LayoutError(f"every array unit must have its source on {ground}")
+    gates = {device.gate for device in units if device.role != "dummy"}
+    if len(gates) != 1:
+        raise LayoutError(f"the array units must share one gate line, not {sorted(gates)}")
     if units[0].l > UNIT_L_MAX:
         raise LayoutError(f"unit_l = {units[0].l} um is over the {UNIT_L_MAX} um that the array's taps "
                           "reach within 15 um (LU.2); the writer draws no tap across the rows")
 
     cascodes = [device for device in others if device.role == "cascode"]
-    capacitor = [device for device in others if device.role == "cap"]
-    if len(cascodes) != 1 or len(cascodes) + len(capacitor) != len(others):
-        raise LayoutError("the plan must hold one cascode and the capacitor fingers")
-    if len({(d.model, d.w, d.l, d.gate, d.drain, d.source) for d in capacitor}) != 1 \
-            or {capacitor[0].drain, capacitor[0].source} != {ground}:
-        raise LayoutError(f"the capacitor fingers must be alike, with drain and source on {ground}")
+    outputs = [device for device in others if device.role == "output_cascode"]
+    groups = {role: [device for device in others if device.role == role] for role in CAPACITORS}
+    if len(cascodes) != 1 or len(cascodes) + len(outputs) + sum(map(len, groups.values())) != len(others):
+        raise LayoutError("the plan must hold one ramp cascode, the output cascodes and the capacitor fingers")
+    if not outputs:
+        raise LayoutError("the plan holds no output cascode")
+    cascode = cascodes[0]
 
-    return {"ground": ground, "rows": placed, "cascode": cascodes[0],
-            "capacitor": capacitor, "ports": ports}
+    branches = [f"iout{k}" for k in range(1, len(outputs) + 1)]
+    drains = {device.drain for device in units}
+    if [device.drain for device in outputs] != branches or not set(branches) <= set(ports):
+        raise LayoutError(f"the output cascodes must drive the ports {', '.join(branches)} in order")
+    if len({(device.model, device.w, device.l, device.gate) for device in outputs}) != 1:
+        raise LayoutError("the output cascodes differ in model, size or gate")
+    if any(device.source not in drains for device in [cascode, *outputs]):
+        raise LayoutError("every cascode source must be the drain net of array units")
+    if len({cascode.source, *(device.source for device in outputs)}) != len(outputs) + 1:
+        raise LayoutError("every cascode needs a source net of its own")
+
+    lines = {"cap": gates.pop(), "casc_cap": cascode.gate, "output_casc_cap": outputs[0].gate}
+    if len(set(lines.values())) != 3:
+        raise LayoutError("the gate line and the two cascode lines must be three nets")
+    for role, fingers in groups.items():
+        if not fingers:
+            raise LayoutError(f"the plan holds no {role} fingers")
+        if len({(d.model, d.w, d.l, d.gate, d.drain, d.source) for d in fingers}) != 1 \
+                or {fingers[0].drain, fingers[0].source} != {ground} or fingers[0].gate != lines[role]:
+            raise LayoutError(f"the {role} fingers must be alike, with gate {lines[role]} "
+                              f"and drain and source on {ground}")
+    if len({(fingers[0].model, fingers[0].w, fingers[0].l) for fingers in groups.values()}) != 1:
+        raise LayoutError("the three capacitors must have fingers of one model and size")
+    if groups["cap"][0].w > CAP_W_MAX:
+        raise LayoutError(f"cap_w = {groups['cap'][0].w} um is over the {CAP_W_MAX} um that the taps "
+                          "beside a capacitor row reach within 15 um (LU.2)")
+
+    return {"ground": ground, "rows": placed, "cascode": cascode, "outputs": outputs,
+            "capacitors": [groups[role] for role in CAPACITORS], "ports": ports}
 
 
 # ---------------------------------------------------------------------------
@@ -86,9 +119,8 @@ def driver(point):
     layout = plan(point)
     unit = layout["rows"][0][0]
     cascode = layout["cascode"]
-    capacitor = layout["capacitor"]
+    outputs = layout["outputs"]
     width = max(len(device.name) for row in layout["rows"] for device in row)
-    names = [device.name for device in capacitor]
 
     lines = [
         "# " + "-" * 75,
@@ -100,13 +132,26 @@ def driver(point):
         *(f"source {{{PROCS / name}}}" for name in LIBRARY),
         "",
         "# devices",
-        f"set unit      {{model {unit.model} w {unit.w:g} l {unit.l:g}}}",
-        f"set cascode   {{name {cascode.name} model {cascode.model} w {cascode.w:g} l {cascode.l:g} "
+        f"set unit    {{model {unit.model} w {unit.w:g} l {unit.l:g}}}",
+        f"set cascode {{name {cascode.name} model {cascode.model} w {cascode.w:g} l {cascode.l:g} "
         f"drain {cascode.drain} gate {cascode.gate} source {cascode.source}}}",
-        f"set capacitor {{model {capacitor[0].model} w {capacitor[0].w:g} l {capacitor[0].l:g} "
-        f"gate {capacitor[0].gate} names {{",
-        *("    " + " ".join(names[k:k + 10]) for k in range(0, len(names), 10)),
+        f"set outputs {{model {outputs[0].model} w {outputs[0].w:g} l {outputs[0].l:g} "
+        f"gate {outputs[0].gate} devices {{",
+        *(f"    {{{device.name} {device.drain} {device.source}}}" for device in outputs),
         "}}",
+        "",
+        "# capacitor fingers, one group for each line",
+        "set capacitors {",
+    ]
+    for fingers in layout["capacitors"]:
+        names = [device.name for device in fingers]
+        lines += [
+            f"    {{model {fingers[0].model} w {fingers[0].w:g} l {fingers[0].l:g} gate {fingers[0].gate} names {{",
+            *("        " + " ".join(names[k:k + 10]) for k in range(0, len(names), 10)),
+            "    }}",
+        ]
+    lines += [
+        "}",
         "",
         "# array rows, left to right: name, role, drain, gate",
         "set rows {",
@@ -114,7 +159,7 @@ def driver(point):
     for row in layout["rows"]:
         lines.append("    {")
         for device in row:
-            lines.append(f"        {{{device.name:<{width}} {device.role:<6} {device.drain:<5} {device.gate}}}")
+            lines.append(f"        {{{device.name:<{width}} {device.role:<6} {device.drain:<7} {device.gate}}}")
         lines.append("    }")
     lines += [
         "}",
@@ -123,7 +168,7 @@ def driver(point):
         "",
         "# draw and write",
         "if {[catch {",
-        f"    rampsink::draw {CELL} {layout['ground']} $unit $rows $cascode $capacitor $ports",
+        f"    rampsink::draw {CELL} {layout['ground']} $unit $rows $cascode $outputs $capacitors $ports",
         f"    rampsink::write {CELL}",
         "} problem]} {",
         '    puts "LAYOUT FAILED: $problem"',
@@ -156,8 +201,10 @@ def magic_command():
 
 
 def outputs(folder):
-    return [folder / f"{CELL}.mag", *(folder / f"{CELL}_{name}.mag" for name in SUBCELLS),
-            folder / f"{CELL}.gds"]
+    """The top cell, every subcell that it uses, and the GDS."""
+    top = folder / f"{CELL}.mag"
+    used = re.findall(r"^use (\S+)", top.read_text(), re.M) if top.is_file() else []
+    return [top, *(folder / f"{name}.mag" for name in sorted(set(used))), folder / f"{CELL}.gds"]
 
 
 def write(point, out, run_magic=True):
@@ -170,7 +217,7 @@ def write(point, out, run_magic=True):
     command = magic_command() if run_magic else None
 
     folder.mkdir(parents=True, exist_ok=True)
-    for path in outputs(folder):
+    for path in [*outputs(folder), *folder.glob(f"{CELL}_*.mag")]:
         path.unlink(missing_ok=True)
     script = folder / f"{CELL}.tcl"
     script.write_text(text)
