@@ -66,3 +66,100 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - medium
      - CI time is measured after the first whole run, and variants are added while the total stays under 45 minutes.
      - The step times that ``.ci/run`` prints on every run.
+
+2. Cases of the second review
+=============================
+
+A second review of the plan raised three cases by reading the plan and the specification. Each was run as the shortest simulation that shows it, in ``studies/review_cases`` (``.venv/bin/python studies/review_cases/run.py``, schematic of ``rampsink`` at the sizes of that time, ideal reference). The table below gives each case that held, with the fix and the row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Case and result
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ramp node falls to 0 V after the comparator trips, the sink enters triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the gate line rose 2.05 mV to 2.76 mV, the outputs jumped 2.2 % to 2.3 %, and the next ramp read 13.4 mV to 14.8 mV low. The case held.
+     - high
+     - The ports table of ``rampsink`` requires ``iramp`` to stay at or above 0.3 V between ramps, so the sampling switch returns to track when the comparator trips.
+     - Row ``ramp_repeat`` of the bench ``ramp`` (first ramp after 10 µs in track against repeated ramps, 100 fF). The same bench prints the error of a ramp after 10 µs at 0 V as ``zero_err_mv``, which no row judges.
+   * - S2
+     - The outputs had no cascode. On a ``pfet_01v8_lvt`` diode load to a supply swept from 1.1 V to 1.4 V an output moved 5.7 %/V to 7.7 %/V at −40 °C and 27 °C, and its share of the ramp current was 5.4 % to 6.9 % off with the output at 1.2 V. The case held.
+     - high
+     - Each output has its own ``nfet_01v8_lvt`` cascode on a cascode line of its own (``vcasco``). The change was reviewed first (section 3).
+     - Rows ``output_line`` and ``output_share`` of the bench ``compliance`` (diode loads on a swept supply, outputs swept from 0.3 V to VDD).
+   * - S3
+     - The gate line is charged only by the 1 µA copy. For the array alone the currents settled within 5 % after 11.8 µs to 14.1 µs (20 pF), and after up to 18.45 µs at ss, 125 °C with the 23.5 pF of the present point (``studies/output_cascode_review``, case ``startup``). That leaves 1.5 µs of the specification's 20 µs for the reference core and its start-up leg.
+     - high
+     - The start-up leg must precharge the gate line and switch the precharge off near the line's final voltage. The diode's 1/gm is counted in the line's time constant.
+     - Not built yet (start-up leg and bench). Listed in ``signoff/pending`` as ``plan:cell:startup``.
+
+3. Review of the output cascodes
+================================
+
+The output cascodes of S2 change the plan, which cascoded only the ramp sink. The change was first worked through by a reviewer who saw only the specification and the change, with the runs in ``studies/output_cascode_review`` (``.venv/bin/python studies/output_cascode_review/run.py``, schematic, the cascode lines driven through 50 kΩ to 100 kΩ as the future bias branch will drive them). In the proposal all five cascodes shared one line. The table below gives the findings, the fix and the test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One output stepping from 0.3 V to 1.2 V in 10 ns moved the shared line 18 mV to 30 mV, and a ramp running at that time read 11.6 mV to 15.1 mV off.
+     - high
+     - The ramp cascode has its own line (``vcasc``), apart from the outputs' (``vcasco``), and each line carries a MOS capacitor.
+     - Row ``output_to_ramp`` of the bench ``coupling``, on the extracted cell, with each line driven through 100 kΩ.
+   * - C2
+     - The same step moved the other outputs by 7.5 % to 13.6 % for about 80 ns, and still by 10 % to 20 % with split lines and no capacitor.
+     - medium
+     - A MOS capacitor on ``vcasco``.
+     - Stretch row ``output_to_output`` of the bench ``coupling``.
+   * - C3
+     - A 50 mV supply step, with every output on a diode load, moved the ramp by 2.2 mV to 3.0 mV through the shared line.
+     - medium
+     - The split lines, which gave 0.07 mV to 0.15 mV in the review's run.
+     - No bench of the project steps the supply yet. The path is the one of C1, which ``output_to_ramp`` covers.
+   * - C4
+     - Each ramp's falling drain moved the shared line 18 mV to 36 mV and every output by 2.2 % to 3.4 %.
+     - low
+     - The split lines.
+     - The review's run ``ramp`` only. No bench of the project measures the outputs during a ramp.
+   * - C5
+     - Wiring capacitance from an output track to the cascode line adds to C1 (5 fF raised the ramp error from 13.5 mV to 24.7 mV).
+     - medium
+     - The split lines, and output tracks routed apart from the cascode lines in the layout.
+     - Row ``output_to_ramp`` on the extracted netlist, which holds the drawn coupling.
+
+The reviewer found that the output cascodes hold their share at 0.3 V (0.20 % to 0.55 % at every corner, 91 mV to 161 mV of margin), cut the line figure from 4.6 %/V to 7.9 %/V to 0.32 %/V to 0.53 %/V, settle at start-up no later than the array without them, and leave the ramp unchanged when the cascode line is ideal. The same run showed that a 100 kΩ drive on the ramp cascode's own line moves the ramp's 0.3 V crossing by −10 mV to +14 mV even without output cascodes. The benches therefore drive both lines through 100 kΩ.
+
+4. Findings from the probes and the sizing study
+================================================
+
+The runs of sections 2 and 3 and the sizing study found two more faults of the plan. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The DC flatness row cannot see the cell's own capacitance at ``iramp``. On a 100 fF ramp the current that the capacitor sees fell 10 % to 29 % from 0.9 V to 0.4 V, and the cascode chosen by DC flatness alone (40/1 µm) made it worse (7 % to 19 % change along the ramp).
+     - high
+     - The cascode is sized for both rows in the second round of ``studies/sink_first_point``.
+     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit).
+   * - P2
+     - Without output cascodes the ramp sink sat near its V_dsat while the outputs sat at 0.5 V, so the sink copied up to 4.01 % less than an output at fs, −40 °C (first round of ``studies/sink_first_point``).
+     - medium
+     - The output cascodes of S2 put the output units at the sink's drain voltage.
+     - Row ``output_share`` of the bench ``compliance``.

@@ -220,5 +220,6 @@ def test_coupling_errors_against_integration(tmp_path, c):
     assert figures["rise_err_mv"] == pytest.approx(rise, rel=0.02)
     assert figures["fall_err_mv"] == pytest.approx(fall, rel=0.02)
     assert figures["ramp_err_mv"] == pytest.approx(max(abs(rise), abs(fall)), rel=0.02)
-    # output 2 moves by c * 0.9 V
+    # output 2 moves by c * 0.9 V, and not at all during ramp A
     assert figures["output_dev_pct"] == pytest.approx(100 * abs(c) * 0.9, rel=1e-2)
+    assert figures["ramp_to_output_pct"] == pytest.approx(0.0, abs=1e-3)

@@ -94,9 +94,10 @@ def test_driver_follows_the_spec_point(point):
     point["rampsink"]["unit_l"] = 16.0
     point["rampsink"]["cap_fingers"] = 60
     point["rampsink"]["output_casc_w"] = 12.5
+    point["rampsink"]["casc_l"] = 0.75
     text = layout.driver(point)
     assert "set unit    {model nfet_01v8_lvt w 1.25 l 16}" in text
-    assert "set outputs {model nfet_01v8_lvt w 12.5 l 1 gate vcasco devices {" in text
+    assert "set outputs {model nfet_01v8_lvt w 12.5 l 0.75 gate vcasco devices {" in text
     assert "XCAP60" in text and "XCAP61" not in text
 
 

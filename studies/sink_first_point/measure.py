@@ -10,7 +10,8 @@ BOLTZMANN = 1.380649e-23
 ZERO_C    = 273.15
 
 FIGURE     = re.compile(r"^\s*([A-Za-z_][\w.]*) = (.*?)\s*$")
-LOG_FAULTS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix",
+LOG_FAULTS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix|failed!|"
+                        r"^\s*undefined parameter|cannot compute substitute|unable to open",
                         re.IGNORECASE | re.MULTILINE)
 
 
@@ -47,6 +48,14 @@ def read_figures(text, names, where):
     if missing:
         raise MeasureError(f"{where}: figures missing from the ngspice output: {', '.join(missing)}")
     return found
+
+
+def read_measure(text, name, where):
+    """The value of one `meas` result, printed as `name = value targ= ... trig= ...`."""
+    found = re.findall(rf"^{re.escape(name)}\s+=\s+(\S+)(?:\s+targ=.*)?$", text or "", re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{where}: measure {name} is printed {len(found)} times, expected once")
+    return number(found[0], f"{where}: measure {name}")
 
 
 def read_curve(path, columns, where):
@@ -118,6 +127,44 @@ def change_pct(vcap, current, low, high, at=0.65):
     return 100.0 * (interpolate(vcap, current, high) - interpolate(vcap, current, low)) / reference
 
 
+def segment_time(vcap, current, port_vcap, port_cap, cap_f, high, low, steps=400):
+    """Time for the ramp node to fall from high to low, the integral of (C + C_port) / I over V."""
+    if not low < high:
+        raise MeasureError(f"a segment from {high} V to {low} V does not fall")
+    if cap_f <= 0:
+        raise MeasureError(f"the ramp capacitor {cap_f} F must be positive")
+    width = (high - low) / steps
+    total = 0.0
+    for k in range(steps + 1):
+        v    = low + k * width
+        sink = interpolate(vcap, current, v)
+        if sink <= 0:
+            raise MeasureError(f"the ramp current at {v:.4f} V is {sink}, not a sink current")
+        load = cap_f + interpolate(port_vcap, port_cap, v)
+        total += (0.5 if k in (0, steps) else 1.0) * load / sink
+    return total * width
+
+
+def slope_change_pct(segments, middle):
+    """The ramp bench's figure, 100 (max - min) / middle, from segment slopes."""
+    if not segments:
+        raise MeasureError("no segment to compare")
+    if middle <= 0:
+        raise MeasureError(f"the middle slope {middle} must be positive")
+    return 100.0 * (max(segments) - min(segments)) / middle
+
+
+def quasi_static_slope_pct(vcap, current, port_vcap, port_cap, cap_f, edges, middle):
+    """Slope change of a ramp that discharges C and the port's own capacitance through the DC current."""
+    if len(edges) < 2:
+        raise MeasureError("a ramp needs two or more segment edges")
+    slopes = [(high - low) / segment_time(vcap, current, port_vcap, port_cap, cap_f, high, low)
+              for high, low in zip(edges, edges[1:])]
+    high, low = middle
+    centre = (high - low) / segment_time(vcap, current, port_vcap, port_cap, cap_f, high, low)
+    return slope_change_pct(slopes, centre)
+
+
 def gm_over_id(gm, drain_current):
     if drain_current <= 0 or gm <= 0:
         raise MeasureError(f"gm {gm} and drain current {drain_current} must both be positive")
@@ -173,14 +220,16 @@ def least(values):
     return key, values[key]
 
 
-def widen(values, gain):
-    """Steps up the sorted keys while each step lowers the value by at least gain."""
+def ordered(values):
+    """Keys from the least value to the greatest; the first key wins a tie."""
     if not values:
         raise MeasureError("nothing to pick from")
-    keys   = sorted(values)
-    chosen = keys[0]
-    for key in keys[1:]:
-        if values[key] > values[chosen] - gain:
-            break
-        chosen = key
-    return chosen, values[chosen]
+    return sorted(values, key=lambda name: values[name])
+
+
+def least_holding(values, guard, ceiling):
+    """The least value among the keys whose guard is at or under ceiling."""
+    holding = {key: value for key, value in values.items() if meets(guard[key], ceiling)}
+    if not holding:
+        raise MeasureError(f"no key holds its guard at or under {ceiling}")
+    return least(holding)

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# study.py : first sizes of the cell rampsink from ngspice runs
+# study.py : sizes of the cell rampsink from ngspice runs
 # ---------------------------------------------------------------------------
 
+import argparse
 import copy
 import json
 import math
@@ -23,18 +24,20 @@ STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(STUDY))
 
-import measure                                # noqa: E402
-from arorampbias import cells, netlist, spec  # noqa: E402
+import measure                         # noqa: E402
+from arorampbias import netlist, spec  # noqa: E402
 
 POINT   = ROOT / "designs" / "rampbias.toml"
-BENCH   = ROOT / "benches" / "flatness.sp"
+CONFIG  = ROOT / "signoff" / "rampbias.toml"
+BENCHES = ROOT / "benches"
 BUILD   = ROOT / "build" / "studies" / "sink_first_point"
 COMMAND = ".venv/bin/python studies/sink_first_point/study.py"
 KIT     = "sky130A/libs.tech/combined"
 JOBS    = 2
+INCLUDE = ".include $ROOT/build/netlist/bench_bias.spice"
 
 # ---------------------------------------------------------------------------
-# Corners and limits
+# Corners and rows
 # ---------------------------------------------------------------------------
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -42,62 +45,92 @@ TEMPS     = (-40, 27, 125)
 CORNERS   = {f"{process}_{'m40' if temp < 0 else temp}": (process, temp)
              for process in PROCESSES for temp in TEMPS}
 NAMES     = {value: name for name, value in CORNERS.items()}
-HOT       = [name for name, (_, temp) in CORNERS.items() if temp == 125]
+TELLING   = ("ss_125", "ff_125", "tt_27", "ss_m40", "sf_m40")
+VDD_V     = 1.2
 
-FLATNESS_LIMIT_PCT = 1.0
-RATIO_LIMIT_PCT    = 5.0
-VCAP_MID_V         = 0.65
-VCAP_KNEE_V        = 0.4
-AC_FREQUENCY_HZ    = 100e3
+ROW_NAMES = ("ramp_flatness", "ramp_slope", "ramp_repeat", "output_share", "output_line",
+             "output_to_ramp", "output_to_output")
+BENCH_FIGURES = {
+    "flatness":   ("ramp_change_pct", "rout_mohm", "iramp_ua"),
+    "ramp":       ("repeat_err_mv", "zero_err_mv", "slope_change_pct", "icap_ua"),
+    "compliance": ("ratio_pct", "line_pct_per_v"),
+    "coupling":   ("rise_err_mv", "fall_err_mv", "ramp_err_mv", "output_dev_pct"),
+}
+
+
+@dataclass(frozen=True)
+class Row:
+    name:    str
+    bench:   str
+    figure:  str
+    limit:   float
+    unit:    str
+    kind:    str
+
+
+def load_rows():
+    """The rows of the sign-off configuration that this study judges, with their limits."""
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    found  = {entry["name"]: entry for entry in config.get("spec", []) + limits.get("spec", [])}
+    rows   = []
+    for name in ROW_NAMES:
+        if name not in found:
+            raise StudyError(f"{CONFIG}: row {name} is missing")
+        entry = found[name]
+        bench, figure = entry["figure"].split(".")
+        if figure not in BENCH_FIGURES.get(bench, ()):
+            raise StudyError(f"row {name}: figure {entry['figure']} is not one that the study reads")
+        kind = ("stretch" if entry.get("stretch") else
+                "specification" if name in {row["name"] for row in limits.get("spec", [])} else "project")
+        rows.append(Row(name, bench, figure, float(entry["max"]), entry["unit"], kind))
+    return rows
+
 
 # ---------------------------------------------------------------------------
 # Candidates
 # ---------------------------------------------------------------------------
 
-UNIT_AREA_UM2   = 21.0
-UNIT_LENGTHS    = (12.5, 13.0, 13.5, 14.0)
-CASC_LENGTH     = 1.0
-CASC_WIDTHS     = (10.0, 20.0, 40.0, 80.0, 160.0)
-CASC_LENGTHS    = (0.5, 1.5)
-SHIFTS          = tuple(round(0.01 * k, 2) for k in range(-4, 13))
-
-# gm/ID window at 125 C
-GM_ID_TARGET    = 8.0
-GM_ID_BAND      = 0.2
-GM_ID_CEILING   = 8.4
-
-# A doubling of the cascode must buy this much worst-corner flatness, because
-# its channel capacitance on the ramp node doubles with it.
-DOUBLING_GAIN_PCT = 0.05
-
-CAP_FINGER_W    = 5.0
-CAP_FINGER_L    = 5.0
-SHARE_TARGET_MV = 0.1
-
-# The scan renders two capacitor fingers, because the capacitor carries no DC
-# current and a hundred fingers double the run time. The study checks this.
-SCAN_FINGERS    = 2
+RAMP_CAP_F    = 100e-15
+PORT_HZ       = 50e6
+LINE_HZ       = 100e3
+VCAP_MID_V    = 0.65
+VCAP_KNEE_V   = 0.4
+HEADROOM_V    = (0.30, 0.35, 0.40)
+PORT_V        = (0.300, 0.325, 0.350, 0.375, 0.400, 0.425, 0.450, 0.475, 0.500,
+                 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
+SCAN_CORNERS  = ("ss_125", "ff_125", "tt_27", "ss_m40", "sf_m40", "fs_m40")
+SLOPE_EDGES   = (0.95, 0.85, 0.75, 0.65, 0.55, 0.45, 0.35)
+SLOPE_MIDDLE  = (0.70, 0.60)
+COARSE_SHIFTS = tuple(round(0.02 + 0.04 * k, 2) for k in range(8))
 
 
 @dataclass(frozen=True)
-class Sizes:
-    unit_w:      float
-    unit_l:      float
-    casc_w:      float
-    casc_l:      float
-    cap_w:       float
-    cap_l:       float
-    cap_fingers: int
+class Candidate:
+    casc_w:         float
+    casc_l:         float
+    output_casc_w:  float
+    shift:          float
+    casc_fingers:   int
+    output_fingers: int
+
+    @property
+    def size_tag(self):
+        return (f"c{self.casc_w:g}x{self.casc_l:g}_o{self.output_casc_w:g}"
+                f"_f{self.casc_fingers}x{self.output_fingers}")
 
     @property
     def tag(self):
-        return (f"u{self.unit_w:g}x{self.unit_l:g}_c{self.casc_w:g}x{self.casc_l:g}"
-                f"_k{self.cap_fingers}")
+        return f"{self.size_tag}_s{self.shift:g}"
+
+    def values(self):
+        return {"casc_w": self.casc_w, "casc_l": self.casc_l, "output_casc_w": self.output_casc_w,
+                "vcasc_shift_v": self.shift, "casc_cap_fingers": self.casc_fingers,
+                "output_casc_cap_fingers": self.output_fingers}
 
 
-PROVISIONAL       = Sizes(unit_w=1.5, unit_l=14.0, casc_w=8.0, casc_l=1.0,
-                          cap_w=5.0, cap_l=5.0, cap_fingers=100)
-PROVISIONAL_SHIFT = 0.23
+FIRST_ROUND = Candidate(casc_w=40.0, casc_l=1.0, output_casc_w=20.0, shift=0.04,
+                        casc_fingers=40, output_fingers=60)
 
 
 class StudyError(RuntimeError):
@@ -110,12 +143,13 @@ class StudyError(RuntimeError):
 
 @dataclass(frozen=True)
 class Run:
-    stage:   str
-    sizes:   Sizes
-    process: str
-    temps:   tuple
-    shifts:  tuple
-    deck:    str = "scan"
+    stage:     str
+    candidate: Candidate
+    deck:      str
+    process:   str
+    temps:     tuple
+    shifts:    tuple = ()
+    gate:      int   = None
 
     @property
     def corners(self):
@@ -123,143 +157,176 @@ class Run:
 
     @property
     def folder(self):
-        leaf = self.process if self.deck == "scan" else f"{self.corners[0]}.{self.deck}"
-        return BUILD / self.stage / self.sizes.tag / leaf
+        if self.deck == "scan":
+            bare = "" if self.gate is None else f"_k{self.gate}"
+            return BUILD / self.stage / (self.candidate.size_tag + bare) / self.process
+        return BUILD / self.stage / self.candidate.tag / f"{self.corners[0]}.{self.deck}"
 
     @property
     def name(self):
         return str(self.folder.relative_to(BUILD))
 
 
-def scan_runs(stage, sizes, shifts):
-    """One run per process, its three temperatures inside."""
-    return [Run(stage, sizes, process, TEMPS, tuple(shifts)) for process in PROCESSES]
+def scan_runs(stage, candidate, shifts, corners=tuple(CORNERS), gate=None):
+    """One run per process, its corners' temperatures and every shift inside."""
+    runs = []
+    for process in PROCESSES:
+        temps = tuple(temp for temp in TEMPS if NAMES[(process, temp)] in corners)
+        if temps:
+            runs.append(Run(stage, candidate, "scan", process, temps, tuple(shifts), gate))
+    return runs
 
 
-def bench_runs(stage, sizes, shift):
-    return [Run(stage, sizes, process, (temp,), (shift,), deck="bench")
-            for process, temp in CORNERS.values()]
+def bench_runs(stage, candidate, benches, corners):
+    return [Run(stage, candidate, bench, CORNERS[corner][0], (CORNERS[corner][1],))
+            for corner in corners for bench in benches]
 
 
-def design_point(base, sizes):
+def design_point(base, candidate, gate_fingers=None):
     point = copy.deepcopy(base)
-    point["rampsink"].update(asdict(sizes))
-    if sizes.cap_fingers > 0:
-        spec.check(point, f"point {sizes.tag}")
+    point["rampsink"].update(candidate.values())
+    if gate_fingers is not None:
+        point["rampsink"]["cap_fingers"] = gate_fingers
+    if point["rampsink"]["cap_fingers"] > 0:
+        spec.check(point, f"point {candidate.tag}")
     return point
 
 
-def bench_parts(text):
-    """The bench's netlist without its control block, and its sweep line."""
+def with_local_bias(text, where):
+    """The bench with its bias include pointed at the run folder's own file."""
+    lines = [line for line in text.splitlines() if line.strip() == INCLUDE]
+    if len(lines) != 1:
+        raise StudyError(f"{where}: expected one line `{INCLUDE}`, found {len(lines)}")
+    return text.replace(INCLUDE, ".include bench_bias.spice")
+
+
+def bench_circuit(text, where):
+    """The bench's netlist without its control block, and its one `dc Vramp` sweep."""
     control = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not control:
-        raise StudyError(f"{BENCH}: no .control block")
+        raise StudyError(f"{where}: no .control block")
     sweeps = re.findall(r"^dc\s+vramp\s.*$", control.group(1), re.MULTILINE | re.IGNORECASE)
     if len(sweeps) != 1:
-        raise StudyError(f"{BENCH}: expected one `dc Vramp` sweep, found {len(sweeps)}")
+        raise StudyError(f"{where}: expected one `dc Vramp` sweep, found {len(sweeps)}")
     circuit = text[:control.start()] + text[control.end():]
     circuit = re.sub(r"^\.end\s*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
     return circuit.strip() + "\n", sweeps[0].strip()
 
 
-def bench_shift(text):
-    values = re.findall(r"^\.param\s+vcasc_shift\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if len(values) != 1:
-        raise StudyError(f"{BENCH}: expected one `.param vcasc_shift` line")
-    return measure.number(values[0], f"{BENCH}: vcasc_shift")
-
-
-def with_shift(text, shift):
-    pattern = r"^\.param\s+vcasc_shift\s*=.*$"
-    if len(re.findall(pattern, text, re.MULTILINE | re.IGNORECASE)) != 1:
-        raise StudyError(f"{BENCH}: expected one `.param vcasc_shift` line")
-    return re.sub(pattern, f".param vcasc_shift = {shift}", text, flags=re.MULTILINE | re.IGNORECASE)
-
-
 def probes(point):
-    """ngspice paths of the first sink, output and cascode devices, and the sink's drain node."""
-    devices = cells.rampsink_devices(point)
-    first   = {role: next(device for device in devices if device.role == role)
-               for role in ("ramp", "out1", "cascode")}
-    paths   = {role: f"m.xdut.{device.name.lower()}.m{device.subckt}" for role, device in first.items()}
-    return paths["ramp"], paths["out1"], paths["cascode"], f"xdut.{first['ramp'].drain}"
+    """ngspice paths of the first sink unit and of the ramp cascode, and the sink's drain node."""
+    sink, cascode = "xsink1", "xcasc"
+    model = "msky130_fd_pr__" + point["rampsink"]["unit_device"]
+    casc  = "msky130_fd_pr__" + point["rampsink"]["casc_device"]
+    return f"m.xdut.{sink}.{model}", f"m.xdut.{cascode}.{casc}", "xdut.sink"
 
 
-def write_run(run, base, bench_text, templates):
-    point   = design_point(base, run.sizes)
-    library = Path(os.environ["PDK_ROOT"]) / KIT / "sky130.lib.spice"
-    title   = f"sink_first_point {run.deck} : {run.sizes.tag} at {', '.join(run.corners)}"
+def run_files(run, base, texts, templates):
+    point   = design_point(base, run.candidate, run.gate)
+    kit     = Path(os.environ["PDK_ROOT"]) / KIT
+    title   = f"sink_first_point {run.deck} : {run.candidate.tag} at {', '.join(run.corners)}"
 
-    if run.deck == "bench":
-        deck = templates.get_template("bench.sp.j2").render(
-            title=title, library=library, process=run.process, temp=run.temps[0],
-            bench=with_shift(bench_text, run.shifts[0]))
-    else:
-        circuit, sweep = bench_parts(bench_text)
-        sink, output, cascode, node_x = probes(point)
+    if run.deck == "scan":
+        circuit, sweep = bench_circuit(texts["flatness"], "flatness.sp")
+        sink, cascode, node_x = probes(point)
         deck = templates.get_template("scan.sp.j2").render(
-            title=title, library=library, process=run.process, temps=run.temps,
-            corners=run.corners, bench=with_shift(circuit, run.shifts[0]), sweep=sweep,
-            shifts=run.shifts, sink=sink, output=output, cascode=cascode, node_x=node_x,
-            frequency=f"{AC_FREQUENCY_HZ:g}", vcap_low=point["ramp"]["vcap_min_v"],
-            vcap_mid=VCAP_MID_V, vcap_high=point["ramp"]["vcap_max_v"])
+            title=title, library=kit / "sky130.lib.spice", process=run.process, temps=run.temps,
+            vdd=VDD_V, corners=run.corners, bench=circuit, sweep=sweep, shifts=run.shifts,
+            sink=sink, cascode=cascode, node_x=node_x, vcap_mid=VCAP_MID_V,
+            headroom=HEADROOM_V, port=PORT_V, frequency=f"{PORT_HZ:g}", line_frequency=f"{LINE_HZ:g}")
+    else:
+        deck = templates.get_template("bench.sp.j2").render(
+            title=title, library=kit / "sky130.lib.spice", process=run.process, temp=run.temps[0],
+            vdd=VDD_V, bench=texts[run.deck])
 
-    if run.folder.exists():
-        shutil.rmtree(run.folder)
-    run.folder.mkdir(parents=True)
-    spinit = (Path(os.environ["PDK_ROOT"]) / KIT / "spinit").read_text()
-    (run.folder / ".spiceinit").write_text(spinit.rstrip("\n") + "\nset num_threads=1\n")
-    (run.folder / "rampsink.spice").write_text(
-        netlist.rampsink(point, source=f"studies/sink_first_point ({run.sizes.tag})"))
-    (run.folder / "run.sp").write_text(deck)
+    files = {
+        ".spiceinit":       (kit / "spinit").read_text().rstrip("\n") + "\nset num_threads=1\nset norefvalue\n",
+        "rampsink.spice":   netlist.rampsink(point, source=f"studies/sink_first_point ({run.candidate.tag})"),
+        "bench_bias.spice": netlist.bench_bias(point, source=f"studies/sink_first_point ({run.candidate.tag})"),
+        "run.sp":           deck,
+    }
+    return files
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-SCAN_FIGURES  = ("gm_sink", "id_sink", "id_out", "vgs", "vx_mid", "yline", "vx_low", "vds_casc",
-                 "vdsat_sink", "vdsat_casc", "yramp_low", "yramp_high")
-BENCH_FIGURES = ("ramp_change_pct", "rout_mohm", "iramp_ua")
+def same_inputs(folder, files):
+    """A finished run whose every input file matches, for --reuse."""
+    if not (folder / "run.log").is_file() or not (folder / "done").is_file():
+        return False
+    return all((folder / name).is_file() and (folder / name).read_text() == text for name, text in files.items())
 
 
-def execute(run, base, bench_text, templates):
+def execute(run, base, texts, templates, reuse):
     """Figures of every corner of the run, keyed by corner."""
-    write_run(run, base, bench_text, templates)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + ("\n" + result.stderr if result.stderr else "")
-    (run.folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise StudyError(f"{run.name}: ngspice exited with {result.returncode} (see {run.folder}/run.log)")
+    files = run_files(run, base, texts, templates)
+    if not (reuse and same_inputs(run.folder, files)):
+        if run.folder.exists():
+            shutil.rmtree(run.folder)
+        run.folder.mkdir(parents=True)
+        for name, text in files.items():
+            (run.folder / name).write_text(text)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, env=environment,
+                                capture_output=True, text=True)
+        log = result.stdout + ("\n" + result.stderr if result.stderr else "")
+        (run.folder / "run.log").write_text(log)
+        (run.folder / "stdout.txt").write_text(result.stdout)
+        if result.returncode != 0:
+            raise StudyError(f"{run.name}: ngspice exited with {result.returncode} (see {run.folder}/run.log)")
+        (run.folder / "done").write_text("")
+    log    = (run.folder / "run.log").read_text()
+    stdout = (run.folder / "stdout.txt").read_text()
     measure.check_log(log, run.name)
 
-    if run.deck == "bench":
-        return {run.corners[0]: measure.read_figures(result.stdout, BENCH_FIGURES, run.name)}
+    if run.deck == "ramp":
+        figures = measure.read_figures(stdout, BENCH_FIGURES[run.deck], run.name)
+        figures["steady_ns"] = 1e9 * measure.read_measure(stdout, "s_time", run.name)
+        return {run.corners[0]: figures}
+    if run.deck != "scan":
+        return {run.corners[0]: measure.read_figures(stdout, BENCH_FIGURES[run.deck], run.name)}
+    return scan_figures(run, stdout)
 
-    names   = [f"{corner}.s{k}.{figure}" for corner in run.corners
-               for k in range(len(run.shifts)) for figure in SCAN_FIGURES]
-    printed = measure.read_figures(result.stdout, names, run.name)
+
+SCAN_FIGURES     = ("gm_sink", "id_sink", "vgs", "vcasc", "yline")
+HEADROOM_FIGURES = ("vx", "vdsat_sink", "vdsat_casc", "vgs_casc", "vth_casc")
+
+
+def scan_figures(run, stdout):
+    names = []
+    for corner in run.corners:
+        for k in range(len(run.shifts)):
+            tag = f"{corner}.s{k}"
+            names += [f"{tag}.{figure}" for figure in SCAN_FIGURES]
+            names += [f"{tag}.h{h}.{figure}" for h in range(len(HEADROOM_V)) for figure in HEADROOM_FIGURES]
+            names += [f"{tag}.y{p}" for p in range(len(PORT_V))]
+    printed = measure.read_figures(stdout, names, run.name)
+
     figures = {}
     for corner in run.corners:
         rows = []
         for k, shift in enumerate(run.shifts):
-            row   = {figure: printed[f"{corner}.s{k}.{figure}"] for figure in SCAN_FIGURES}
-            curve = measure.read_curve(run.folder / f"{corner}.s{k}.txt", ("iramp", "vx"), run.name)
+            tag   = f"{corner}.s{k}"
+            row   = {figure: printed[f"{tag}.{figure}"] for figure in SCAN_FIGURES}
+            curve = measure.read_curve(run.folder / f"{tag}.txt", ("iramp", "vx"), run.name)
             vcap, current = curve["scale"], curve["iramp"]
+            port  = [measure.capacitance_f(printed[f"{tag}.y{p}"], PORT_HZ) for p in range(len(PORT_V))]
             middle = measure.interpolate(vcap, current, 0.8) - measure.interpolate(vcap, current, 0.5)
             row.update(
                 shift        = shift,
                 gm_id        = measure.gm_over_id(row["gm_sink"], row["id_sink"]),
-                ratio_pct    = measure.ratio_error_pct(row["id_out"], row["id_sink"]),
-                cline        = measure.capacitance_f(row["yline"], AC_FREQUENCY_HZ),
-                cramp_low    = measure.capacitance_f(row["yramp_low"], AC_FREQUENCY_HZ),
-                cramp_high   = measure.capacitance_f(row["yramp_high"], AC_FREQUENCY_HZ),
                 flatness_pct = measure.flatness_pct(vcap, current, VCAP_MID_V),
                 low_end_pct  = measure.change_pct(vcap, current, vcap[0], VCAP_KNEE_V, VCAP_MID_V),
                 upper_pct    = measure.change_pct(vcap, current, VCAP_KNEE_V, vcap[-1], VCAP_MID_V),
                 rout_mohm    = 0.3 / middle / 1e6 if middle > 0 else math.inf,
+                cline        = measure.capacitance_f(row["yline"], LINE_HZ),
+                port_f       = port,
+                slope_pct    = measure.quasi_static_slope_pct(vcap, current, list(PORT_V), port, RAMP_CAP_F,
+                                                              SLOPE_EDGES, SLOPE_MIDDLE),
+                headroom     = [{figure: printed[f"{tag}.h{h}.{figure}"] for figure in HEADROOM_FIGURES}
+                                for h in range(len(HEADROOM_V))],
                 vx_high      = curve["vx"][-1],
             )
             rows.append(row)
@@ -267,19 +334,19 @@ def execute(run, base, bench_text, templates):
     return figures
 
 
-def execute_all(runs, base, bench_text, templates):
-    """Results keyed by (sizes, corner); a failed run stops the batch."""
-    keys = [(run.sizes, corner, run.deck) for run in runs for corner in run.corners]
+def execute_all(runs, base, texts, templates, reuse):
+    """Results keyed by (candidate, corner, deck, gate); a failed run stops the batch."""
+    keys = [(run.candidate, corner, run.deck, run.gate) for run in runs for corner in run.corners]
     if len(set(keys)) != len(keys):
-        raise StudyError("two runs of one batch share a point and a corner")
+        raise StudyError("two runs of one batch share a point, a corner and a deck")
     print(f"  {len(runs)} runs, {JOBS} at a time", flush=True)
     pool    = ThreadPoolExecutor(max_workers=JOBS)
-    futures = [pool.submit(execute, run, base, bench_text, templates) for run in runs]
+    futures = [pool.submit(execute, run, base, texts, templates, reuse) for run in runs]
     results = {}
     try:
         for run, future in zip(runs, futures):
             for corner, figures in future.result().items():
-                results[(run.sizes, corner)] = figures
+                results[(run.candidate, corner, run.deck, run.gate)] = figures
             print(f"  done {run.name}", flush=True)
     except Exception:
         pool.shutdown(wait=True, cancel_futures=True)
@@ -297,83 +364,80 @@ def preflight():
         path = Path(os.environ["PDK_ROOT"]) / KIT / name
         if not path.is_file():
             raise StudyError(f"{path} is missing")
-    if not BENCH.is_file():
-        raise StudyError(f"{BENCH} is missing")
+    for bench in BENCH_FIGURES:
+        if not (BENCHES / f"{bench}.sp").is_file():
+            raise StudyError(f"{BENCHES / bench}.sp is missing")
 
 
 # ---------------------------------------------------------------------------
 # Picks
 # ---------------------------------------------------------------------------
 
-def per_corner(results, sizes, k, figure):
-    return {corner: results[(sizes, corner)][k][figure] for corner in CORNERS}
+SCAN_SIZES = ((0.5, 1.0), (0.5, 2.0), (0.5, 4.0), (0.5, 8.0), (0.5, 12.0), (0.5, 16.0),
+              (0.75, 1.5), (0.75, 3.0), (0.75, 6.0), (0.75, 12.0),
+              (1.0, 1.0), (1.0, 2.0), (1.0, 4.0), (1.0, 8.0), (1.0, 16.0), (1.0, 40.0))
+
+# The flatness row is held with 0.1 point of margin, because the schematic
+# has no junction or wiring capacitance and the bias branch will not hold
+# the shift exactly.
+FLATNESS_CEILING_PCT = 0.90
+FRONTIER_PCT         = (0.80, 0.85, 0.90, 0.95, 1.00, math.inf)
+FINE_STEPS           = (-0.03, -0.02, -0.01, 0.01, 0.02, 0.03)
+BENCH_PICKS          = 3
+
+# finger ladders, and what a smaller count may give away against the best
+CASC_FINGERS         = (4, 10, 20, 40)
+OUTPUT_FINGERS       = (4, 10, 20, 40, 60)
+SLOPE_TOLERANCE_PCT  = 0.05
+REPEAT_TOLERANCE_MV  = 0.05
+DEVIATION_TOLERANCE  = 0.05
+COUPLING_TOLERANCE   = 0.05
 
 
-def worst_flatness(results, sizes, k):
-    return measure.worst(per_corner(results, sizes, k, "flatness_pct"))
+def scan_points(results):
+    """Scan rows keyed by (size tag, shift), then by corner."""
+    points = {}
+    for (candidate, corner, deck, gate), rows in results.items():
+        if deck == "scan" and gate is None:
+            for row in rows:
+                points.setdefault((candidate.size_tag, row["shift"]), {})[corner] = row
+    return points
 
 
-def worst_ratio(results, sizes, k):
-    ratio = per_corner(results, sizes, k, "ratio_pct")
-    return measure.worst({corner: abs(value) for corner, value in ratio.items()})
+def summary(corners_rows, corners):
+    flat  = {corner: corners_rows[corner]["flatness_pct"] for corner in corners}
+    slope = {corner: corners_rows[corner]["slope_pct"] for corner in corners}
+    return {"flatness": measure.worst(flat), "slope": measure.worst(slope)}
 
 
-def best_shift(results, sizes, shifts):
-    """Index of the shift with the least worst-corner flatness among those that hold the
-    branch ratio; without such a shift, the least flatness."""
-    worst_by_shift = {k: worst_flatness(results, sizes, k)[1] for k in range(len(shifts))}
-    holding = {k: value for k, value in worst_by_shift.items()
-               if measure.meets(worst_ratio(results, sizes, k)[1], RATIO_LIMIT_PCT)}
-    return measure.least(holding or worst_by_shift)[0]
+def best_shift(points, tag, ceiling, corners=SCAN_CORNERS):
+    """The shift of one size with the least worst estimated slope whose worst flatness holds ceiling."""
+    shifts = {shift: summary(rows, corners) for (size, shift), rows in points.items() if size == tag}
+    slopes = {shift: value["slope"][1] for shift, value in shifts.items()}
+    flats  = {shift: value["flatness"][1] for shift, value in shifts.items()}
+    if not any(measure.meets(value, ceiling) for value in flats.values()):
+        return None
+    return measure.least_holding(slopes, flats, ceiling)[0]
 
 
-def in_window(gm_id):
-    near    = abs(gm_id["tt_125"] - GM_ID_TARGET) <= GM_ID_BAND
-    ceiling = measure.worst({corner: gm_id[corner] for corner in HOT})[1] <= GM_ID_CEILING
-    return near and ceiling
+def frontier(points, ceiling, corners=SCAN_CORNERS):
+    """The scan point with the least worst estimated slope whose worst flatness holds ceiling."""
+    slopes = {key: summary(rows, corners)["slope"][1] for key, rows in points.items()}
+    flats  = {key: summary(rows, corners)["flatness"][1] for key, rows in points.items()}
+    return measure.least_holding(slopes, flats, ceiling)
 
 
-def summarise(results, sizes, k, shift):
-    corner, value = worst_flatness(results, sizes, k)
-    gm_id = per_corner(results, sizes, k, "gm_id")
-    ratio = worst_ratio(results, sizes, k)
-    return {
-        "sizes":          asdict(sizes),
-        "tag":            sizes.tag,
-        "shift_v":        shift,
-        "worst_pct":      value,
-        "worst_corner":   corner,
-        "least_pct":      measure.least(per_corner(results, sizes, k, "flatness_pct"))[1],
-        "gm_id":          gm_id,
-        "in_window":      in_window(gm_id),
-        "ratio_worst":    ratio,
-        "ratio_holds":    measure.meets(ratio[1], RATIO_LIMIT_PCT),
-        "vx_low_least":   measure.least(per_corner(results, sizes, k, "vx_low")),
-        "vds_casc_least": measure.least(per_corner(results, sizes, k, "vds_casc")),
-        "cramp_low_most": measure.worst(per_corner(results, sizes, k, "cramp_low")),
-    }
+def bench_worst(results, candidate, bench, figure, corners):
+    return measure.worst({corner: results[(candidate, corner, bench, None)][figure] for corner in corners})
 
 
-def pick_cascode(summaries):
-    """Widens the cascode at CASC_LENGTH while each doubling buys DOUBLING_GAIN_PCT."""
-    ladder = {summary["sizes"]["casc_w"]: summary for summary in summaries
-              if summary["sizes"]["casc_l"] == CASC_LENGTH}
-    if not ladder:
-        raise StudyError(f"no cascode of length {CASC_LENGTH} um was run")
-    width, _ = measure.widen({width: summary["worst_pct"] for width, summary in ladder.items()},
-                             DOUBLING_GAIN_PCT)
-    return ladder[width]
-
-
-def finger_count(gm_id, per_finger_f, span_v):
-    """Even count that holds the kT/C share at every hot corner with the least finger C."""
-    needed = {corner: measure.cap_for_share_f(gm_id[corner], span_v, CORNERS[corner][1], SHARE_TARGET_MV)
-              for corner in HOT}
-    corner, smallest = measure.least(per_finger_f)
-    if smallest <= 0:
-        raise StudyError(f"the capacitor reads {smallest} F per finger at {corner}")
-    count = math.ceil(measure.worst(needed)[1] / smallest)
-    return count + count % 2, needed
+def fewest_fingers(ladder, figures, tolerances):
+    """The least count whose every figure lies within its tolerance of the best count's."""
+    best = {name: min(figures[count][name] for count in ladder) for name in tolerances}
+    for count in sorted(ladder):
+        if all(figures[count][name] <= best[name] + tolerance for name, tolerance in tolerances.items()):
+            return count
+    raise StudyError("no finger count lies within tolerance of the best figures")
 
 
 # ---------------------------------------------------------------------------
@@ -384,91 +448,68 @@ def decimal(value, digits=3):
     return f"{value:.{digits}f}"
 
 
-def size_text(w, l):
-    return f"{w:g}/{l:g}"
-
-
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines)
 
 
-def corner_table(rows, bench=None, caps=None, shares=None):
-    header = ["Corner", "gm/ID", "V_GS (V)", "V_x at 0.3 V (V)", "V_x - V_dsat (V)",
-              "V_DS,casc at 0.3 V (V)", "V_x at 1.0 V (V)", "0.3 to 0.4 V (%)",
-              "0.4 to 1.0 V (%)", "R_out (Mohm)", "Flatness (%)", "Branch ratio (%)",
-              "C_ramp at 0.3 V (fF)", "C_ramp at 1.0 V (fF)"]
-    if bench:
-        header.append("Bench (%)")
-    if caps:
-        header += ["C_cap (pF)", "kT/C share (mV)"]
-    lines = []
-    for corner in CORNERS:
-        row  = rows[corner]
-        line = [corner, decimal(row["gm_id"], 2), decimal(row["vgs"]), decimal(row["vx_low"]),
-                decimal(row["vx_low"] - row["vdsat_sink"]), decimal(row["vds_casc"]), decimal(row["vx_high"]),
-                decimal(row["low_end_pct"]), decimal(row["upper_pct"]), decimal(row["rout_mohm"], 0),
-                decimal(row["flatness_pct"]), decimal(row["ratio_pct"], 2), decimal(row["cramp_low"] * 1e15, 0),
-                decimal(row["cramp_high"] * 1e15, 1)]
-        if bench:
-            line.append(decimal(bench[corner]["ramp_change_pct"]))
-        if caps:
-            line += [decimal(caps[corner] * 1e12, 2), decimal(shares[corner])]
-        lines.append(line)
-    return table(header, lines)
+def size_text(candidate):
+    return f"{candidate.casc_w:g}/{candidate.casc_l:g}"
 
 
-def scan_table(summaries):
-    header = ["Unit W/L (um)", "Cascode W/L (um)", "Shift (V)", "Worst flatness (%)", "Corner",
-              "Least (%)", "gm/ID tt_125", "gm/ID 125 C", "gm/ID tt_m40", "Least V_x (V)",
-              "Least V_DS,casc (V)", "Worst branch ratio (%)", "Most C_ramp at 0.3 V (fF)"]
-    lines = []
-    for summary in summaries:
-        sizes = summary["sizes"]
-        gm_id = summary["gm_id"]
-        hot   = [gm_id[corner] for corner in HOT]
-        lines.append([size_text(sizes["unit_w"], sizes["unit_l"]), size_text(sizes["casc_w"], sizes["casc_l"]),
-                      decimal(summary["shift_v"], 2), decimal(summary["worst_pct"]), summary["worst_corner"],
-                      decimal(summary["least_pct"]), decimal(gm_id["tt_125"], 2),
-                      f"{min(hot):.2f} to {max(hot):.2f}", decimal(gm_id["tt_m40"], 2),
-                      decimal(summary["vx_low_least"][1]), decimal(summary["vds_casc_least"][1]),
-                      decimal(summary["ratio_worst"][1], 2), decimal(summary["cramp_low_most"][1] * 1e15, 0)])
-    return table(header, lines)
-
-
-def unit_table(results, picks):
-    header = ["Unit W/L (um)", "Cascode (um), shift (V)"] + list(CORNERS)
+def scan_section(points, sizes):
+    header = ["Cascode W/L (um)", "Shift (V)", "Worst flatness (%)", "Corner", "Worst slope estimate (%)",
+              "Corner"] + [f"{corner} (%)" for corner in SCAN_CORNERS]
     lines  = []
-    for figure, digits in (("gm_id", 2), ("vgs", 3)):
-        for pick in picks:
-            sizes = Sizes(**pick["sizes"])
-            k     = SHIFTS.index(pick["shift_v"])
-            lines.append([f"{size_text(sizes.unit_w, sizes.unit_l)} ({'gm/ID' if figure == 'gm_id' else 'V_GS'})",
-                          f"{size_text(sizes.casc_w, sizes.casc_l)}, {pick['shift_v']:.2f}"]
-                         + [decimal(value, digits) for value in per_corner(results, sizes, k, figure).values()])
+    for candidate in sizes:
+        for (tag, shift) in sorted(key for key in points if key[0] == candidate.size_tag):
+            rows  = points[(tag, shift)]
+            value = summary(rows, SCAN_CORNERS)
+            lines.append([size_text(candidate), decimal(shift, 2), decimal(value["flatness"][1]),
+                          value["flatness"][0], decimal(value["slope"][1], 2), value["slope"][0]]
+                         + [f"{rows[corner]['flatness_pct']:.3f} / {rows[corner]['slope_pct']:.2f}"
+                            for corner in SCAN_CORNERS])
     return table(header, lines)
 
 
-def shift_table(results, sizes):
-    header = ["Shift (V)", "Worst flatness (%)", "Corner", "Least V_x at 0.3 V (V)",
-              "Least V_DS,casc at 0.3 V (V)", "Worst branch ratio (%)", "Corner"]
+def headroom_section(points, keys, corner):
+    header = ["Cascode W/L (um)", "Shift (V)", "V_cap (V)", "V_x (V)", "Sink V_dsat (V)", "V_x - V_dsat (V)",
+              "Cascode V_DS (V)", "Cascode V_dsat (V)", "Cascode V_GS - V_th (V)", "C_port (fF)"]
     lines  = []
-    for k, shift in enumerate(SHIFTS):
-        corner, value = worst_flatness(results, sizes, k)
-        ratio_corner, ratio = worst_ratio(results, sizes, k)
-        lines.append([decimal(shift, 2), decimal(value), corner,
-                      decimal(measure.least(per_corner(results, sizes, k, "vx_low"))[1]),
-                      decimal(measure.least(per_corner(results, sizes, k, "vds_casc"))[1]),
-                      decimal(ratio, 2), ratio_corner])
+    for label, tag, shift in keys:
+        row = points[(tag, shift)][corner]
+        for h, vcap in enumerate(HEADROOM_V):
+            room = row["headroom"][h]
+            port = row["port_f"][PORT_V.index(vcap)]
+            lines.append([label, decimal(shift, 2), decimal(vcap, 2), decimal(room["vx"]),
+                          decimal(room["vdsat_sink"]), decimal(room["vx"] - room["vdsat_sink"]),
+                          decimal(vcap - room["vx"]), decimal(room["vdsat_casc"]),
+                          decimal(room["vgs_casc"] - room["vth_casc"]), decimal(port * 1e15, 1)])
     return table(header, lines)
 
 
-def capacitor_table(per_finger, needed, fingers, caps):
-    header = ["Corner", "C per finger (fF)", "C needed for 0.1 mV (pF)", f"C of {fingers} fingers (pF)"]
-    lines  = [[corner, decimal(per_finger[corner] * 1e15, 1),
-               decimal(needed[corner] * 1e12, 2) if corner in needed else "",
-               decimal(caps[corner] * 1e12, 2)] for corner in CORNERS]
+TABLE_FIGURES = dict(BENCH_FIGURES, ramp=BENCH_FIGURES["ramp"] + ("steady_ns",))
+
+
+def bench_section(results, candidates, benches, corners):
+    header = ["Point", "Corner"] + [f"{bench}.{figure}" for bench in benches for figure in TABLE_FIGURES[bench]]
+    lines  = []
+    for label, candidate in candidates:
+        for corner in corners:
+            lines.append([label, corner] + [decimal(results[(candidate, corner, bench, None)][figure])
+                                            for bench in benches for figure in TABLE_FIGURES[bench]])
+    return table(header, lines)
+
+
+def rows_section(results, rows, candidates, corners):
+    header = ["Row", "Kind", "Limit"] + [f"{label} worst" for label, _ in candidates] + \
+             [f"{label} corner" for label, _ in candidates]
+    lines  = []
+    for row in rows:
+        worsts = [bench_worst(results, candidate, row.bench, row.figure, corners) for _, candidate in candidates]
+        lines.append([row.name, row.kind, f"{row.limit:g} {row.unit}"]
+                     + [decimal(value) for _, value in worsts] + [corner for corner, _ in worsts])
     return table(header, lines)
 
 
@@ -476,162 +517,245 @@ def capacitor_table(per_finger, needed, fingers, caps):
 # Study
 # ---------------------------------------------------------------------------
 
-def main():
-    preflight()
-    if BUILD.exists():
-        shutil.rmtree(BUILD)
-    BUILD.mkdir(parents=True)
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sizes of the cell rampsink")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep finished runs whose input files are unchanged")
+    args = parser.parse_args(argv)
 
-    base       = spec.load(POINT)
-    span_v     = base["ramp"]["span_v"]
-    bench_text = BENCH.read_text()
-    templates  = jinja2.Environment(loader=jinja2.FileSystemLoader(STUDY / "decks"),
-                                    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    preflight()
+    if BUILD.exists() and not args.reuse:
+        shutil.rmtree(BUILD)
+    BUILD.mkdir(parents=True, exist_ok=True)
+
+    rows  = load_rows()
+    base  = spec.load(POINT)
+    texts = {bench: with_local_bias((BENCHES / f"{bench}.sp").read_text(), f"{bench}.sp")
+             for bench in BENCH_FIGURES}
+    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(STUDY / "decks"),
+                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    results = {}
 
     def runner(runs):
-        return execute_all(runs, base, bench_text, templates)
+        """Runs what no earlier stage ran; every result lands in one table."""
+        fresh = [run for run in runs
+                 if any((run.candidate, corner, run.deck, run.gate) not in results for corner in run.corners)]
+        if fresh:
+            results.update(execute_all(fresh, base, texts, templates, args.reuse))
 
-    # provisional point
-    print("provisional point", flush=True)
-    provisional      = runner(scan_runs("provisional", PROVISIONAL, (PROVISIONAL_SHIFT,)))
-    provisional_rows = {corner: provisional[(PROVISIONAL, corner)][0] for corner in CORNERS}
+    def sized(casc_w, casc_l, shift=FIRST_ROUND.shift, **others):
+        return replace(FIRST_ROUND, casc_w=casc_w, casc_l=casc_l, output_casc_w=casc_w / 2, shift=shift, **others)
 
-    # unit, cascode width and shift
-    print("scan of unit, cascode width and shift", flush=True)
-    points = [Sizes(unit_w=round(UNIT_AREA_UM2 / length, 2), unit_l=length, casc_w=width,
-                    casc_l=CASC_LENGTH, cap_w=CAP_FINGER_W, cap_l=CAP_FINGER_L, cap_fingers=SCAN_FINGERS)
-              for length in UNIT_LENGTHS for width in CASC_WIDTHS]
-    scan = runner([run for sizes in points for run in scan_runs("scan", sizes, SHIFTS)])
+    # first round's point in the benches
+    print("first round's point", flush=True)
+    runner(bench_runs("first_round", FIRST_ROUND, BENCH_FIGURES, TELLING))
 
-    summaries = []
-    for sizes in points:
-        k = best_shift(scan, sizes, SHIFTS)
-        summaries.append(summarise(scan, sizes, k, SHIFTS[k]))
-    units = {}
-    for summary in summaries:
-        units.setdefault((summary["sizes"]["unit_w"], summary["sizes"]["unit_l"]), []).append(summary)
-    unit_picks = [pick_cascode(group) for group in units.values()]
-    eligible   = {pick["tag"]: pick for pick in unit_picks if pick["in_window"] and pick["ratio_holds"]}
-    if not eligible:
-        raise StudyError("no unit keeps gm/ID within the window at 125 C and the branch ratio "
-                         "within the limit, so nothing can be picked")
-    chosen       = eligible[measure.least({tag: pick["worst_pct"] for tag, pick in eligible.items()})[0]]
-    chosen_sizes = Sizes(**chosen["sizes"])
-    shift        = chosen["shift_v"]
-    chosen_k     = SHIFTS.index(shift)
+    # coarse scan of cascode size and shift
+    print("coarse scan", flush=True)
+    sizes = [sized(w, l, COARSE_SHIFTS[0]) for l, w in SCAN_SIZES]
+    runner([run for candidate in sizes for run in scan_runs("scan", candidate, COARSE_SHIFTS, SCAN_CORNERS)])
+    points = scan_points(results)
 
-    # cascode length beside the chosen point
-    print("cascode length", flush=True)
-    others = [replace(chosen_sizes, casc_l=length) for length in CASC_LENGTHS]
-    others_scan = runner([run for sizes in others for run in scan_runs("length", sizes, SHIFTS)])
-    for sizes in others:
-        k = best_shift(others_scan, sizes, SHIFTS)
-        summaries.append(summarise(others_scan, sizes, k, SHIFTS[k]))
+    # fine scan about each size's best coarse shift
+    print("fine scan", flush=True)
+    coarse_best = {candidate.size_tag: best_shift(points, candidate.size_tag, FLATNESS_CEILING_PCT)
+                   for candidate in sizes}
+    fine = []
+    for candidate in sizes:
+        shift = coarse_best[candidate.size_tag]
+        if shift is None:
+            continue
+        steps = tuple(round(shift + step, 2) for step in FINE_STEPS if round(shift + step, 2) > 0)
+        fine += scan_runs("fine", replace(candidate, shift=steps[0]), steps, SCAN_CORNERS)
+    runner(fine)
+    points = scan_points(results)
+    size_best = {candidate.size_tag: best_shift(points, candidate.size_tag, FLATNESS_CEILING_PCT)
+                 for candidate in sizes}
 
-    # gate-line capacitor
-    print("gate-line capacitor", flush=True)
-    reference_sizes = replace(chosen_sizes, cap_fingers=PROVISIONAL.cap_fingers)
-    bare_sizes      = replace(chosen_sizes, cap_fingers=0)
-    reference = runner(scan_runs("capacitor", reference_sizes, (shift,)))
-    bare      = runner(scan_runs("capacitor", bare_sizes, (shift,)))
-    bare_line = {corner: bare[(bare_sizes, corner)][0]["cline"] for corner in CORNERS}
-    per_finger = {corner: (reference[(reference_sizes, corner)][0]["cline"] - bare_line[corner])
-                          / reference_sizes.cap_fingers for corner in CORNERS}
-    gm_id = {corner: reference[(reference_sizes, corner)][0]["gm_id"] for corner in CORNERS}
-    for corner in CORNERS:
-        with_fingers = reference[(reference_sizes, corner)][0]
-        scanned      = scan[(chosen_sizes, corner)][chosen_k]
-        if (abs(with_fingers["flatness_pct"] - scanned["flatness_pct"]) > 1e-3
-                or abs(with_fingers["gm_id"] - scanned["gm_id"]) > 1e-3):
-            raise StudyError(f"capacitor/{corner}: the capacitor moves flatness or gm/ID, "
-                             f"so the scan's {SCAN_FINGERS} fingers do not stand for the cell")
-    fingers, needed = finger_count(gm_id, per_finger, span_v)
+    # estimated slope against the flatness allowed
+    frontier_rows = []
+    by_tag = {candidate.size_tag: candidate for candidate in sizes}
+    for ceiling in FRONTIER_PCT:
+        (tag, shift), slope = frontier(points, ceiling)
+        frontier_rows.append((ceiling, by_tag[tag], shift, slope, summary(points[(tag, shift)], SCAN_CORNERS)))
 
-    # chosen point, in the scan deck and in the bench
-    print("chosen point", flush=True)
-    final_sizes = replace(chosen_sizes, cap_fingers=fingers)
-    final = runner(scan_runs("final", final_sizes, (shift,)))
-    bench = runner(bench_runs("final", final_sizes, shift))
-    final_rows = {corner: final[(final_sizes, corner)][0] for corner in CORNERS}
-    bench_rows = {corner: bench[(final_sizes, corner)] for corner in CORNERS}
+    # benches at the telling corners for the best sizes and the attempts
+    print("benches at the telling corners", flush=True)
+    ranked = measure.ordered({tag: summary(points[(tag, shift)], SCAN_CORNERS)["slope"][1]
+                              for tag, shift in size_best.items() if shift is not None})
+    picks  = [replace(by_tag[tag], shift=size_best[tag]) for tag in ranked[:BENCH_PICKS]]
+    fastest_ceiling, fastest, fastest_shift, _, _ = frontier_rows[-1]
+    slope_only = replace(fastest, shift=fastest_shift)
+    checked = picks + [slope_only]
+    runner([run for candidate in checked for run in bench_runs("telling", candidate, ("ramp", "flatness"), TELLING)])
 
-    # chosen sizes in the bench as it stands
-    print("chosen sizes at the bench's own shift", flush=True)
-    own_shift = bench_shift(bench_text)
-    as_is     = runner(bench_runs("bench_shift", final_sizes, own_shift))
-    as_is     = {corner: as_is[(final_sizes, corner)]["ramp_change_pct"] for corner in CORNERS}
+    def bench_key(candidate):
+        flat  = bench_worst(results, candidate, "flatness", "ramp_change_pct", TELLING)[1]
+        slope = bench_worst(results, candidate, "ramp", "slope_change_pct", TELLING)[1]
+        return flat, slope
+
+    holding = {candidate: bench_key(candidate)[1] for candidate in picks
+               if measure.meets(bench_key(candidate)[0], FLATNESS_CEILING_PCT)}
+    if not holding:
+        raise StudyError(f"no picked size holds flatness at {FLATNESS_CEILING_PCT} % in the bench")
+    order  = measure.ordered(holding)
+    chosen = order[0]
+    runner_up = order[1] if len(order) > 1 else None
+
+    # fingers on the ramp cascode line
+    print("ramp cascode line fingers", flush=True)
+    ramp_ladder = {count: replace(chosen, casc_fingers=count) for count in CASC_FINGERS}
+    runner([run for candidate in ramp_ladder.values()
+            for run in bench_runs("fingers", candidate, ("ramp",), ("ss_125", "tt_27"))])
+    ramp_figures = {count: {"slope":  bench_worst(results, candidate, "ramp", "slope_change_pct", ("ss_125", "tt_27"))[1],
+                            "repeat": bench_worst(results, candidate, "ramp", "repeat_err_mv", ("ss_125", "tt_27"))[1]}
+                    for count, candidate in ramp_ladder.items()}
+    casc_fingers = fewest_fingers(CASC_FINGERS, ramp_figures,
+                                  {"slope": SLOPE_TOLERANCE_PCT, "repeat": REPEAT_TOLERANCE_MV})
+
+    # fingers on the output cascode line
+    print("output cascode line fingers", flush=True)
+    output_ladder = {count: replace(chosen, casc_fingers=casc_fingers, output_fingers=count)
+                     for count in OUTPUT_FINGERS}
+    runner([run for candidate in output_ladder.values()
+            for run in bench_runs("fingers", candidate, ("coupling",), TELLING)])
+    output_figures = {count: {figure: bench_worst(results, candidate, "coupling", figure, TELLING)[1]
+                              for figure in ("ramp_err_mv", "output_dev_pct")}
+                      for count, candidate in output_ladder.items()}
+    output_fingers = fewest_fingers(OUTPUT_FINGERS, output_figures,
+                                    {"output_dev_pct": DEVIATION_TOLERANCE, "ramp_err_mv": COUPLING_TOLERANCE})
+
+    # chosen point and runner-up at every corner
+    print("chosen point and runner-up at every corner", flush=True)
+    final = replace(chosen, casc_fingers=casc_fingers, output_fingers=output_fingers)
+    second = replace(runner_up, casc_fingers=casc_fingers, output_fingers=output_fingers) if runner_up else None
+    finalists = [("chosen", final)] + ([("runner-up", second)] if second else [])
+    runner([run for _, candidate in finalists for run in bench_runs("final", candidate, BENCH_FIGURES, CORNERS)])
+    runner([run for _, candidate in finalists for run in scan_runs("final", candidate, (candidate.shift,))])
+    runner(scan_runs("final", final, (final.shift,), gate=0))
 
     # The study's flatness must be the bench's own figure, so a disagreement stops it.
-    for corner in CORNERS:
-        difference = abs(final_rows[corner]["flatness_pct"] - bench_rows[corner]["ramp_change_pct"])
-        if difference > 0.005:
-            raise StudyError(f"final/{corner}: the study reads {final_rows[corner]['flatness_pct']:.4f} % "
-                             f"and the bench {bench_rows[corner]['ramp_change_pct']:.4f} %")
+    for label, candidate in finalists:
+        for corner in CORNERS:
+            scanned = results[(candidate, corner, "scan", None)][0]["flatness_pct"]
+            benched = results[(candidate, corner, "flatness", None)]["ramp_change_pct"]
+            if abs(scanned - benched) > 0.005:
+                raise StudyError(f"final/{candidate.tag}/{corner}: the scan reads {scanned:.4f} % "
+                                 f"and the bench {benched:.4f} %")
 
-    caps   = {corner: final_rows[corner]["cline"] - bare_line[corner] for corner in CORNERS}
-    shares = {corner: measure.kt_c_share_mv(final_rows[corner]["gm_id"], span_v, CORNERS[corner][1],
-                                            caps[corner]) for corner in CORNERS}
-    chosen_point = {**asdict(final_sizes), "vcasc_shift_v": shift}
+    # gate line
+    span_v = base["ramp"]["span_v"]
+    gate   = {}
+    for corner, (_, temp) in CORNERS.items():
+        full = results[(final, corner, "scan", None)][0]
+        bare = results[(final, corner, "scan", 0)][0]
+        cap  = full["cline"] - bare["cline"]
+        gate[corner] = {"gm_id": full["gm_id"], "cap_f": cap,
+                        "share_mv": measure.kt_c_share_mv(full["gm_id"], span_v, temp, cap)}
 
-    # results
-    results = {
-        "command":     COMMAND,
-        "chosen":      chosen_point,
-        "provisional": {**asdict(PROVISIONAL), "vcasc_shift_v": PROVISIONAL_SHIFT},
-        "rules": {
-            "unit_area_um2": UNIT_AREA_UM2, "gm_id_target": GM_ID_TARGET, "gm_id_band": GM_ID_BAND,
-            "gm_id_ceiling": GM_ID_CEILING, "casc_length_um": CASC_LENGTH,
-            "doubling_gain_pct": DOUBLING_GAIN_PCT, "share_target_mv": SHARE_TARGET_MV,
-            "flatness_limit_pct": FLATNESS_LIMIT_PCT, "ratio_limit_pct": RATIO_LIMIT_PCT,
-            "shifts_v": SHIFTS,
-        },
-        "provisional_corners": provisional_rows,
-        "scan_points":  summaries,
-        "unit_picks":   [pick["tag"] for pick in unit_picks],
-        "scan_corners": {sizes.tag: {corner: everything[(sizes, corner)] for corner in CORNERS}
-                         for everything, group in ((scan, points), (others_scan, others))
-                         for sizes in group},
-        "capacitor": {
-            "per_finger_f": per_finger, "needed_f": needed, "bare_line_f": bare_line,
-            "fingers": fingers, "cap_f": caps, "share_mv": shares,
-        },
-        "final_corners": final_rows,
-        "bench_corners": bench_rows,
-        "bench_own_shift": {"shift_v": own_shift, "flatness_pct": as_is},
-    }
-    (BUILD / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-
-    sections = [
-        f"Tables of `{COMMAND}`. The run folders are under build/studies/sink_first_point/.",
-        "## Provisional point\n\n" + corner_table(provisional_rows),
-        "## Scan, each point at its own best shift\n\n" + scan_table(summaries),
-        "## Unit gm/ID and V_GS at each unit's picked cascode\n\n" + unit_table(scan, unit_picks),
-        "## Shift at the chosen unit and cascode\n\n" + shift_table(scan, chosen_sizes),
-        "## Gate-line capacitor\n\n" + capacitor_table(per_finger, needed, fingers, caps),
-        "## Chosen point\n\n" + corner_table(final_rows, bench_rows, caps, shares),
-        f"## Chosen sizes at the bench's own shift of {own_shift:g} V\n\n"
-        + table(["Corner", "Flatness (%)"], [[corner, decimal(value)] for corner, value in as_is.items()]),
-    ]
-    (BUILD / "tables.md").write_text("\n\n".join(sections) + "\n")
+    write_results(rows, results, points, sizes, frontier_rows, picks, slope_only, checked, chosen,
+                  ramp_ladder, ramp_figures, casc_fingers, output_ladder, output_figures, output_fingers,
+                  finalists, gate)
 
     # summary
-    worst_corner, worst_value = measure.worst({c: row["flatness_pct"] for c, row in final_rows.items()})
-    share_corner, share = measure.worst(shares)
-    cap_corner, cap     = measure.least(caps)
-    verdict = "meets" if measure.meets(worst_value, FLATNESS_LIMIT_PCT) else "misses"
-    print(f"chosen: {json.dumps(chosen_point)}")
-    print(f"worst flatness {worst_value:.3f} % at {worst_corner} ({verdict} {FLATNESS_LIMIT_PCT:g} %)")
-    print("gm/ID at 125 C: " + ", ".join(f"{c} {final_rows[c]['gm_id']:.2f}" for c in HOT))
-    ratio_corner, ratio = measure.worst({c: abs(row["ratio_pct"]) for c, row in final_rows.items()})
-    print(f"worst branch ratio {ratio:.2f} % at {ratio_corner}")
-    own_corner, own = measure.worst(as_is)
-    print(f"at the bench's own shift of {own_shift:g} V: worst flatness {own:.3f} % at {own_corner}")
-    print(f"least C_cap {cap * 1e12:.2f} pF at {cap_corner}, worst kT/C share {share:.3f} mV at {share_corner}")
+    print(f"chosen: {json.dumps(final.values())}")
+    for row in rows:
+        for label, candidate in finalists:
+            corner, value = bench_worst(results, candidate, row.bench, row.figure, CORNERS)
+            verdict = "meets" if measure.meets(value, row.limit) else "misses"
+            print(f"  {label:9s} {row.name:17s} {value:8.3f} {row.unit:3s} at {corner:7s} "
+                  f"({verdict} {row.limit:g}, {row.kind})")
     design = tomllib.loads(POINT.read_text())["rampsink"]
-    same = all(design.get(key) == value for key, value in chosen_point.items())
+    same   = all(design.get(key) == value for key, value in final.values().items())
     print(f"designs/rampbias.toml [rampsink] {'holds' if same else 'differs from'} the chosen point")
     print(f"wrote {BUILD / 'results.json'} and {BUILD / 'tables.md'}")
     return 0
+
+
+def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only, checked, chosen,
+                  ramp_ladder, ramp_figures, casc_fingers, output_ladder, output_figures, output_fingers,
+                  finalists, gate):
+    final = finalists[0][1]
+    labelled = [("first round", FIRST_ROUND)] + [(f"{size_text(c)} at {c.shift:g} V", c) for c in checked]
+
+    sections = [f"Tables of `{COMMAND}`. The run folders are under build/studies/sink_first_point/."]
+    sections.append("## Rows at every corner\n\n" + rows_section(results, rows, finalists, CORNERS))
+    sections.append("## First round's point at the telling corners\n\n"
+                    + bench_section(results, [("first round", FIRST_ROUND)], BENCH_FIGURES, TELLING))
+    sections.append("## Scan\n\n" + scan_section(points, sizes))
+    sections.append("## Estimated slope against the flatness allowed\n\n" + table(
+        ["Flatness ceiling (%)", "Cascode W/L (um)", "Shift (V)", "Worst slope estimate (%)", "Corner",
+         "Worst flatness (%)", "Corner"],
+        [[f"{ceiling:g}", size_text(candidate), decimal(shift, 2), decimal(slope, 2), value["slope"][0],
+          decimal(value["flatness"][1]), value["flatness"][0]]
+         for ceiling, candidate, shift, slope, value in frontier_rows]))
+    sections.append("## Benches at the telling corners\n\n"
+                    + bench_section(results, labelled[1:], ("ramp", "flatness"), TELLING))
+    estimate = []
+    for label, candidate in labelled[1:]:
+        for corner in TELLING:
+            key = (candidate.size_tag, candidate.shift)
+            if key in points and corner in points[key]:
+                estimate.append([label, corner, decimal(points[key][corner]["slope_pct"], 2),
+                                 decimal(results[(candidate, corner, "ramp", None)]["slope_change_pct"], 2)])
+    sections.append("## Slope estimate against the ramp bench\n\n"
+                    + table(["Point", "Corner", "Estimate (%)", "Bench (%)"], estimate))
+    sections.append("## Headroom at ss_125\n\n" + headroom_section(
+        points, [(label, c.size_tag, c.shift) for label, c in labelled[1:]], "ss_125"))
+    sections.append("## Ramp cascode line fingers\n\n" + table(
+        ["Fingers", "Worst slope (%)", "Worst repeat (mV)"],
+        [[count, decimal(ramp_figures[count]["slope"]), decimal(ramp_figures[count]["repeat"])]
+         for count in CASC_FINGERS]) + f"\n\nPicked: {casc_fingers}.")
+    sections.append("## Output cascode line fingers\n\n" + table(
+        ["Fingers", "Worst output_to_ramp (mV)", "Worst output_to_output (%)"],
+        [[count, decimal(output_figures[count]["ramp_err_mv"]), decimal(output_figures[count]["output_dev_pct"])]
+         for count in OUTPUT_FINGERS]) + f"\n\nPicked: {output_fingers}.")
+    for label, candidate in finalists:
+        sections.append(f"## {label} at every corner\n\n"
+                        + bench_section(results, [(label, candidate)], BENCH_FIGURES, CORNERS))
+    final_points = scan_points({key: value for key, value in results.items()
+                                if key[0] in [c for _, c in finalists] and key[2] == "scan"})
+    sections.append("## Headroom of the chosen point at every corner\n\n" + table(
+        ["Corner", "gm/ID", "V_x at 0.3 V (V)", "V_x - V_dsat at 0.3 V (V)", "Cascode V_DS at 0.35 V (V)",
+         "Cascode V_dsat at 0.35 V (V)", "C_port at 0.35 V (fF)", "C_port at 0.65 V (fF)",
+         "C_port at 0.95 V (fF)", "0.3 to 0.4 V (%)", "0.4 to 1.0 V (%)", "Flatness (%)", "Slope estimate (%)"],
+        [[corner, decimal(row["gm_id"], 2), decimal(row["headroom"][0]["vx"]),
+          decimal(row["headroom"][0]["vx"] - row["headroom"][0]["vdsat_sink"]),
+          decimal(0.35 - row["headroom"][1]["vx"]), decimal(row["headroom"][1]["vdsat_casc"]),
+          decimal(row["port_f"][PORT_V.index(0.35)] * 1e15, 1), decimal(row["port_f"][PORT_V.index(0.65)] * 1e15, 1),
+          decimal(row["port_f"][PORT_V.index(0.95)] * 1e15, 1), decimal(row["low_end_pct"]),
+          decimal(row["upper_pct"]), decimal(row["flatness_pct"]), decimal(row["slope_pct"], 2)]
+         for corner in CORNERS for row in [final_points[(final.size_tag, final.shift)][corner]]]))
+    sections.append("## Gate line of the chosen point\n\n" + table(
+        ["Corner", "gm/ID", "C_cap (pF)", "kT/C share (mV)"],
+        [[corner, decimal(value["gm_id"], 2), decimal(value["cap_f"] * 1e12, 2), decimal(value["share_mv"])]
+         for corner, value in gate.items()]))
+    (BUILD / "tables.md").write_text("\n\n".join(sections) + "\n")
+
+    def figures_of(candidate, corners, benches):
+        return {corner: {bench: results[(candidate, corner, bench, None)] for bench in benches} for corner in corners}
+
+    record = {
+        "command": COMMAND,
+        "chosen":  final.values(),
+        "runner_up": finalists[1][1].values() if len(finalists) > 1 else None,
+        "rules": {"flatness_ceiling_pct": FLATNESS_CEILING_PCT, "scan_corners": SCAN_CORNERS,
+                  "telling_corners": TELLING, "port_hz": PORT_HZ, "coarse_shifts": COARSE_SHIFTS,
+                  "fine_steps": FINE_STEPS, "casc_fingers": CASC_FINGERS, "output_fingers": OUTPUT_FINGERS,
+                  "slope_tolerance_pct": SLOPE_TOLERANCE_PCT, "repeat_tolerance_mv": REPEAT_TOLERANCE_MV,
+                  "deviation_tolerance_pct": DEVIATION_TOLERANCE, "coupling_tolerance_mv": COUPLING_TOLERANCE},
+        "rows":    [asdict(row) for row in rows],
+        "scan":    {f"{tag} s{shift:g}": {corner: {key: value for key, value in row.items() if key != "headroom"}
+                                          | {"headroom": row["headroom"]} for corner, row in corners.items()}
+                    for (tag, shift), corners in points.items()},
+        "first_round": figures_of(FIRST_ROUND, TELLING, BENCH_FIGURES),
+        "telling": {candidate.tag: figures_of(candidate, TELLING, ("ramp", "flatness")) for candidate in checked},
+        "ramp_fingers": {str(count): value for count, value in ramp_figures.items()},
+        "output_fingers": {str(count): value for count, value in output_figures.items()},
+        "final": {candidate.tag: figures_of(candidate, CORNERS, BENCH_FIGURES) for _, candidate in finalists},
+        "gate_line": gate,
+    }
+    (BUILD / "results.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 * {{ title }}
 * ---------------------------------------------------------------------------
-* scan.sp.j2 : operating point, gate line and flatness per shift
+* scan.sp.j2 : headroom, ramp-port capacitance and flatness per shift
 * ---------------------------------------------------------------------------
 
 .lib {{ library }} {{ process }}
 .temp {{ temps[0] }}
+.param vdd = {{ vdd }}
 .include rampsink.spice
 
 {{ bench }}
@@ -24,43 +25,44 @@ alter vramp dc = {{ vcap_mid }}
 op
 let gm_sink = @{{ sink }}[gm]
 let id_sink = @{{ sink }}[id]
-let id_out  = @{{ output }}[id]
 let vgs     = v(iref)
-let vx_mid  = v({{ node_x }})
+let vcasc   = v(vcasc)
 echo "{{ tag }}.gm_sink = $&gm_sink"
 echo "{{ tag }}.id_sink = $&id_sink"
-echo "{{ tag }}.id_out = $&id_out"
 echo "{{ tag }}.vgs = $&vgs"
-echo "{{ tag }}.vx_mid = $&vx_mid"
+echo "{{ tag }}.vcasc = $&vcasc"
 
 * gate line
 alter iref acmag = 1
-ac lin 1 {{ frequency }} {{ frequency }}
+ac lin 1 {{ line_frequency }} {{ line_frequency }}
 let yline = imag(1 / v(iref))
 echo "{{ tag }}.yline = $&yline"
 alter iref acmag = 0
 
-* bottom of the ramp
-alter vramp dc = {{ vcap_low }}
+* headroom at the bottom of the ramp
+{% for vcap in headroom %}{% set at = tag ~ '.h' ~ loop.index0 %}
+alter vramp dc = {{ vcap }}
 op
-let vx_low     = v({{ node_x }})
-let vds_casc   = v(iramp) - v({{ node_x }})
+let vx         = v({{ node_x }})
 let vdsat_sink = @{{ sink }}[vdsat]
 let vdsat_casc = @{{ cascode }}[vdsat]
-echo "{{ tag }}.vx_low = $&vx_low"
-echo "{{ tag }}.vds_casc = $&vds_casc"
-echo "{{ tag }}.vdsat_sink = $&vdsat_sink"
-echo "{{ tag }}.vdsat_casc = $&vdsat_casc"
+let vgs_casc   = v(vcasc) - v({{ node_x }})
+let vth_casc   = @{{ cascode }}[vth]
+echo "{{ at }}.vx = $&vx"
+echo "{{ at }}.vdsat_sink = $&vdsat_sink"
+echo "{{ at }}.vdsat_casc = $&vdsat_casc"
+echo "{{ at }}.vgs_casc = $&vgs_casc"
+echo "{{ at }}.vth_casc = $&vth_casc"
+{% endfor %}
 
-* ramp node
+* ramp-port capacitance
 alter vramp acmag = 1
+{% for vcap in port %}
+alter vramp dc = {{ vcap }}
 ac lin 1 {{ frequency }} {{ frequency }}
-let yramp_low = imag(-i(vramp))
-echo "{{ tag }}.yramp_low = $&yramp_low"
-alter vramp dc = {{ vcap_high }}
-ac lin 1 {{ frequency }} {{ frequency }}
-let yramp_high = imag(-i(vramp))
-echo "{{ tag }}.yramp_high = $&yramp_high"
+let yport = imag(-i(vramp))
+echo "{{ tag }}.y{{ loop.index0 }} = $&yport"
+{% endfor %}
 alter vramp acmag = 0
 
 * ramp sweep
