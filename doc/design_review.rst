@@ -5,7 +5,7 @@ Design review findings of rampbias
 1. Findings of the first review
 ===============================
 
-The first review of the plan worked concrete cases with small ngspice decks on the kit's combined models. Its ten findings are listed below with the fix that the plan adopted and the status in this project. A finding whose covering test or run belongs to a part that does not exist yet reads "not built yet" and has a row in ``signoff/pending``.
+The first review of the plan worked concrete cases with small ngspice decks on the kit's combined models. Its ten findings are listed below with the fix that the plan adopted and the status in this project. A finding whose covering test or run belongs to a part that does not exist yet reads "not built yet" and has a row in ``signoff/pending``. Figures said to be on the extracted cell were printed by ``signoff run signoff/rampbias.toml`` at all 15 corners.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - Noise and flatness barely overlap at 125 °C. The headroom rule would pick a native cascode, which gives 1.09 % to 1.11 %.
      - high
      - The cascode is chosen by simulated flatness at the worst corner. A topology study of three candidates records every attempt.
-     - The flatness row on the extracted ``rampsink`` at all 15 corners, and the cascode points of ``studies/sink_first_point``. The topology study is not built yet.
+     - The flatness row on the extracted ``rampsink`` at all 15 corners (0.879 % worst, ss, 125 °C), and the cascode points of ``studies/sink_first_point``. The topology study is not built yet.
    * - R4
      - The uncascoded core moves 19.3 %/V at tt, 27 °C over 1.1 V to 1.4 V.
      - high
@@ -130,7 +130,7 @@ The output cascodes of S2 change the plan, which cascoded only the ramp sink. Th
      - Each ramp's falling drain moved the shared line 18 mV to 36 mV and every output by 2.2 % to 3.4 %.
      - low
      - The split lines.
-     - The review's run ``ramp`` only. No bench of the project measures the outputs during a ramp.
+     - The bench ``coupling`` prints the change of an output during a ramp as ``ramp_to_output_pct`` (0.23 % to 1.47 % with split lines, extracted), and no row judges it yet.
    * - C5
      - Wiring capacitance from an output track to the cascode line adds to C1 (5 fF raised the ramp error from 13.5 mV to 24.7 mV).
      - medium
@@ -156,8 +156,8 @@ The runs of sections 2 and 3 and the sizing study found two more faults of the p
    * - P1
      - The DC flatness row cannot see the cell's own capacitance at ``iramp``. On a 100 fF ramp the current that the capacitor sees fell 10 % to 29 % from 0.9 V to 0.4 V, and the cascode chosen by DC flatness alone (40/1 µm) made it worse (7 % to 19 % change along the ramp).
      - high
-     - The cascode is sized for both rows in the second round of ``studies/sink_first_point``.
-     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit).
+     - The cascode is sized for both rows in the second round of ``studies/sink_first_point``. No plain lvt cascode meets both, and the point with the least slope error that keeps flatness under 0.9 % was taken.
+     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit). Not met, 1.98 % to 5.05 % on the extracted cell, and listed in ``signoff/pending``.
    * - P2
      - Without output cascodes the ramp sink sat near its V_dsat while the outputs sat at 0.5 V, so the sink copied up to 4.01 % less than an output at fs, −40 °C (first round of ``studies/sink_first_point``).
      - medium

@@ -1,0 +1,53 @@
+# rampsink: distribution array and cascoded ramp sink
+
+## 1. Design
+
+`rampsink` copies the reference current of `rampbias` into four 1 µA outputs and one 2 µA ramp sink. Every branch is built from 0.5 µA unit `nfet_01v8_lvt` devices. Two units form the reference diode, two units form each output and four form the ramp sink. The units stand in two rows in common-centroid order, with a dummy at each end of every row, inside a p-tap guard ring.
+
+The ramp sink and each output have their own `nfet_01v8_lvt` cascode. The ramp cascode is biased from `vcasc`, and the four output cascodes from `vcasco`, so an output that moves cannot reach the ramp through a shared cascode line. Each of the three bias lines carries a MOS capacitor of `nfet_01v8_lvt` fingers. The capacitor on the gate line sets the line's kT/C noise, which lies below 1/T and reaches the ramp whatever the filter. The capacitors on the cascode lines hold the lines against the drain swings that couple through each cascode's gate-drain capacitance.
+
+The sizes come from the spec point `designs/rampbias.toml`. They were chosen by `studies/sink_first_point` and stay provisional until the sizer exists. The table below gives the present sizes.
+
+| Part | Device | W (µm) | L (µm) | Count |
+|---|---|---|---|---|
+| Unit | `nfet_01v8_lvt` | 1.56 | 13.5 | 2 reference, 2 per output, 4 ramp, 4 dummies |
+| Ramp cascode | `nfet_01v8_lvt` | 12 | 0.5 | 1 |
+| Output cascode | `nfet_01v8_lvt` | 6 | 0.5 | 1 per output |
+| Gate-line capacitor | `nfet_01v8_lvt` | 5 | 5 | 140 fingers |
+| `vcasc` capacitor | `nfet_01v8_lvt` | 5 | 5 | 20 fingers |
+| `vcasco` capacitor | `nfet_01v8_lvt` | 5 | 5 | 4 fingers |
+
+## 2. Ports
+
+The cell has the ports below. The outputs and the ramp sink sink current from the blocks that they feed.
+
+| Port | Direction | Description |
+|---|---|---|
+| `iref` | input | 1 µA reference current into the diode; also the gate line |
+| `vcasc` | input | gate of the ramp cascode, the gate line plus about 0.08 V, from a bias branch of its own |
+| `vcasco` | input | gates of the output cascodes, the gate line plus about 0.08 V, from a bias branch of its own |
+| `iout1` to `iout4` | output | 1 µA sinks, compliance 0.3 V to VDD |
+| `iramp` | output | 2 µA cascoded ramp sink, compliance 0.3 V to 1.0 V |
+| `vss` | ground | ground and substrate |
+
+`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 7.3 mV to 7.8 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
+
+In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at the top edge on met2, `iout3` and `iout4` at the bottom edge, and `vss` on the guard ring.
+
+## 3. Results
+
+The figures below were printed by `signoff run signoff/rampbias.toml -j 2` on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.879 % | ss_125 | met |
+| Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 5.05 % | sf_125 | not met, pending |
+| First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.020 mV | fs_m40 | met |
+| Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.21 % | fs_125 | met |
+| Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.86 %/V | ss_m40 | met |
+| Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.134 mV | fs_125 | met |
+| Output change while another output steps 0.9 V (own, stretch) | ≤ 1 % | 1.09 % | fs_m40 | not met, pending |
+
+The cell measures 7,397 µm² and carries 441 fF of extracted wiring capacitance.
+
+The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID 8, which the noise row asks for, the sink needs about 0.22 V across it. A 0.3 V ramp node then leaves under 0.1 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node with up to 16 fF, against 5 fF at 0.95 V, and each femtofarad of change is about 1 % of slope on 100 fF. The sizing study records the attempts and the best figure.
