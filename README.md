@@ -2,7 +2,7 @@
 
 arorampbias is a Python sizing tool and the analog block that it sizes. The block, `rampbias`, is the bias generator that feeds the ramp of a time-based ADC on SKY130 at a 1.2 V supply: a beta-multiplier reference on `res_xhigh_po` with a start-up leg, four mirrored 1 µA outputs and a cascoded 2 µA ramp sink. The tool writes the netlists from Jinja2 templates and the layout as Magic Tcl, and the machine's sign-off command judges the result on the extracted netlist at every corner.
 
-The first cell built is `rampsink`, the distribution array with the cascoded ramp sink and the gate-line capacitor. The reference, the start-up leg and the top cell `rampbias` are not built yet. `signoff/pending` lists every row, cell, view and fault that is still open.
+The first cell built is `rampsink`, the distribution array with the cascoded ramp sink, the output cascodes and the capacitors of its bias lines (`doc/rampsink.md`). The reference, the start-up leg and the top cell `rampbias` are not built yet, so the benches feed `rampsink` from ideal sources. `signoff/pending` lists every row, cell, view and fault that is still open.
 
 ## 1. Set-up
 
@@ -47,7 +47,7 @@ The table below lists the make targets.
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configuration, the locked copy of the specification's limits, `pending` |
 | `studies/` | scripted studies and their reports |
-| `doc/` | design review table |
+| `doc/` | cell description of `rampsink`, design review table |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted patches |
 | `build/` | everything generated, ignored by git |
 
