@@ -4,6 +4,7 @@
 
 import copy
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -23,6 +24,18 @@ SPREAD = {
     "eight_large": ({"branches": 8}, {"output_casc_w": 40.0, "casc_l": 0.5,
                                       "cap_fingers": 150, "casc_cap_fingers": 60, "output_casc_cap_fingers": 200}),
 }
+
+# Magic script that extracts the written cell, once with its ports and once flat
+EXTRACT = """\
+crashbackups stop
+load rampsink
+extract all
+ext2spice lvs
+ext2spice -o rampsink_ports.spice
+ext2spice hierarchy off
+ext2spice -o rampsink_flat.spice
+quit -noprompt
+"""
 
 
 @pytest.fixture
@@ -65,6 +78,23 @@ def assert_drawn_as_planned(point, out):
     assert int(outputs[2]) * float(outputs[3]) == pytest.approx(sink["output_casc_w"], rel=0.005)
     assert float(outputs[4]) == sink["casc_l"]
     assert int(cascode[1]) * float(cascode[2]) == pytest.approx(sink["casc_w"], rel=0.005)
+
+
+def extract(out):
+    """Ports of the cell that Magic extracts from out, and its transistors as (drain, gate, source, w, l)."""
+    script = out / "extract.tcl"
+    script.write_text(EXTRACT)
+    command = [*layout.magic_command()[:-1], script.name]
+    done = subprocess.run(command, cwd=out, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    ports = re.search(r"^\.subckt rampsink (.*)$", (out / "rampsink_ports.spice").read_text(), re.M)[1].split()
+    devices = []
+    for line in (out / "rampsink_flat.spice").read_text().splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            sizes = dict(field.split("=") for field in fields[6:])
+            devices.append((*fields[1:4], float(sizes["w"]), float(sizes["l"])))
+    return ports, devices
 
 
 # ---------------------------------------------------------------------------
@@ -184,6 +214,33 @@ def test_magic_draws_a_spread_of_points(point, tmp_path, name):
     out = tmp_path / name
     layout.write(changed, out)
     assert_drawn_as_planned(changed, out)
+
+
+# Under 0.26 um the generator staggers the gate contacts of the cascode fingers
+@pytest.mark.parametrize("length", [0.15, 0.25])
+def test_short_cascodes_extract_with_their_own_ports(point, tmp_path, length):
+    point["rampsink"]["casc_l"] = length
+    out = tmp_path / "layout"
+    layout.write(point, out)
+    ports, devices = extract(out)
+    assert ports == cells.rampsink_ports(point)
+
+    # every cascode finger on its line and its output, none left floating
+    widths = {}
+    for drain, gate, source, w, l in devices:
+        if l == length:
+            end = " ".join(sorted({drain, source} & set(ports)))
+            widths[gate, end] = widths.get((gate, end), 0.0) + w
+    sink = point["rampsink"]
+    expected = {("vcasco", f"iout{k}"): sink["output_casc_w"] for k in range(1, point["array"]["branches"] + 1)}
+    expected["vcasc", "iramp"] = sink["casc_w"]
+    assert widths == pytest.approx(expected, rel=0.005)
+
+
+def test_short_capacitor_rows_raise(point, tmp_path):
+    point["rampsink"]["cap_l"] = 0.15
+    with pytest.raises(layout.LayoutError, match="cap_l"):
+        layout.write(point, tmp_path / "layout")
 
 
 def test_every_subcell_is_written_and_stale_ones_go(point, tmp_path):

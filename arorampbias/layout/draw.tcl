@@ -34,17 +34,24 @@ proc draw::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Bounding box of one layer in the cell being edited, in um
-proc draw::layer_box {layer} {
-    select top cell
-    set outline [box values]
-    box values [expr {[lindex $outline 0] - 1}]um [expr {[lindex $outline 1] - 1}]um \
-               [expr {[lindex $outline 2] + 1}]um [expr {[lindex $outline 3] + 1}]um
+# Bounding box of one layer in the cell being edited, in um, or of the part
+# of it within an area {x0 y0 x1 y1}. An empty selection still has a box,
+# so emptiness is told from the layers selected.
+proc draw::layer_box {layer {area {}}} {
+    if {[llength $area]} {
+        box_at {*}$area
+    } else {
+        select top cell
+        set outline [box values]
+        box values [expr {[lindex $outline 0] - 1}]um [expr {[lindex $outline 1] - 1}]um \
+                   [expr {[lindex $outline 2] + 1}]um [expr {[lindex $outline 3] + 1}]um
+    }
     select clear
     select area $layer
-    set found [select bbox]
+    set layers [lindex [what -list] 0]
+    set found  [select bbox]
     select clear
-    if {[llength $found] != 4} {
+    if {![llength $layers] || [llength $found] != 4} {
         error "layer $layer not found in [cellname list self]"
     }
     return [lmap value $found { string trimright $value um }]

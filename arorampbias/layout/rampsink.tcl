@@ -43,14 +43,20 @@ proc rampsink::mos_parameters {w l nf top bottom} {
 # Contact centres of an n-channel device cell, measured from what the
 # generator drew. Source and drain contacts alternate from the left. The
 # gate metal is that of a cell with its gate contacts on top.
+#
+# Under a length that the kit sets, the generator staggers the gate contacts
+# of a cell of several fingers, the first finger's below the strip. Then join
+# holds a poly bar across the finger ends above the strip, which ties every
+# gate to the contacts on top, and a metal1 bar over the contacts below,
+# which alone are under the least metal1 area. Otherwise join is empty.
 proc rampsink::measure {cell nf} {
     load $cell
     select top cell
     set outline  [lmap value [box values] { string trimright $value um }]
     set contacts [draw::layer_box ndc]
-    set gates    [draw::layer_box pc]
     set metal    [draw::layer_box metal1]
     set half_cut $draw::cut_half
+    lassign $outline left floor right ceiling
 
     set first [expr {[lindex $contacts 0] + $half_cut}]
     set last  [expr {[lindex $contacts 2] - $half_cut}]
@@ -65,14 +71,38 @@ proc rampsink::measure {cell nf} {
     }
     set bottom    [lindex $contacts 1]
     set top       [lindex $contacts 3]
+    set middle    [expr {($bottom + $top) / 2.0}]
+    set gates     [draw::layer_box pc [list $left $middle $right $ceiling]]
     set enclosure [expr {[lindex $metal 3] - [lindex $gates 3]}]
+
+    # staggered gate contacts, where the first finger has none above
+    set join {}
+    if {[lindex $gates 0] > [lindex $fingers 0]} {
+        set edge  [expr {$top + [dict get $sky130::ruleset diff_surround]}]
+        set low   [expr {$edge + [dict get $sky130::ruleset diff_poly_space]}]
+        set high  [expr {[lindex $gates 3] + [dict get $sky130::ruleset poly_surround]}]
+        set ends  [draw::layer_box poly [list $left $edge $right $low]]
+        set below [draw::layer_box pc [list $left $floor $right $middle]]
+        lassign $ends x0 - x1
+        lappend join [list poly $x0 $low $x1 $high] \
+                     [list metal1 $x0 [expr {[lindex $below 1] - $enclosure}] $x1 \
+                                      [expr {[lindex $below 3] + $enclosure}]]
+    }
     return [dict create outline $outline columns $columns fingers $fingers \
-                strip_bottom $bottom strip_top $top strip_middle [expr {($bottom + $top) / 2.0}] \
+                strip_bottom $bottom strip_top $top strip_middle $middle \
                 gate_top [expr {[lindex $gates 3] - $half_cut}] \
                 gate_bottom [expr {[lindex $gates 1] + $half_cut}] \
                 gate_end [lindex $gates 2] \
                 gate_metal_bottom [expr {[lindex $gates 1] - $enclosure}] \
-                gate_metal_top [lindex $metal 3]]
+                gate_metal_top [lindex $metal 3] join $join]
+}
+
+# Bars of a placed cell with staggered gate contacts
+proc rampsink::join_gates {shape x origin flip} {
+    foreach bar [dict get $shape join] {
+        lassign $bar layer x0 y0 x1 y1
+        draw::rect $layer [expr {$x + $x0}] [row_y $origin $flip $y0] [expr {$x + $x1}] [row_y $origin $flip $y1]
+    }
 }
 
 # Fingers of equal width for a total width, no taller than room. Widths are
@@ -540,6 +570,10 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
             if {![dict exists $cap_shapes $nf]} {
                 draw::device_cell ${cell}_capacitor_$nf $cap_model [mos_parameters $cap_w $cap_l $nf 1 0]
                 dict set cap_shapes $nf [measure ${cell}_capacitor_$nf $nf]
+                if {[llength [dict get $cap_shapes $nf join]]} {
+                    error "capacitor rows of l $cap_l um get gate contacts below the strip as well,\
+                           where their sources and drains run to the tap; give a longer cap_l"
+                }
             }
         }
         dict set cap_plan $kind [dict create counts $counts span [span [dict get $cap_shapes $across]] \
@@ -609,6 +643,7 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
 
     draw::edit_cell $cell
     draw::place $casc_cell [dict get $cascode name] $casc_x $casc_y 0
+    join_gates $casc $casc_x $casc_y 0
 
     # array, turned so that the drains of both rows face the channel
     set centres    [list $row1_centre $row2_centre]
@@ -775,6 +810,7 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
         set x    [expr {$out_left + $index * $out_pitch - [lindex $out_outline 0]}]
         set lane [expr {$out_left + $index * $out_pitch + $out_span + $clear + $pad}]
         draw::place $out_cell $name $x $origin $flip
+        join_gates $out $x $origin $flip
 
         # gate bar over the contacts, one via to the line for each finger
         set bar_low  [row_y $origin $flip [dict get $out gate_metal_bottom]]
