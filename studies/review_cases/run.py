@@ -5,11 +5,9 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from arorampbias import netlist, spec  # noqa: E402
+from arorampbias import netlist, ngspice, spec  # noqa: E402
 
 STUDY  = Path(__file__).resolve().parent
 BUILD  = ROOT / "build" / "studies" / "review_cases"
@@ -43,8 +41,6 @@ FIGURES = {
                  + [f"final_{port}_ua" for port in ("vout1", "vout2", "vout3", "vout4", "vramp")],
 }
 
-LOG_FAULTS = re.compile(r"error|failed|aborted|timestep too small|singular", re.IGNORECASE)
-FIGURE     = re.compile(r"^\s*([a-z_0-9]+) = (\S*)\s*$")
 
 
 class RunError(RuntimeError):
@@ -112,36 +108,7 @@ def prepare(run, cell, spinit):
 # ---------------------------------------------------------------------------
 
 def simulate(run, folder):
-    log = folder / "ngspice.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", run["deck"]], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise RunError(f"{run['name']}: ngspice returned {result.returncode} (see {log})")
-
-    faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
-    if faults:
-        raise RunError(f"{run['name']}: {faults[0]} (see {log})")
-
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-
-    figures = {}
-    for name in FIGURES[run["deck"]]:
-        if name not in found:
-            raise RunError(f"{run['name']}: figure {name} missing (see {log})")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise RunError(f"{run['name']}: figure {name} = {found[name]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RunError(f"{run['name']}: figure {name} = {value} is not finite")
-        figures[name] = value
-    return figures
+    return ngspice.run(run["deck"], folder, FIGURES[run["deck"]], run["name"])
 
 
 def execute(run, cell, spinit):
@@ -149,7 +116,7 @@ def execute(run, cell, spinit):
         folder = prepare(run, cell, spinit)
         run["figures"] = simulate(run, folder)
         run["status"] = "ok"
-    except (RunError, OSError) as error:
+    except (RunError, ngspice.NgspiceError, OSError) as error:
         run["figures"] = {}
         run["status"] = str(error)
     return run

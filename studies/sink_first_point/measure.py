@@ -6,49 +6,18 @@ import math
 import re
 from pathlib import Path
 
+from arorampbias import ngspice
+from arorampbias.ngspice import FIGURE, LOG_FAULTS, check_log, number, read_figures  # noqa: F401
+
 BOLTZMANN = 1.380649e-23
 ZERO_C    = 273.15
 
-FIGURE     = re.compile(r"^\s*([A-Za-z_][\w.]*) = (.*?)\s*$")
-LOG_FAULTS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix|failed!|"
-                        r"^\s*undefined parameter|cannot compute substitute|unable to open",
-                        re.IGNORECASE | re.MULTILINE)
-
-
-class MeasureError(ValueError):
-    """ngspice output that does not give a figure."""
+MeasureError = ngspice.NgspiceError
 
 
 # ---------------------------------------------------------------------------
 # ngspice output
 # ---------------------------------------------------------------------------
-
-def check_log(text, where):
-    if not text or not text.strip():
-        raise MeasureError(f"{where}: ngspice wrote nothing")
-    fault = LOG_FAULTS.search(text)
-    if fault:
-        line = text[text.rfind("\n", 0, fault.start()) + 1:].splitlines()[0]
-        raise MeasureError(f"{where}: ngspice reports a fault: {line.strip()}")
-
-
-def read_figures(text, names, where):
-    """Every name must appear exactly once as `name = value`."""
-    wanted = set(names)
-    found  = {}
-    for line in (text or "").splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise MeasureError(f"{where}: figure {name} is printed twice")
-        found[name] = number(value, f"{where}: figure {name}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{where}: figures missing from the ngspice output: {', '.join(missing)}")
-    return found
-
 
 def read_measure(text, name, where):
     """The value of one `meas` result, printed as `name = value targ= ... trig= ...`."""
@@ -83,15 +52,6 @@ def read_curve(path, columns, where):
         raise MeasureError(f"{where}: {path.name} holds fewer than two points")
     return table
 
-
-def number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{what}: {text!r} is not a finite number")
-    return value
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# test_ngspice.py : batch runs and their printed figures
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from arorampbias import ngspice
+
+DECK = """* figures
+V1 a 0 {volts}
+R1 a 0 1k
+.control
+op
+let amps = -i(v1) * 1e3
+echo "current_ma = $&amps"
+{more}
+.endc
+.end
+"""
+
+
+def _deck(tmp_path, volts="2", more=""):
+    (tmp_path / "deck.sp").write_text(DECK.replace("{volts}", volts).replace("{more}", more))
+    return "deck.sp"
+
+
+def test_run_reads_a_figure_against_ohms_law(tmp_path):
+    # 2 V across 1 kOhm is 2 mA
+    figures = ngspice.run(_deck(tmp_path), tmp_path, ["current_ma"], "case")
+    assert figures["current_ma"] == pytest.approx(2.0, rel=1e-9)
+    assert (tmp_path / "ngspice.log").is_file()
+
+
+def test_run_fails_on_a_missing_figure(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="missing"):
+        ngspice.run(_deck(tmp_path), tmp_path, ["current_ma", "voltage_v"], "case")
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run(_deck(tmp_path, volts="{nonsense}"), tmp_path, ["current_ma"], "case")
+
+
+def test_run_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run("absent.sp", tmp_path, ["current_ma"], "case")
+
+
+@pytest.mark.parametrize("text", ["", "x = 1\n", "current_ma = nan\n", "current_ma = abc\n",
+                                  "current_ma = 1\ncurrent_ma = 2\n"])
+def test_read_figures_refuses_garbled_output(text):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.read_figures(text, ["current_ma"], "case")
+
+
+def test_check_log_points_at_the_fault():
+    with pytest.raises(ngspice.NgspiceError, match="timestep too small"):
+        ngspice.check_log("line one\ndoAnalyses: timestep too small\n", "case")

@@ -20,7 +20,7 @@ Every bench feeds `iref` with an ideal 1 µA, as the project's flatness bench do
 
 ## 2. Runs
 
-All figures come from one command, run in the checkout.
+The runs were made on the cell of commit e6b50b8, which had no output cascodes, and the script derives the proposed and split cells from that cell's netlist. In a later checkout the cell already has its output cascodes, so the script must be run in a checkout of that commit. All figures come from one command, run in the checkout.
 
 ```
 .venv/bin/python studies/output_cascode_review/run.py

@@ -12,7 +12,7 @@ The cell `rampsink` was rendered by `arorampbias.netlist.rampsink` from `designs
 
 Every deck feeds the cell as the flatness bench does. An ideal 1 µA source drives `iref`, and the cascode gate `vcasc` is held 0.23 V above the gate line by ideal sources. The schematic netlist was simulated with ngspice 45 and the kit's combined library, with nominal resistors and capacitors. Extraction, mismatch, the reference core and the cascode-bias branch were not part of any run.
 
-All figures below come from one command, run from the checkout:
+The runs were made on the cell of commit 5662256, before the output cascodes were added. The decks instantiate that cell's ports, so the command below runs only in a checkout of that commit; in later checkouts every run fails with an ngspice error, and no table is written. All figures below come from one command, run from the checkout:
 
 ```
 .venv/bin/python studies/review_cases/run.py
