@@ -89,7 +89,7 @@ A second review of the plan raised three cases by reading the plan and the speci
    * - S2
      - The outputs had no cascode. On a ``pfet_01v8_lvt`` diode load to a supply swept from 1.1 V to 1.4 V an output moved 5.7 %/V to 7.7 %/V at −40 °C and 27 °C, and its share of the ramp current was 5.4 % to 6.9 % off with the output at 1.2 V. The case held.
      - high
-     - Each output has its own ``nfet_01v8_lvt`` cascode on a cascode line of its own (``vcasco``). The change was reviewed first (section 3).
+     - Each output has its own ``nfet_01v8_lvt`` cascode on a cascode line of its own (``vcasco``). A design review worked the change through first (section 3).
      - Rows ``output_line`` and ``output_share`` of the bench ``compliance`` (diode loads on a swept supply, outputs swept from 0.3 V to VDD).
    * - S3
      - The gate line is charged only by the 1 µA copy. For the array alone the currents settled within 5 % after 11.8 µs to 14.1 µs (20 pF), and after up to 18.45 µs at ss, 125 °C with the 23.5 pF of the present point (``studies/output_cascode_review``, case ``startup``). That leaves 1.5 µs of the specification's 20 µs for the reference core and its start-up leg.
