@@ -55,6 +55,7 @@ Vctl    ctl   0     PWL(0 1 {t_a} 1 {t_a + t_edge} 0 {t_a + t_ramp} 0 {t_a + t_r
 .csparam t_d = {t_d}
 .csparam t_b_end = {t_b - t_wait / 2}
 .csparam t_stop = {t_stop}
+.csparam t_ramp = {t_ramp}
 .tran 0.05n {t_stop} 0 1n
 
 .control
@@ -65,6 +66,9 @@ run
 meas tran a_time trig v(ramp) val=0.95 fall=1 td=$&t_a targ v(ramp) val=0.45 fall=1 td=$&t_a
 meas tran b_time trig v(ramp) val=0.95 fall=1 td=$&t_b targ v(ramp) val=0.45 fall=1 td=$&t_b
 meas tran c_time trig v(ramp) val=0.95 fall=1 td=$&t_c targ v(ramp) val=0.45 fall=1 td=$&t_c
+meas tran a_cross when v(ramp)=0.45 fall=1 td=$&t_a
+meas tran b_cross when v(ramp)=0.45 fall=1 td=$&t_b
+meas tran c_cross when v(ramp)=0.45 fall=1 td=$&t_c
 
 * output 2 during ramp A, and during the steps in track
 let iout2 = -i(vout2)
@@ -81,6 +85,19 @@ let fall_err = 1e3 * slope * (c_time - a_time)
 let ramp_err = abs(rise_err)
 if abs(fall_err) > ramp_err
     let ramp_err = abs(fall_err)
+end
+
+* A ramp that does not reach 0.45 V within its release would be timed on a
+* later ramp, so the error is printed as 999 mV, which fails its row.
+let latest = a_cross - t_a
+if b_cross - t_b > latest
+    let latest = b_cross - t_b
+end
+if c_cross - t_c > latest
+    let latest = c_cross - t_c
+end
+if latest > t_ramp
+    let ramp_err = 999
 end
 let out_dev = 100 * (i2_high - i2_before) / i2_before
 if i2_before - i2_low > i2_high - i2_before

@@ -48,7 +48,8 @@ Vevents ctlb  0     PWL(0 0 {t_lead} 0 {t_a} 0 {t_a + t_edge} -1
 +                       {t_a + t_ramp + t_idle} -1 {t_a + t_ramp + t_idle + t_edge} 0
 +                       {t_b} 0 {t_b + t_edge} -1)
 
-.csparam n_lead = {n_lead}
+.csparam n_lead  = {n_lead}
+.csparam t_short = {t_short}
 .tran 0.05n {t_stop} 0 1n
 
 .control
@@ -65,6 +66,7 @@ meas tran b_start when v(ctl)=0.5 fall=$&fall_b
 * Times are taken as trig-targ delays, because a crossing time measured
 * from zero is rounded to 10 ps at 10 us.
 meas tran s_time trig v(ramp) val=0.95 fall=1 td=$&s_start targ v(ramp) val=0.45 fall=1 td=$&s_start
+meas tran s_cross when v(ramp)=0.45 fall=1 td=$&s_start
 meas tran a_time trig v(ramp) val=0.95 fall=1 td=$&a_start targ v(ramp) val=0.45 fall=1 td=$&a_start
 meas tran b_time trig v(ramp) val=0.95 fall=1 td=$&b_start targ v(ramp) val=0.45 fall=1 td=$&b_start
 
@@ -84,6 +86,13 @@ let slope      = 0.5 / s_time
 let repeat_err = 1e3 * slope * (a_time - s_time)
 let zero_err   = 1e3 * slope * (b_time - s_time)
 let repeat_abs = abs(repeat_err)
+
+* A steady ramp that does not reach 0.45 V within its 34 ns would be timed
+* on the next ramp, so the error is printed as 999 mV, which fails its row.
+if s_cross > s_start + t_short
+    let repeat_abs = 999
+    let zero_err   = -999
+end
 
 * capacitor current in each segment, against the one about 0.65 V
 let seg = vector(6)

@@ -119,8 +119,8 @@ The output cascodes of S2 change the plan, which cascoded only the ramp sink. Th
    * - C2
      - The same step moved the other outputs by 7.5 % to 13.6 % for about 80 ns, and still by 10 % to 20 % with split lines and no capacitor.
      - medium
-     - A MOS capacitor on ``vcasco``.
-     - Stretch row ``output_to_output`` of the bench ``coupling``.
+     - A MOS capacitor on ``vcasco`` (40 fingers of 5/5 µm, chosen in the second round of ``studies/sink_first_point``).
+     - Stretch row ``output_to_output`` of the bench ``coupling``, with the ramp node in track (0.40 % to 0.65 % on the extracted cell).
    * - C3
      - A 50 mV supply step, with every output on a diode load, moved the ramp by 2.2 mV to 3.0 mV through the shared line.
      - medium
@@ -130,7 +130,7 @@ The output cascodes of S2 change the plan, which cascoded only the ramp sink. Th
      - Each ramp's falling drain moved the shared line 18 mV to 36 mV and every output by 2.2 % to 3.4 %.
      - low
      - The split lines.
-     - The bench ``coupling`` prints the change of an output during a ramp as ``ramp_to_output_pct`` (0.23 % to 1.47 % with split lines, extracted), and no row judges it yet.
+     - The bench ``coupling`` prints the change of an output during a ramp as ``ramp_to_output_pct`` (0.19 % to 1.71 % with split lines, extracted), and no row judges it yet.
    * - C5
      - Wiring capacitance from an output track to the cascode line adds to C1 (5 fF raised the ramp error from 13.5 mV to 24.7 mV).
      - medium

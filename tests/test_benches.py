@@ -223,3 +223,21 @@ def test_coupling_errors_against_integration(tmp_path, c):
     # output 2 moves by c * 0.9 V, and not at all during ramp A
     assert figures["output_dev_pct"] == pytest.approx(100 * abs(c) * 0.9, rel=1e-2)
     assert figures["ramp_to_output_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Ramps too slow for their window
+# ---------------------------------------------------------------------------
+
+def test_ramp_too_slow_for_the_steady_window_fails_its_row(tmp_path):
+    # 1.3 uA takes 38.5 ns from 0.95 V to 0.45 V, past the 34 ns release
+    figures = _bench("ramp", RAMP_STAND_IN.format(i0=1.3e-6, k=0, boost=0, t_boost=0), tmp_path)
+    assert figures["repeat_err_mv"] == 999
+
+
+def test_coupling_ramp_too_slow_gives_no_passing_figure(tmp_path):
+    # ramp C never reaches 0.45 V, so its measure fails and the error is not
+    # printed, which signoff counts as a run without a value
+    slow = COUPLING_STAND_IN.format(b=0, c=0).replace("2e-6 *", "1.3e-6 *")
+    figures = _bench("coupling", slow, tmp_path)
+    assert figures.get("ramp_err_mv", 999) >= 999

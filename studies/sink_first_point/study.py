@@ -58,6 +58,11 @@ BENCH_FIGURES = {
 }
 
 
+# The first round's 40 um cascode slows the ramps past the coupling bench's
+# 34 ns release, where that bench gives no figure, so it is not run there.
+FIRST_ROUND_BENCHES = {bench: BENCH_FIGURES[bench] for bench in ("flatness", "ramp", "compliance")}
+
+
 @dataclass(frozen=True)
 class Row:
     name:    str
@@ -548,7 +553,7 @@ def main(argv=None):
 
     # first round's point in the benches
     print("first round's point", flush=True)
-    runner(bench_runs("first_round", FIRST_ROUND, BENCH_FIGURES, TELLING))
+    runner(bench_runs("first_round", FIRST_ROUND, FIRST_ROUND_BENCHES, TELLING))
 
     # coarse scan of cascode size and shift
     print("coarse scan", flush=True)
@@ -681,7 +686,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
     sections = [f"Tables of `{COMMAND}`. The run folders are under build/studies/sink_first_point/."]
     sections.append("## Rows at every corner\n\n" + rows_section(results, rows, finalists, CORNERS))
     sections.append("## First round's point at the telling corners\n\n"
-                    + bench_section(results, [("first round", FIRST_ROUND)], BENCH_FIGURES, TELLING))
+                    + bench_section(results, [("first round", FIRST_ROUND)], FIRST_ROUND_BENCHES, TELLING))
     sections.append("## Scan\n\n" + scan_section(points, sizes))
     sections.append("## Estimated slope against the flatness allowed\n\n" + table(
         ["Flatness ceiling (%)", "Cascode W/L (um)", "Shift (V)", "Worst slope estimate (%)", "Corner",
@@ -748,7 +753,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
         "scan":    {f"{tag} s{shift:g}": {corner: {key: value for key, value in row.items() if key != "headroom"}
                                           | {"headroom": row["headroom"]} for corner, row in corners.items()}
                     for (tag, shift), corners in points.items()},
-        "first_round": figures_of(FIRST_ROUND, TELLING, BENCH_FIGURES),
+        "first_round": figures_of(FIRST_ROUND, TELLING, FIRST_ROUND_BENCHES),
         "telling": {candidate.tag: figures_of(candidate, TELLING, ("ramp", "flatness")) for candidate in checked},
         "ramp_fingers": {str(count): value for count, value in ramp_figures.items()},
         "output_fingers": {str(count): value for count, value in output_figures.items()},

@@ -2,7 +2,7 @@
 
 ## 1. Chosen point
 
-The cell `rampsink` is sized as in the table below. The unit and the gate-line capacitor are those of the first round (section 6). The ramp cascode, the output cascodes, the shift and the two cascode-line capacitors are new.
+The cell `rampsink` is sized as in the table below. The unit and the gate-line capacitor are those of the first round (section 6). The ramp cascode, the output cascodes, the shift and the two cascode-line capacitors are new. The finger counts of the two cascode-line capacitors are picked in section 4.6.
 
 | Device | Model | W (µm) | L (µm) | Count |
 |---|---|---|---|---|
@@ -11,26 +11,26 @@ The cell `rampsink` is sized as in the table below. The unit and the gate-line c
 | Output cascode (`XOCASC1` to `XOCASC4`, gate `vcasco`) | nfet_01v8_lvt | 6 | 0.5 | 4 |
 | Gate-line capacitor finger (`iref`) | nfet_01v8_lvt | 5 | 5 | 140 |
 | Ramp cascode line capacitor finger (`vcasc`) | nfet_01v8_lvt | 5 | 5 | 20 |
-| Output cascode line capacitor finger (`vcasco`) | nfet_01v8_lvt | 5 | 5 | 4 |
+| Output cascode line capacitor finger (`vcasco`) | nfet_01v8_lvt | 5 | 5 | 40 |
 | Cascode gate shift above the gate line | | | | 0.08 V |
 
-The ramp_slope row cannot be met together with the specification's flatness row. No point run in this study holds both. The least worst ramp_slope of any point run in the ramp bench is 2.79 %, for a point that misses flatness with 2.48 % (section 2). The chosen point is the one with the least worst ramp_slope among the points that hold ramp_flatness at or below 0.90 % at the scan corners, which keeps 0.1 point of the 1 % limit as margin. It meets ramp_flatness at all 15 corners with 0.899 % at worst, and it misses ramp_slope at every corner, from 1.82 % at sf_m40 to 5.23 % at sf_125. Every other row of the project holds with wide margin. The stretch row output_to_output misses at 11 of the 15 corners.
+The ramp_slope row cannot be met together with the specification's flatness row. No point run in this study holds both. The least worst ramp_slope of any point run in the ramp bench is 2.79 %, for a point that misses flatness with 2.48 % (section 2). The chosen point is the one with the least worst ramp_slope among the points that hold ramp_flatness at or below 0.90 % at the scan corners, which keeps 0.1 point of the 1 % limit as margin. It meets ramp_flatness at all 15 corners with 0.899 % at worst, and it misses ramp_slope at every corner, from 1.82 % at sf_m40 to 5.23 % at sf_125. Every other row of the project holds with wide margin. The stretch row output_to_output holds at all 15 corners, with 0.100 % at worst (fs_m40).
 
 The table below gives the worst figure of each row over the 15 corners for the chosen point and for the runner-up. The runner-up is the same cell with an 8/0.5 ramp cascode, 4/0.5 output cascodes and a 0.12 V shift.
 
 | Row | Kind | Limit | chosen worst | runner-up worst | chosen corner | runner-up corner |
 |---|---|---|---|---|---|---|
 | ramp_flatness | specification | 1 % | 0.899 | 0.888 | ss_125 | ss_125 |
-| ramp_slope | project | 1 % | 5.234 | 5.626 | sf_125 | sf_125 |
+| ramp_slope | project | 1 % | 5.234 | 5.625 | sf_125 | sf_125 |
 | ramp_repeat | project | 1.56 mV | 0.026 | 0.020 | fs_125 | fs_125 |
 | output_share | project | 5 % | 0.791 | 0.959 | ss_125 | ss_125 |
 | output_line | project | 5 %/V | 0.759 | 0.496 | ss_m40 | ss_m40 |
-| output_to_ramp | project | 1.56 mV | 0.039 | 0.078 | sf_125 | ss_125 |
-| output_to_output | stretch | 1 % | 1.560 | 1.249 | sf_m40 | sf_m40 |
+| output_to_ramp | project | 1.56 mV | 0.074 | 0.072 | ss_125 | sf_125 |
+| output_to_output | stretch | 1 % | 0.100 | 0.053 | fs_m40 | fs_m40 |
 
-The runner-up has the lower figures at −40 °C and 27 °C and the better output_to_output row (it misses only at the five −40 °C corners), but its worst ramp_slope is 0.39 point higher. The unit and the gate-line capacitor keep the first round's noise constraints. The sink's gm/ID at 125 °C is 7.76 (ss_125) to 8.09 (ff_125), within the ceiling of 8.4, and the gate line's kT/C share at 125 °C is 0.095 mV to 0.099 mV (section 4.9).
+The runner-up has the lower ramp_slope at the five −40 °C corners and at four of the five 27 °C corners (not at sf_27), and the lower output_to_output at every corner (0.036 % to 0.053 %, against 0.073 % to 0.100 %), but its worst ramp_slope is 0.39 point higher. The unit and the gate-line capacitor keep the first round's noise constraints. The sink's gm/ID at 125 °C is 7.76 (ss_125) to 8.09 (ff_125), within the ceiling of 8.4, and the gate line's kT/C share at 125 °C is 0.095 mV to 0.099 mV (section 4.9).
 
-The three capacitors hold 164 fingers, 4,100 µm² of gate, against 240 fingers and 6,000 µm² in the spec point before this round. The two cascode-line capacitors hold 600 µm² of that.
+The three capacitors hold 200 fingers (140 on `iref`, 20 on `vcasc` and 40 on `vcasco`), 5,000 µm² of gate, against 240 fingers and 6,000 µm² in the spec point before this round. The two cascode-line capacitors hold 1,500 µm² of that.
 
 ## 2. Why ramp_slope is out of reach
 
@@ -47,7 +47,7 @@ The table below lists the attempts on ramp_slope. The bench figures are from the
 | | 16/0.5, 0.07 V | 5.90 | ss_125 | 0.852 | ss_125 | benches, section 4.4 |
 | 4. Ramp cascode line capacitor | 12/0.5, 0.08 V, 4 to 40 fingers | 5.05 to 5.13 | ss_125 | | | bench, section 4.6 |
 | 5. Flatness allowed up to the limit | 8/0.5, 0.10 V | 4.38 (estimate) | ss_125 | 0.952 | ss_125 | scan, section 4.3 |
-| 6. Every corner, chosen point | 12/0.5, 0.08 V, fingers 20 and 4 | 5.23 | sf_125 | 0.899 | ss_125 | benches, section 4.7 |
+| 6. Every corner, chosen point | 12/0.5, 0.08 V, fingers 20 and 40 | 5.23 | sf_125 | 0.899 | ss_125 | benches, section 4.7 |
 
 The first attempt is the first round's point in the new circuit. Its 40 µm cascode sits near triode at the bottom of the ramp, and at ss_125 the scan gives a port capacitance of 71.1 fF at 0.35 V against 15.3 fF at 0.95 V (results.json of the study, scan entry c40x1_o20_f40x60 s0.04). The second attempt is the scan point with the least worst estimate over all shifts and sizes. Its 1/0.5 cascode adds only 2.1 fF at 0.35 V, but it needs a 0.14 V shift, which drives the sink into triode, so the DC current itself moves by 2.5 % and both rows fail. The third attempt takes the cascodes between these two, each at the least shift that holds the flatness ceiling, and reaches about 5 %. The ramp cascode line capacitor does not move the figure by more than 0.08 point, and allowing flatness up to the limit itself would gain only about 0.7 point.
 
@@ -76,7 +76,7 @@ Every figure in sections 1 to 5 comes from one command, run in the checkout:
 
     .venv/bin/python studies/sink_first_point/study.py
 
-Run without options, the command deletes build/studies/sink_first_point/ and runs ngspice 45 on the kit's combined model library, two runs at a time and one thread per run. Each run has its own folder with its deck, the rendered cell (`arorampbias.netlist.rampsink`), its own bench bias file (`arorampbias.netlist.bench_bias`, from the candidate point), a `.spiceinit` with the kit's start-up lines, `set num_threads=1` and `set norefvalue`, and the log. A run stops the study when ngspice exits with an error, when its log reports an error, a failed measure or an undefined parameter, or when a figure is missing or not a number. The tables are written to tables.md and every figure to results.json in that folder. The study takes 336 runs. The option `--reuse` keeps every finished run whose input files (deck, cell, bias file and `.spiceinit`) are unchanged and reads its log again. The runs of this report were made over several invocations with `--reuse` while the study was written. The last invocation, `.venv/bin/python studies/sink_first_point/study.py --reuse`, reused all 336 runs and wrote the tables. A run without options, which repeats every run, was started once and stopped during the coarse scan for want of time, so its run time is not given.
+Run without options, the command deletes build/studies/sink_first_point/ and runs ngspice 45 on the kit's combined model library, two runs at a time and one thread per run. Each run has its own folder with its deck, the rendered cell (`arorampbias.netlist.rampsink`), its own bench bias file (`arorampbias.netlist.bench_bias`, from the candidate point), a `.spiceinit` with the kit's start-up lines, `set num_threads=1` and `set norefvalue`, and the log. A run stops the study when ngspice exits with an error, when its log reports an error, a failed measure or an undefined parameter, or when a figure is missing or not a number. The tables are written to tables.md and every figure to results.json in that folder. The study takes 331 runs. The option `--reuse` keeps every finished run whose input files (deck, cell, bias file and `.spiceinit`) are unchanged and reads its log again. The runs of this report were made over several invocations with `--reuse` while the study was written. The tables and figures of this report are from the last invocation, `.venv/bin/python studies/sink_first_point/study.py --reuse`, made after the ramp and coupling benches had changed (sections 4.1 and 4.6). Its 331 runs hold 186 that were made again, because their inputs had changed, and 145 that were reused. The 186 are every run of the ramp and coupling benches, and every run of the chosen point and the runner-up, whose cell now carries 40 fingers on `vcasco`. The 145 are the scan deck's runs of the coarse and fine scans, the flatness runs of sections 4.1 and 4.4 and the compliance runs of section 4.1. That invocation ended by reporting that designs/rampbias.toml differed from the chosen point, because the file still held 4 fingers on `vcasco`. The file was set to 40 fingers after the run. A run without options, which repeats every run, was started once and stopped during the coarse scan for want of time, so its run time is not given.
 
 The four project benches run unchanged. The study puts the kit's `.lib` for the process, `.temp`, `.param vdd = 1.2` and `.include rampsink.spice` ahead of each bench and points its bias include at the run folder's own file. The scan deck takes the flatness bench's circuit and its `dc Vramp` sweep and adds operating points and AC runs in its own control block.
 
@@ -86,7 +86,7 @@ The study runs in the stages of the table below. Each stage's picks follow from 
 
 | Stage | Points | Decks | Corners | Rule |
 |---|---|---|---|---|
-| First round's point | 40/1, 0.04 V | all four benches | telling | none, record only |
+| First round's point | 40/1, 0.04 V | flatness, ramp and compliance benches | telling | none, record only |
 | Coarse scan | 16 ramp cascodes, L = 0.5, 0.75 and 1 µm, W/L = 1 to 40 | scan, shifts 0.02 V to 0.30 V in 0.04 V steps | scan corners | each size's best shift (below) |
 | Fine scan | the seven sizes with a shift that holds the ceiling | scan, ±0.01 V to ±0.03 V about that shift | scan corners | each size's best shift |
 | Telling corners | the three best sizes, and the point of least estimate | ramp and flatness benches | telling | chosen and runner-up |
@@ -107,15 +107,17 @@ A transient ramp takes about 40 s per corner, so the scan estimates the ramp ben
 
 ### 4.1 First round's point
 
-The table below gives the first round's point in the new circuit at the telling corners. At ss_m40 the steady ramps of the ramp bench do not reach 0.45 V within their 34 ns window, because the 40 µm cascode loads the port, so the measure takes its target in ramp A and the repeat figure reads 498 mV. The steady time column (`ramp.steady_ns`, the bench's `s_time`) shows it at 10,065 ns.
+The table below gives the first round's point in the new circuit at the telling corners, in the flatness, ramp and compliance benches. The study no longer runs this point in the coupling bench. That bench now releases each ramp for 34 ns, so that the ramp node stays above the 0.3 V that the cell's ports table requires. The 40 µm cascode loads the port so much that at ss_m40 the ramps do not reach 0.45 V within that release, and the bench then gives no passing figure. A coupling run at ss_m40 that an earlier invocation of the same command left in the build folder found no crossing of 0.45 V in any of its three ramps.
 
-| Point | Corner | flatness.ramp_change_pct | flatness.rout_mohm | flatness.iramp_ua | ramp.repeat_err_mv | ramp.zero_err_mv | ramp.slope_change_pct | ramp.icap_ua | ramp.steady_ns | compliance.ratio_pct | compliance.line_pct_per_v | coupling.rise_err_mv | coupling.fall_err_mv | coupling.ramp_err_mv | coupling.output_dev_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first round | ss_125 | 0.670 | 124.430 | 1.936 | 0.072 | -8.130 | 18.680 | 1.640 | 30.503 | 0.552 | 0.355 | 0.801 | 0.134 | 0.801 | 1.867 |
-| first round | ff_125 | 0.609 | 124.481 | 1.940 | 0.018 | -8.257 | 16.942 | 1.653 | 30.256 | 0.484 | 0.323 | 0.727 | 0.130 | 0.727 | 2.510 |
-| first round | tt_27 | 0.357 | 120.289 | 1.921 | 0.019 | -8.400 | 6.542 | 1.633 | 30.564 | 0.228 | 0.398 | 0.099 | 0.112 | 0.112 | 7.551 |
-| first round | ss_m40 | 0.353 | 111.690 | 1.901 | 498.460 | -498.487 | 4.480 | 1.609 | 10065.000 | 0.218 | 0.513 | 0.088 | 0.080 | 0.088 | 5.593 |
-| first round | sf_m40 | 0.343 | 114.460 | 1.909 | 0.022 | -8.720 | 4.169 | 1.635 | 30.529 | 0.210 | 0.531 | 0.073 | 0.064 | 0.073 | 6.863 |
+The ramp bench shows the same limit. At ss_m40 its steady ramps do not reach 0.45 V within their 34 ns release. The bench now detects this and prints 999 mV for ramp.repeat_err_mv and −999 mV for ramp.zero_err_mv, which fails the ramp_repeat row. Before this change it timed the steady ramp on ramp A, 10 µs later, and printed a repeat figure of 498 mV that was not a repeat error. The steady time column (`ramp.steady_ns`, the bench's `s_time`) still reads 10,065 ns, because that measure still takes its target in ramp A. At the other four corners the steady ramps take 30.3 ns to 30.6 ns from 0.95 V to 0.45 V and are not affected. The slope figure at ss_m40 is taken on ramp A, whose release is 50 ns.
+
+| Point | Corner | flatness.ramp_change_pct | flatness.rout_mohm | flatness.iramp_ua | ramp.repeat_err_mv | ramp.zero_err_mv | ramp.slope_change_pct | ramp.icap_ua | ramp.steady_ns | compliance.ratio_pct | compliance.line_pct_per_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| first round | ss_125 | 0.670 | 124.430 | 1.936 | 0.072 | -8.130 | 18.680 | 1.640 | 30.503 | 0.552 | 0.355 |
+| first round | ff_125 | 0.609 | 124.481 | 1.940 | 0.018 | -8.257 | 16.942 | 1.653 | 30.256 | 0.484 | 0.323 |
+| first round | tt_27 | 0.357 | 120.289 | 1.921 | 0.019 | -8.400 | 6.542 | 1.633 | 30.564 | 0.228 | 0.398 |
+| first round | ss_m40 | 0.353 | 111.690 | 1.901 | 999.000 | -999.000 | 4.480 | 1.609 | 10065.000 | 0.218 | 0.513 |
+| first round | sf_m40 | 0.343 | 114.460 | 1.909 | 0.022 | -8.720 | 4.169 | 1.635 | 30.529 | 0.210 | 0.531 |
 
 ### 4.2 Scan
 
@@ -307,7 +309,7 @@ The table below gives, for each ceiling on the worst flatness at the scan corner
 
 ### 4.4 Benches at the telling corners
 
-The table below gives the ramp and flatness benches at the telling corners for the three best sizes and for the point of least estimate.
+The table below gives the ramp and flatness benches at the telling corners for the three best sizes and for the point of least estimate. The ramp runs were made again with the changed ramp bench and read as before. The steady ramps of these points take 26.8 ns to 29.4 ns from 0.95 V to 0.45 V, and none of them misses its 34 ns release.
 
 | Point | Corner | ramp.repeat_err_mv | ramp.zero_err_mv | ramp.slope_change_pct | ramp.icap_ua | ramp.steady_ns | flatness.ramp_change_pct | flatness.rout_mohm | flatness.iramp_ua |
 |---|---|---|---|---|---|---|---|---|---|
@@ -378,7 +380,7 @@ The table below gives the operating point at ss_125 at the bottom of the ramp fo
 
 ### 4.6 Cascode line capacitors
 
-The table below gives the ramp bench at ss_125 and tt_27 for 4 to 40 fingers on the ramp cascode line. The ladder's best slope is 5.052 % at 40 fingers, and 20 fingers is the least count within 0.05 point of it.
+The table below gives the ramp bench at ss_125 and tt_27 for 4 to 40 fingers on the ramp cascode line. The ladder's best slope is 5.052 % at 40 fingers, and 20 fingers is the least count within 0.05 point of it. These runs were made again with the changed ramp bench and read as before.
 
 | Fingers | Worst slope (%) | Worst repeat (mV) |
 |---|---|---|
@@ -387,55 +389,59 @@ The table below gives the ramp bench at ss_125 and tt_27 for 4 to 40 fingers on 
 | 20 | 5.058 | 0.025 |
 | 40 | 5.052 | 0.017 |
 
-The table below gives the coupling bench at the telling corners for 4 to 60 fingers on the output cascode line, with 20 fingers on the ramp cascode line. More capacitance on `vcasco` does not lower output_to_output, which is worst at −40 °C, so the step reaches output 2 by a path other than the output cascode line. That path was not isolated in this study. Four fingers give the least figure.
+The table below gives the coupling bench at the telling corners for 4 to 60 fingers on the output cascode line, with 20 fingers on the ramp cascode line. The bench now measures output_to_output with the ramp node held in track while output 1 steps from 0.3 V to 1.2 V and back. The effect of the ramps themselves on output 2 is printed apart as `ramp_to_output_pct`, which the study does not read.
 
 | Fingers | Worst output_to_ramp (mV) | Worst output_to_output (%) |
 |---|---|---|
-| 4 | 0.038 | 1.560 |
-| 10 | 0.040 | 1.695 |
-| 20 | 0.137 | 1.732 |
-| 40 | 0.059 | 1.749 |
-| 60 | 0.040 | 1.753 |
+| 4 | 0.056 | 0.961 |
+| 10 | 0.056 | 0.395 |
+| 20 | 0.153 | 0.188 |
+| 40 | 0.074 | 0.093 |
+| 60 | 0.056 | 0.061 |
+
+More capacitance on `vcasco` lowers output_to_output. The figure times the finger count stays between 3.7 and 3.9 from 4 to 60 fingers, so the figure falls about in inverse proportion to the count. That is what a step that reaches output 2 through the shared `vcasco` line would give. The ladder's best figures are 0.061 % at 60 fingers and 0.056 mV of output_to_ramp at 4, 10 and 60 fingers. Forty fingers, with 0.093 % and 0.074 mV, is the least count within 0.05 of both, and 20 fingers, with 0.188 %, is not. The output_to_ramp figure stays far inside its 1.56 mV limit at every count. Its peak of 0.153 mV at 20 fingers, at ss_125, was not traced.
+
+The earlier version of this report gave 1.560 % at 4 fingers rising to 1.753 % at 60, concluded that more capacitance on `vcasco` did not help and that the step reached output 2 by another path, and took 4 fingers. Those figures were an artefact of the old bench. Its window ran from the release of ramp B to the end of ramp C, so it held the disturbance of ramps B and C as well as that of the steps. Each ramp was released for 50 ns, long enough to take the node below the 0.3 V of the ports table. The conclusion and the pick of 4 fingers are withdrawn.
 
 ### 4.7 Chosen point and runner-up at every corner
 
-The two tables below give every figure of the four benches at all 15 corners.
+The two tables below give every figure of the four benches at all 15 corners. Both points carry 20 fingers on `vcasc` and 40 on `vcasco`. The chosen point's coupling figures at the telling corners are the runs of the output line ladder at 40 fingers (section 4.6).
 
 | Point | Corner | flatness.ramp_change_pct | flatness.rout_mohm | flatness.iramp_ua | ramp.repeat_err_mv | ramp.zero_err_mv | ramp.slope_change_pct | ramp.icap_ua | ramp.steady_ns | compliance.ratio_pct | compliance.line_pct_per_v | coupling.rise_err_mv | coupling.fall_err_mv | coupling.ramp_err_mv | coupling.output_dev_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen | tt_m40 | 0.491 | 83.241 | 1.900 | 0.024 | -7.788 | 1.913 | 1.791 | 27.885 | 0.393 | 0.641 | 0.017 | 0.005 | 0.017 | 1.445 |
-| chosen | tt_27 | 0.532 | 82.599 | 1.916 | 0.024 | -7.522 | 2.462 | 1.808 | 27.630 | 0.428 | 0.560 | 0.031 | -0.003 | 0.031 | 1.376 |
-| chosen | tt_125 | 0.856 | 75.738 | 1.930 | 0.025 | -7.502 | 4.982 | 1.820 | 27.449 | 0.729 | 0.506 | 0.034 | -0.037 | 0.037 | 0.944 |
-| chosen | ss_m40 | 0.515 | 79.344 | 1.895 | 0.024 | -7.694 | 1.967 | 1.785 | 27.983 | 0.442 | 0.759 | 0.021 | 0.004 | 0.021 | 1.403 |
-| chosen | ss_27 | 0.557 | 79.031 | 1.912 | 0.023 | -7.427 | 2.518 | 1.802 | 27.720 | 0.475 | 0.646 | 0.033 | -0.006 | 0.033 | 1.357 |
-| chosen | ss_125 | 0.899 | 72.657 | 1.926 | 0.025 | -7.396 | 5.058 | 1.815 | 27.536 | 0.791 | 0.573 | 0.036 | -0.038 | 0.038 | 0.956 |
-| chosen | ff_m40 | 0.469 | 87.133 | 1.904 | 0.024 | -7.882 | 1.858 | 1.798 | 27.784 | 0.349 | 0.554 | 0.012 | 0.005 | 0.012 | 1.492 |
-| chosen | ff_27 | 0.510 | 86.207 | 1.921 | 0.023 | -7.617 | 2.400 | 1.814 | 27.537 | 0.386 | 0.492 | 0.025 | -0.004 | 0.025 | 1.397 |
-| chosen | ff_125 | 0.817 | 78.927 | 1.935 | 0.025 | -7.601 | 4.974 | 1.827 | 27.359 | 0.672 | 0.450 | 0.028 | -0.036 | 0.036 | 0.931 |
-| chosen | sf_m40 | 0.441 | 92.850 | 1.908 | 0.023 | -7.864 | 1.816 | 1.806 | 27.666 | 0.327 | 0.689 | 0.013 | 0.005 | 0.013 | 1.560 |
-| chosen | sf_27 | 0.485 | 91.771 | 1.924 | 0.022 | -7.590 | 2.395 | 1.822 | 27.427 | 0.367 | 0.575 | 0.025 | -0.007 | 0.025 | 1.403 |
-| chosen | sf_125 | 0.826 | 83.449 | 1.937 | 0.025 | -7.564 | 5.234 | 1.833 | 27.260 | 0.689 | 0.506 | 0.029 | -0.039 | 0.039 | 0.882 |
-| chosen | fs_m40 | 0.551 | 74.166 | 1.891 | 0.025 | -7.710 | 2.023 | 1.777 | 28.108 | 0.474 | 0.640 | 0.021 | 0.005 | 0.021 | 1.331 |
-| chosen | fs_27 | 0.588 | 74.019 | 1.908 | 0.025 | -7.457 | 2.465 | 1.794 | 27.836 | 0.503 | 0.568 | 0.032 | -0.007 | 0.032 | 1.345 |
-| chosen | fs_125 | 0.894 | 68.587 | 1.923 | 0.026 | -7.436 | 4.818 | 1.808 | 27.640 | 0.781 | 0.519 | 0.033 | -0.037 | 0.037 | 1.003 |
+| chosen | tt_m40 | 0.491 | 83.241 | 1.900 | 0.024 | -7.769 | 1.913 | 1.791 | 27.885 | 0.393 | 0.641 | 0.026 | 0.001 | 0.026 | 0.093 |
+| chosen | tt_27 | 0.532 | 82.599 | 1.916 | 0.024 | -7.505 | 2.462 | 1.808 | 27.630 | 0.428 | 0.560 | 0.038 | -0.002 | 0.038 | 0.082 |
+| chosen | tt_125 | 0.856 | 75.738 | 1.930 | 0.025 | -7.486 | 4.982 | 1.820 | 27.449 | 0.729 | 0.506 | 0.068 | -0.020 | 0.068 | 0.079 |
+| chosen | ss_m40 | 0.515 | 79.344 | 1.895 | 0.024 | -7.675 | 1.967 | 1.785 | 27.983 | 0.442 | 0.759 | 0.029 | 0.001 | 0.029 | 0.093 |
+| chosen | ss_27 | 0.557 | 79.031 | 1.912 | 0.023 | -7.410 | 2.518 | 1.802 | 27.720 | 0.475 | 0.646 | 0.040 | -0.003 | 0.040 | 0.082 |
+| chosen | ss_125 | 0.899 | 72.657 | 1.926 | 0.025 | -7.379 | 5.058 | 1.815 | 27.536 | 0.791 | 0.573 | 0.074 | -0.020 | 0.074 | 0.080 |
+| chosen | ff_m40 | 0.469 | 87.133 | 1.904 | 0.024 | -7.864 | 1.858 | 1.798 | 27.784 | 0.349 | 0.554 | 0.022 | 0.000 | 0.022 | 0.093 |
+| chosen | ff_27 | 0.510 | 86.207 | 1.921 | 0.024 | -7.599 | 2.400 | 1.814 | 27.537 | 0.386 | 0.492 | 0.034 | -0.003 | 0.034 | 0.081 |
+| chosen | ff_125 | 0.817 | 78.927 | 1.935 | 0.025 | -7.591 | 4.974 | 1.827 | 27.359 | 0.672 | 0.450 | 0.062 | -0.021 | 0.062 | 0.078 |
+| chosen | sf_m40 | 0.441 | 92.850 | 1.908 | 0.023 | -7.846 | 1.816 | 1.806 | 27.666 | 0.327 | 0.689 | 0.022 | 0.001 | 0.022 | 0.086 |
+| chosen | sf_27 | 0.485 | 91.771 | 1.924 | 0.022 | -7.574 | 2.395 | 1.822 | 27.427 | 0.367 | 0.575 | 0.033 | -0.003 | 0.033 | 0.078 |
+| chosen | sf_125 | 0.826 | 83.449 | 1.937 | 0.025 | -7.551 | 5.234 | 1.833 | 27.260 | 0.689 | 0.506 | 0.059 | -0.025 | 0.059 | 0.073 |
+| chosen | fs_m40 | 0.551 | 74.166 | 1.891 | 0.025 | -7.690 | 2.023 | 1.777 | 28.108 | 0.474 | 0.640 | 0.030 | 0.001 | 0.030 | 0.100 |
+| chosen | fs_27 | 0.588 | 74.019 | 1.908 | 0.025 | -7.439 | 2.465 | 1.794 | 27.836 | 0.503 | 0.568 | 0.041 | -0.003 | 0.041 | 0.088 |
+| chosen | fs_125 | 0.894 | 68.587 | 1.923 | 0.026 | -7.419 | 4.818 | 1.808 | 27.640 | 0.781 | 0.519 | 0.057 | -0.018 | 0.057 | 0.085 |
 
 | Point | Corner | flatness.ramp_change_pct | flatness.rout_mohm | flatness.iramp_ua | ramp.repeat_err_mv | ramp.zero_err_mv | ramp.slope_change_pct | ramp.icap_ua | ramp.steady_ns | compliance.ratio_pct | compliance.line_pct_per_v | coupling.rise_err_mv | coupling.fall_err_mv | coupling.ramp_err_mv | coupling.output_dev_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| runner-up | tt_m40 | 0.331 | 127.065 | 1.915 | 0.018 | -7.915 | 1.588 | 1.838 | 27.188 | 0.366 | 0.419 | 0.009 | 0.002 | 0.009 | 1.189 |
-| runner-up | tt_27 | 0.400 | 120.870 | 1.929 | 0.019 | -7.566 | 2.338 | 1.853 | 26.973 | 0.444 | 0.389 | 0.018 | -0.008 | 0.018 | 0.931 |
-| runner-up | tt_125 | 0.843 | 101.044 | 1.941 | 0.014 | -7.481 | 5.282 | 1.862 | 26.847 | 0.882 | 0.390 | -0.002 | -0.074 | 0.074 | 0.859 |
-| runner-up | ss_m40 | 0.344 | 122.001 | 1.911 | 0.018 | -7.812 | 1.600 | 1.833 | 27.267 | 0.414 | 0.496 | 0.012 | 0.002 | 0.012 | 1.162 |
-| runner-up | ss_27 | 0.417 | 115.964 | 1.926 | 0.018 | -7.466 | 2.365 | 1.848 | 27.047 | 0.495 | 0.450 | 0.021 | -0.010 | 0.021 | 0.930 |
-| runner-up | ss_125 | 0.888 | 96.712 | 1.937 | 0.019 | -7.370 | 5.313 | 1.857 | 26.919 | 0.959 | 0.445 | -0.002 | -0.078 | 0.078 | 0.811 |
-| runner-up | ff_m40 | 0.319 | 132.042 | 1.919 | 0.015 | -8.015 | 1.555 | 1.843 | 27.107 | 0.324 | 0.363 | 0.006 | 0.003 | 0.006 | 1.218 |
-| runner-up | ff_27 | 0.385 | 125.681 | 1.933 | 0.018 | -7.663 | 2.310 | 1.858 | 26.898 | 0.398 | 0.341 | 0.017 | -0.007 | 0.017 | 0.932 |
-| runner-up | ff_125 | 0.804 | 105.411 | 1.945 | 0.015 | -7.549 | 5.258 | 1.867 | 26.773 | 0.813 | 0.345 | -0.000 | -0.068 | 0.068 | 0.917 |
-| runner-up | sf_m40 | 0.304 | 139.082 | 1.922 | 0.014 | -7.991 | 1.546 | 1.849 | 27.020 | 0.304 | 0.453 | 0.006 | 0.001 | 0.006 | 1.249 |
-| runner-up | sf_27 | 0.376 | 132.802 | 1.936 | 0.018 | -7.630 | 2.430 | 1.864 | 26.819 | 0.384 | 0.395 | 0.016 | -0.008 | 0.016 | 0.929 |
-| runner-up | sf_125 | 0.832 | 110.988 | 1.947 | 0.014 | -7.505 | 5.626 | 1.873 | 26.700 | 0.838 | 0.384 | -0.001 | -0.070 | 0.070 | 0.991 |
-| runner-up | fs_m40 | 0.363 | 115.207 | 1.907 | 0.019 | -7.831 | 1.628 | 1.826 | 27.358 | 0.442 | 0.422 | 0.012 | 0.003 | 0.012 | 1.129 |
-| runner-up | fs_27 | 0.431 | 109.329 | 1.923 | 0.019 | -7.495 | 2.313 | 1.842 | 27.131 | 0.520 | 0.399 | 0.023 | -0.007 | 0.023 | 0.945 |
-| runner-up | fs_125 | 0.861 | 91.631 | 1.935 | 0.020 | -7.388 | 4.953 | 1.852 | 26.994 | 0.941 | 0.406 | 0.024 | -0.049 | 0.049 | 0.762 |
+| runner-up | tt_m40 | 0.331 | 127.065 | 1.915 | 0.018 | -7.899 | 1.588 | 1.838 | 27.188 | 0.366 | 0.419 | 0.017 | 0.002 | 0.017 | 0.048 |
+| runner-up | tt_27 | 0.400 | 120.870 | 1.929 | 0.018 | -7.551 | 2.338 | 1.853 | 26.973 | 0.444 | 0.389 | 0.025 | -0.005 | 0.025 | 0.046 |
+| runner-up | tt_125 | 0.843 | 101.044 | 1.941 | 0.014 | -7.486 | 5.282 | 1.862 | 26.847 | 0.882 | 0.390 | 0.069 | -0.063 | 0.069 | 0.038 |
+| runner-up | ss_m40 | 0.344 | 122.001 | 1.911 | 0.018 | -7.796 | 1.600 | 1.833 | 27.267 | 0.414 | 0.496 | 0.019 | 0.001 | 0.019 | 0.049 |
+| runner-up | ss_27 | 0.417 | 115.964 | 1.926 | 0.018 | -7.451 | 2.365 | 1.848 | 27.047 | 0.495 | 0.450 | 0.027 | -0.006 | 0.027 | 0.046 |
+| runner-up | ss_125 | 0.888 | 96.712 | 1.937 | 0.019 | -7.376 | 5.313 | 1.857 | 26.919 | 0.959 | 0.445 | 0.071 | -0.065 | 0.071 | 0.039 |
+| runner-up | ff_m40 | 0.319 | 132.042 | 1.919 | 0.015 | -7.999 | 1.555 | 1.843 | 27.107 | 0.324 | 0.363 | 0.015 | 0.003 | 0.015 | 0.048 |
+| runner-up | ff_27 | 0.385 | 125.681 | 1.933 | 0.018 | -7.648 | 2.310 | 1.858 | 26.898 | 0.398 | 0.341 | 0.022 | -0.005 | 0.022 | 0.046 |
+| runner-up | ff_125 | 0.804 | 105.411 | 1.945 | 0.015 | -7.586 | 5.258 | 1.867 | 26.773 | 0.813 | 0.345 | 0.069 | -0.058 | 0.069 | 0.038 |
+| runner-up | sf_m40 | 0.304 | 139.082 | 1.922 | 0.014 | -7.976 | 1.546 | 1.849 | 27.020 | 0.304 | 0.453 | 0.014 | 0.002 | 0.014 | 0.044 |
+| runner-up | sf_27 | 0.376 | 132.802 | 1.936 | 0.018 | -7.617 | 2.430 | 1.864 | 26.819 | 0.384 | 0.395 | 0.022 | -0.006 | 0.022 | 0.044 |
+| runner-up | sf_125 | 0.832 | 110.988 | 1.947 | 0.014 | -7.546 | 5.625 | 1.873 | 26.700 | 0.838 | 0.384 | 0.072 | -0.061 | 0.072 | 0.036 |
+| runner-up | fs_m40 | 0.363 | 115.207 | 1.907 | 0.019 | -7.814 | 1.628 | 1.826 | 27.358 | 0.442 | 0.422 | 0.019 | 0.001 | 0.019 | 0.053 |
+| runner-up | fs_27 | 0.431 | 109.329 | 1.923 | 0.019 | -7.480 | 2.313 | 1.842 | 27.131 | 0.520 | 0.399 | 0.028 | -0.005 | 0.028 | 0.047 |
+| runner-up | fs_125 | 0.861 | 91.631 | 1.935 | 0.020 | -7.394 | 4.953 | 1.852 | 26.994 | 0.941 | 0.406 | 0.064 | -0.033 | 0.064 | 0.043 |
 
 ### 4.8 Headroom of the chosen point at every corner
 
@@ -489,11 +495,11 @@ At the chosen sizes the worst flatness at the scan corners is 1.039 % at a shift
 
 ### 5.2 Output to output
 
-The coupling bench's output_to_output figure is 0.88 % to 1.56 % for the chosen point and 0.76 % to 1.25 % for the runner-up. The first round's point with 20 µm output cascodes and 60 fingers gave 1.87 % to 7.55 % at the telling corners. The figure is worst at −40 °C, and the finger count on `vcasco` does not lower it (section 4.6). The row is a stretch row and gates nothing.
+The coupling bench's output_to_output figure, measured with the ramp node in track, is 0.073 % to 0.100 % for the chosen point and 0.036 % to 0.053 % for the runner-up. Both hold the stretch row's 1 % at every corner, and both are worst at −40 °C. The figure falls about in inverse proportion to the finger count on `vcasco`, from 0.961 % at 4 fingers to 0.061 % at 60, worst at the telling corners, and the study's rule takes 40 fingers (section 4.6). The earlier version of this report gave 0.88 % to 1.56 % for the chosen point with 4 fingers and held that the finger count did not lower the figure. Both came from the old bench's window and no longer apply. The first round's point is no longer run in the coupling bench (section 4.1), so its earlier figures of 1.87 % to 7.55 % have no counterpart in the present run. The row is a stretch row and gates nothing.
 
-### 5.3 Ramp bench window
+### 5.3 Ramp release window
 
-The chosen point's steady ramps take 27.3 ns to 28.1 ns from 0.95 V to 0.45 V, inside the bench's 34 ns window. The window holds 0.55 V on 100 fF, so a point whose capacitor current averages less than about 1.62 µA from 1.0 V to 0.45 V does not reach 0.45 V in time, and its repeat figure then is not a repeat error (section 4.1).
+The ramp and coupling benches release each ramp for 34 ns. The chosen point's steady ramps take 27.3 ns to 28.1 ns from 0.95 V to 0.45 V in the ramp bench, and the runner-up's take 26.7 ns to 27.4 ns, inside that release. The release holds 0.55 V on 100 fF, so a point whose capacitor current averages less than about 1.62 µA from 1.0 V to 0.45 V does not reach 0.45 V in time. The ramp bench then prints 999 mV for its repeat figure, which fails the ramp_repeat row, and the coupling bench gives no passing figure. The first round's point is such a point at ss_m40 (section 4.1).
 
 ## 6. First round: DC flatness alone
 
@@ -703,5 +709,6 @@ The study ran only the schematic netlist, in the four project benches and its ow
 - the reference and its bias branches, since the reference current, the shift and the 100 kΩ line resistances are the benches' stand-ins;
 - the degenerated and gain-boosted sink topologies, units other than 1.56/13.5 µm and cascode lengths other than 0.5, 0.75 and 1 µm;
 - output cascode widths other than half the ramp cascode's;
-- the compliance and coupling benches for any point other than the first round's point, the output line ladder and the two finalists, and the ramp and flatness benches for points other than those of sections 4.1, 4.4, 4.6 and 4.7;
+- the compliance bench for any point other than the first round's point and the two finalists, the coupling bench for any point other than the output line ladder and the two finalists, and the ramp and flatness benches for points other than those of sections 4.1, 4.4, 4.6 and 4.7;
+- the first round's point in the coupling bench, whose 34 ns release its ramps do not meet at ss_m40 (section 4.1);
 - a separate finger pick for the runner-up, which uses the chosen point's counts.
