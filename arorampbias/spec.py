@@ -82,7 +82,7 @@ def check(point, where="spec point"):
         limits = DEVICE_LIMITS[sink[f"{device}_device"]]
         w, l = sink[f"{prefix}_w"], sink[f"{device}_l"]
         if not limits["l_min"] <= l <= limits["l_max"]:
-            raise SpecError(f"{where}: [rampsink] {prefix}_l = {l} um is outside the model's "
+            raise SpecError(f"{where}: [rampsink] {device}_l = {l} um is outside the model's "
                             f"{limits['l_min']} to {limits['l_max']} um")
         if w < limits["w_min"]:
             raise SpecError(f"{where}: [rampsink] {prefix}_w = {w} um is under the model's "
