@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -11,8 +12,8 @@ from pathlib import Path
 from . import Error
 
 FIGURE     = re.compile(r"^\s*([A-Za-z_][\w.]*) = (.*?)\s*$")
-LOG_FAULTS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix|failed!|"
-                        r"^\s*undefined parameter|cannot compute substitute|unable to open",
+LOG_FAULTS = re.compile(r"^[ \t]*(error|fatal)\b|aborted|timestep too small|singular matrix|failed!|"
+                        r"^[ \t]*undefined parameter|cannot compute substitute|unable to open",
                         re.IGNORECASE | re.MULTILINE)
 
 
@@ -65,17 +66,30 @@ def read_figures(text, names, where):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, names, where):
-    """Runs `ngspice -b deck` in folder, keeps its log, and returns the named figures."""
+# spicelib reads LTspice and QSPICE logs only, so the ngspice log is read here.
+# One thread a run: the command line defines num_threads, and OpenMP is held
+# to one thread as well.
+COMMAND = ["ngspice", "-b", "-D", "num_threads=1"]
+
+
+def simulate(deck, folder, where, log_name="ngspice.log"):
+    """Runs one deck in batch in folder, keeps its log, and returns the checked log text."""
     if shutil.which("ngspice") is None:
         raise NgspiceError(f"{where}: ngspice is not on the PATH")
     folder = Path(folder)
-    log = folder / "ngspice.log"
+    log = folder / log_name
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, check=False)
+        result = subprocess.run([*COMMAND, str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=environment, check=False)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise NgspiceError(f"{where}: ngspice returned {result.returncode} (see {log})")
     check_log(text, f"{where} (see {log})")
-    return read_figures(text, names, f"{where} (see {log})")
+    return text
+
+
+def run(deck, folder, names, where):
+    """Runs one deck and returns the named figures, each printed once as `name = value`."""
+    text = simulate(deck, folder, where)
+    return read_figures(text, names, f"{where} (see {Path(folder) / 'ngspice.log'})")

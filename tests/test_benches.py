@@ -6,13 +6,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arorampbias import netlist, spec
+from arorampbias import netlist, ngspice, spec
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -30,14 +29,12 @@ Gramp iramp vss value={{ {i0} + (v(iramp, vss) - 0.65) / {r} }}
 """
 
 
-def _run(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+FIGURES = {
+    "flatness":   ("ramp_change_pct", "rout_mohm", "iramp_ua"),
+    "ramp":       ("repeat_err_mv", "zero_err_mv", "slope_change_pct", "icap_ua"),
+    "compliance": ("ratio_pct", "line_pct_per_v"),
+    "coupling":   ("rise_err_mv", "fall_err_mv", "ramp_err_mv", "output_dev_pct", "ramp_to_output_pct"),
+}
 
 
 RAMP_STAND_IN = """
@@ -62,7 +59,8 @@ def _bench(name, stand_in, tmp_path, kit=False):
         combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
         shutil.copy(combined / "spinit", tmp_path / ".spiceinit")
         header += f".lib {combined / 'sky130.lib.spice'} tt\n"
-    return _run(title + "\n" + header + stand_in + rest, tmp_path)
+    (tmp_path / "deck.sp").write_text(title + "\n" + header + stand_in + rest)
+    return ngspice.run("deck.sp", tmp_path, FIGURES[name], name)
 
 
 def _flatness(tmp_path, i0, r):
@@ -236,8 +234,7 @@ def test_ramp_too_slow_for_the_steady_window_fails_its_row(tmp_path):
 
 
 def test_coupling_ramp_too_slow_gives_no_passing_figure(tmp_path):
-    # ramp C never reaches 0.45 V, so its measure fails and the error is not
-    # printed, which signoff counts as a run without a value
+    # ramp C never reaches 0.45 V, so its measure fails, which voids the run
     slow = COUPLING_STAND_IN.format(b=0, c=0).replace("2e-6 *", "1.3e-6 *")
-    figures = _bench("coupling", slow, tmp_path)
-    assert figures.get("ramp_err_mv", 999) >= 999
+    with pytest.raises(ngspice.NgspiceError, match="Error: measure"):
+        _bench("coupling", slow, tmp_path)

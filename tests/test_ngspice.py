@@ -56,3 +56,15 @@ def test_read_figures_refuses_garbled_output(text):
 def test_check_log_points_at_the_fault():
     with pytest.raises(ngspice.NgspiceError, match="timestep too small"):
         ngspice.check_log("line one\ndoAnalyses: timestep too small\n", "case")
+
+
+def test_check_log_names_the_faulting_line_after_blank_lines():
+    with pytest.raises(ngspice.NgspiceError, match="Error: measure a_time"):
+        ngspice.check_log("line one\n\n\nError: measure a_time out of interval\n", "case")
+
+
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = "* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"threads = $num_threads\"\n.endc\n.end\n"
+    (tmp_path / "deck.sp").write_text(deck)
+    figures = ngspice.run("deck.sp", tmp_path, ["threads"], "case")
+    assert figures["threads"] == 1

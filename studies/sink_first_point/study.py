@@ -10,7 +10,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(STUDY))
 
 import measure                         # noqa: E402
-from arorampbias import netlist, spec  # noqa: E402
+from arorampbias import netlist, ngspice, spec  # noqa: E402
 
 POINT   = ROOT / "designs" / "rampbias.toml"
 CONFIG  = ROOT / "signoff" / "rampbias.toml"
@@ -273,33 +272,25 @@ def execute(run, base, texts, templates, reuse):
         run.folder.mkdir(parents=True)
         for name, text in files.items():
             (run.folder / name).write_text(text)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, env=environment,
-                                capture_output=True, text=True)
-        log = result.stdout + ("\n" + result.stderr if result.stderr else "")
-        (run.folder / "run.log").write_text(log)
-        (run.folder / "stdout.txt").write_text(result.stdout)
-        if result.returncode != 0:
-            raise StudyError(f"{run.name}: ngspice exited with {result.returncode} (see {run.folder}/run.log)")
+        ngspice.simulate("run.sp", run.folder, run.name, log_name="run.log")
         (run.folder / "done").write_text("")
-    log    = (run.folder / "run.log").read_text()
-    stdout = (run.folder / "stdout.txt").read_text()
+    log = (run.folder / "run.log").read_text()
     measure.check_log(log, run.name)
 
     if run.deck == "ramp":
-        figures = measure.read_figures(stdout, BENCH_FIGURES[run.deck], run.name)
-        figures["steady_ns"] = 1e9 * measure.read_measure(stdout, "s_time", run.name)
+        figures = measure.read_figures(log, BENCH_FIGURES[run.deck], run.name)
+        figures["steady_ns"] = 1e9 * measure.read_measure(log, "s_time", run.name)
         return {run.corners[0]: figures}
     if run.deck != "scan":
-        return {run.corners[0]: measure.read_figures(stdout, BENCH_FIGURES[run.deck], run.name)}
-    return scan_figures(run, stdout)
+        return {run.corners[0]: measure.read_figures(log, BENCH_FIGURES[run.deck], run.name)}
+    return scan_figures(run, log)
 
 
 SCAN_FIGURES     = ("gm_sink", "id_sink", "vgs", "vcasc", "yline")
 HEADROOM_FIGURES = ("vx", "vdsat_sink", "vdsat_casc", "vgs_casc", "vth_casc")
 
 
-def scan_figures(run, stdout):
+def scan_figures(run, log):
     names = []
     for corner in run.corners:
         for k in range(len(run.shifts)):
@@ -307,7 +298,7 @@ def scan_figures(run, stdout):
             names += [f"{tag}.{figure}" for figure in SCAN_FIGURES]
             names += [f"{tag}.h{h}.{figure}" for h in range(len(HEADROOM_V)) for figure in HEADROOM_FIGURES]
             names += [f"{tag}.y{p}" for p in range(len(PORT_V))]
-    printed = measure.read_figures(stdout, names, run.name)
+    printed = measure.read_figures(log, names, run.name)
 
     figures = {}
     for corner in run.corners:
