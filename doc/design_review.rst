@@ -163,3 +163,45 @@ The runs of sections 2 and 3 and the sizing study found two more faults of the p
      - medium
      - The output cascodes of S2 put the output units at the sink's drain voltage.
      - Row ``output_share`` of the bench ``compliance``.
+
+5. Findings on the extracted first cell and on the revised plan
+===============================================================
+
+Benches written apart from the project's were run on the extracted ``rampsink`` of the first landing, and one reviewer then worked the revised plan with schematic decks. Their five findings changed the plan. The table below gives each with its status in this project. None of the fixes is built yet, and each has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The units close the mismatch row with no margin at −40 °C. Forty samples at tt, −40 °C gave σ = 1.51 % for output 3 against output 4, and the Pelgrom estimate for the 21 µm² units is 1.36 %.
+     - high
+     - Units sized for a Pelgrom σ of at most 1.15 % for an output pair at −40 °C, about 30 µm² each.
+     - Not built yet (mismatch bench, sizer). Listed as ``plan:unit_area`` and under the five mismatch rows.
+   * - R12
+     - The reference diode sits at V_DS = V_GS (0.57 V to 0.67 V) while its copies sit near 0.2 V, so every branch copies 3 % to 6 % low. The project's own run confirms it: with 1 µA into ``iref`` the flatness bench prints ``iramp_ua`` of 1.888 µA (fs, −40 °C) to 1.936 µA (sf, 125 °C) against 2 µA on the extracted cell (``signoff run signoff/rampbias.toml`` on a clean clone of commit 4d40073).
+     - medium
+     - The diode is cascoded as in a wide-swing mirror, with the unit gates taken from the top of its cascode.
+     - Not built yet. Listed as ``plan:wide_swing_diode`` and ``plan:row:branch_copy`` (each branch within 2 % of its nominal multiple of ``iref`` at every corner).
+   * - R13
+     - The reference's own noise reaches the ramp through the gate line at full weight, because the line's pole (about 54 kHz) lies far below 1/T. A simple beta multiplier on the line raised the ramp noise from 1.152 mV to 1.207 mV at 125 °C.
+     - high
+     - The line's share is budgeted from the reference's simulated noise density, and a series resistor much larger than 1/gm filters it. The start-up precharge bypasses that resistor.
+     - Not built yet (noise bench, reference, resistor). Listed as ``plan:gate_line_resistor``, ``plan:cell:startup`` and ``rampbias:spec:ramp_noise``.
+   * - R14
+     - A short precharge switch leaks into the diode node once off. A 0.42/0.35 µm ``pfet_01v8_lvt`` leaks 320 nA to 408 nA at ff, 125 °C, so every branch is 32 % to 41 % high.
+     - high
+     - The off-state leakage into the diode node is held to at most 5 nA at ff, 125 °C, 1.4 V, and the start-up leg's standby current is kept out of the line.
+     - Not built yet (start-up leg, line bench). Listed as ``plan:precharge_leakage``.
+   * - R15
+     - A gain-boosted cascode does not remove the ramp-slope error. With an ideal booster the capacitor current was still 3.3 % low at 0.35 V and 8.5 % low at 0.30 V at 125 °C, and a booster on a 1 µA budget rang by −6 % to +3 %.
+     - medium
+     - The topology study varies the cascode's channel area and its V_DS at 0.3 V, and keeps a booster only if it meets the row with real settling and current.
+     - Not built yet. Listed as ``plan:study:sink_topology``, and the row ``ramp_slope`` stays pending.
+
+The same runs on the extracted cell agreed with the project on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference. The project has no noise bench yet, so that figure has not been reproduced here.
