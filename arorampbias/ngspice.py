@@ -70,9 +70,10 @@ def read_figures(text, names, where):
 # One thread a run: the command line defines num_threads, and OpenMP is held
 # to one thread as well.
 COMMAND = ["ngspice", "-b", "-D", "num_threads=1"]
+LOG     = "ngspice.log"
 
 
-def simulate(deck, folder, where, log_name="ngspice.log"):
+def simulate(deck, folder, where, log_name=LOG):
     """Runs one deck in batch in folder, keeps its log, and returns the checked log text."""
     if shutil.which("ngspice") is None:
         raise NgspiceError(f"{where}: ngspice is not on the PATH")
@@ -92,4 +93,4 @@ def simulate(deck, folder, where, log_name="ngspice.log"):
 def run(deck, folder, names, where):
     """Runs one deck and returns the named figures, each printed once as `name = value`."""
     text = simulate(deck, folder, where)
-    return read_figures(text, names, f"{where} (see {Path(folder) / 'ngspice.log'})")
+    return read_figures(text, names, f"{where} (see {Path(folder) / LOG})")

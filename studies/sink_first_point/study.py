@@ -23,7 +23,7 @@ STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(STUDY))
 
-import measure                         # noqa: E402
+import measure                                  # noqa: E402
 from arorampbias import netlist, ngspice, spec  # noqa: E402
 
 POINT   = ROOT / "designs" / "rampbias.toml"
@@ -272,10 +272,11 @@ def execute(run, base, texts, templates, reuse):
         run.folder.mkdir(parents=True)
         for name, text in files.items():
             (run.folder / name).write_text(text)
-        ngspice.simulate("run.sp", run.folder, run.name, log_name="run.log")
+        log = ngspice.simulate("run.sp", run.folder, run.name, log_name="run.log")
         (run.folder / "done").write_text("")
-    log = (run.folder / "run.log").read_text()
-    measure.check_log(log, run.name)
+    else:
+        log = (run.folder / "run.log").read_text()
+        measure.check_log(log, run.name)
 
     if run.deck == "ramp":
         figures = measure.read_figures(log, BENCH_FIGURES[run.deck], run.name)
