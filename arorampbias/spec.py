@@ -11,12 +11,13 @@ from . import Error
 KITS    = ("sky130",)
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "nfet_03v3_nvt", "pfet_01v8_lvt")
 
-# Model ranges of the kit, in um: the shortest drawn L and the narrowest W
+# Model ranges of the kit, in um: the bins' shortest and longest L and
+# narrowest W. Past the longest bin ngspice finds no model for the device.
 DEVICE_LIMITS = {
-    "nfet_01v8_lvt": {"l_min": 0.15,  "l_max": 100.0, "w_min": 0.42},
-    "nfet_01v8":     {"l_min": 0.15,  "l_max": 100.0, "w_min": 0.42},
+    "nfet_01v8_lvt": {"l_min": 0.15,  "l_max": 20.2,  "w_min": 0.42},
+    "nfet_01v8":     {"l_min": 0.15,  "l_max": 20.2,  "w_min": 0.42},
     "nfet_03v3_nvt": {"l_min": 0.5,   "l_max": 0.908, "w_min": 0.42},
-    "pfet_01v8_lvt": {"l_min": 0.35,  "l_max": 100.0, "w_min": 0.42},
+    "pfet_01v8_lvt": {"l_min": 0.35,  "l_max": 20.2,  "w_min": 0.42},
 }
 
 REQUIRED = {

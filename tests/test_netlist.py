@@ -95,6 +95,18 @@ def test_bad_point_stops_and_writes_nothing(case, message, tmp_path, capsys):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("length, fits", [(20.2, True), (20.25, False)])
+def test_unit_length_stops_at_the_longest_model_bin(length, fits):
+    # nfet_01v8_lvt has no bin past 20.2 um, where ngspice finds no model
+    point = spec.load(POINT)
+    point["rampsink"]["unit_l"] = length
+    if fits:
+        spec.check(point)
+    else:
+        with pytest.raises(spec.SpecError, match=r"unit_l = 20.25 um is outside the model's 0.15 to 20.2 um"):
+            spec.check(point)
+
+
 def test_good_point_writes_the_netlist(tmp_path):
     out = tmp_path / "netlist"
     assert main(["netlist", "--point", str(POINT), "--out", str(out)]) == 0
