@@ -63,6 +63,32 @@ def read_figures(text, names, where):
 
 
 # ---------------------------------------------------------------------------
+# Kit
+# ---------------------------------------------------------------------------
+
+KIT_MODELS = "sky130A/libs.tech/combined"
+
+
+def kit_models():
+    """The kit's combined model folder, once ngspice, its library and spinit are found."""
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on the PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set")
+    folder = Path(root) / KIT_MODELS
+    for name in ("sky130.lib.spice", "spinit"):
+        if not (folder / name).is_file():
+            raise NgspiceError(f"{folder / name} is missing")
+    return folder
+
+
+def spiceinit(folder):
+    """The kit's spinit for a run folder, on one thread and without reference values."""
+    return (Path(folder) / "spinit").read_text().rstrip("\n") + "\nset num_threads=1\nset norefvalue\n"
+
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 

@@ -7,7 +7,6 @@ import argparse
 import copy
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -31,7 +30,6 @@ CONFIG  = ROOT / "signoff" / "rampbias.toml"
 BENCHES = ROOT / "benches"
 BUILD   = ROOT / "build" / "studies" / "sink_first_point"
 COMMAND = ".venv/bin/python studies/sink_first_point/study.py"
-KIT     = "sky130A/libs.tech/combined"
 JOBS    = 2
 INCLUDE = ".include $ROOT/build/netlist/bench_bias.spice"
 
@@ -227,7 +225,7 @@ def probes(point):
 
 def run_files(run, base, texts, templates):
     point   = design_point(base, run.candidate, run.gate)
-    kit     = Path(os.environ["PDK_ROOT"]) / KIT
+    kit     = ngspice.kit_models()
     title   = f"sink_first_point {run.deck} : {run.candidate.tag} at {', '.join(run.corners)}"
 
     if run.deck == "scan":
@@ -244,7 +242,7 @@ def run_files(run, base, texts, templates):
             vdd=VDD_V, bench=texts[run.deck])
 
     files = {
-        ".spiceinit":       (kit / "spinit").read_text().rstrip("\n") + "\nset num_threads=1\nset norefvalue\n",
+        ".spiceinit":       ngspice.spiceinit(kit),
         "rampsink.spice":   netlist.rampsink(point, source=f"studies/sink_first_point ({run.candidate.tag})"),
         "bench_bias.spice": netlist.bench_bias(point, source=f"studies/sink_first_point ({run.candidate.tag})"),
         "run.sp":           deck,
@@ -353,14 +351,7 @@ def execute_all(runs, base, texts, templates, reuse):
 
 
 def preflight():
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise StudyError("PDK_ROOT is not set")
-    for name in ("sky130.lib.spice", "spinit"):
-        path = Path(os.environ["PDK_ROOT"]) / KIT / name
-        if not path.is_file():
-            raise StudyError(f"{path} is missing")
+    ngspice.kit_models()
     for bench in BENCH_FIGURES:
         if not (BENCHES / f"{bench}.sp").is_file():
             raise StudyError(f"{BENCHES / bench}.sp is missing")
@@ -758,6 +749,6 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StudyError, measure.MeasureError, spec.SpecError) as error:
+    except (StudyError, measure.MeasureError, ngspice.NgspiceError, spec.SpecError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
