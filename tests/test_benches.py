@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from arorampbias import netlist, ngspice, spec
+from arorampbias.post import noise
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -34,6 +35,7 @@ FIGURES = {
     "ramp":       ("repeat_err_mv", "zero_err_mv", "slope_change_pct", "icap_ua"),
     "compliance": ("ratio_pct", "line_pct_per_v"),
     "coupling":   ("rise_err_mv", "fall_err_mv", "ramp_err_mv", "output_dev_pct", "ramp_to_output_pct"),
+    "noise":      ("iramp_ua",),
 }
 
 
@@ -221,6 +223,42 @@ def test_coupling_errors_against_integration(tmp_path, c):
     # output 2 moves by c * 0.9 V, and not at all during ramp A
     assert figures["output_dev_pct"] == pytest.approx(100 * abs(c) * 0.9, rel=1e-2)
     assert figures["ramp_to_output_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Noise bench
+# ---------------------------------------------------------------------------
+
+# The ramp port draws a noiseless 2 uA and holds r to a 0.65 V source. With
+# the node at 0.65 V, r carries no DC current and its 4kT/r is the whole
+# drain current noise.
+NOISE_STAND_IN = """
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
+Rref   iref   vss  100k
+Rcasc  vcasc  vss  1g
+Rcasco vcasco vss  1g
+Isink  iramp  vss  2e-6
+Rnoise iramp  hold {r}
+Vhold  hold   vss  0.65
+.ends rampsink
+"""
+
+
+def test_noise_of_a_resistor_against_hand_value(tmp_path):
+    # T = 100 fF 0.8 V / 2 uA = 40 ns. 4kT/r at 300.15 K with r = 23 kohm is
+    # 7.207e-25 A^2/Hz, so sigma = sqrt(0.5 S T) / C = 1.2006 mV.
+    r = 23e3
+    figures = _bench("noise", NOISE_STAND_IN.format(r=r), tmp_path)
+    assert figures["iramp_ua"] == pytest.approx(2.0, rel=1e-6)
+
+    density = 4 * 1.380649e-23 * (27 + 273.15) / r
+    time = 100e-15 * 0.8 / 2e-6
+    hand = 1e3 * math.sqrt(0.5 * density * time) / 100e-15
+    assert hand == pytest.approx(1.2006, rel=1e-4)
+    post = noise.figures(tmp_path, spec.load(POINT))
+    assert post["ramp_noise_mv"] == pytest.approx(hand, rel=2e-3)
+    assert post["white_noise_mv"] == pytest.approx(hand, rel=1e-4)
+    assert post["ramp_time_ns"] == pytest.approx(40.0, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,28 @@
+* noise_synthetic : raw files of the noise bench's form with a chosen spectrum
+
+* Input of tests/test_post_noise.py, which puts the .param lines of s_white
+* (A^2/Hz), f_corner (Hz) and i_ramp (A) after the title. The circuit
+* only gives ngspice a noise plot and an operating point of the bench's
+* shape; the density is then replaced by s_white (1 + f_corner / f), and
+* the ramp current is set by Iload with the node held at 0.65 V.
+.csparam s_white  = {s_white}
+.csparam f_corner = {f_corner}
+
+Vramp  iramp 0 0.65 ac 0
+Iload  iramp 0 {i_ramp}
+Hsense sense 0 Vramp 1
+
+.control
+op
+let iramp_a = -i(vramp)
+* the raw file's first column is the plot's scale; give it one of its own
+let point = 0
+setscale point
+write noise_op.raw v(iramp) iramp_a
+noise v(sense) Vramp dec 40 1k 10g
+setplot noise1
+let onoise_spectrum = sqrt(s_white * (1 + f_corner / frequency))
+write noise_spectrum.raw onoise_spectrum
+.endc
+
+.end

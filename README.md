@@ -41,7 +41,8 @@ The table below lists the make targets.
 
 | Path | Content |
 |---|---|
-| `arorampbias/` | the package: spec point, equations, device plan, netlist and layout writers |
+| `arorampbias/` | the package: spec point, equations, ngspice runner, device plan, netlist and layout writers |
+| `arorampbias/post/` | scripts that `signoff` runs after a bench (the ramp noise figure of the noise bench) |
 | `arorampbias/templates/` | Jinja2 netlist templates |
 | `designs/` | spec points |
 | `benches/` | ngspice decks that `signoff` runs |
