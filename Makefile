@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 POINT  ?= designs/rampbias.toml
 CONFIG := signoff/rampbias.toml
 
-.PHONY: all venv netlist layout signoff test study clean
+.PHONY: all venv netlist layout signoff test study study-noise clean
 
 all: signoff
 
@@ -45,6 +45,9 @@ test: venv
 
 study: venv
 	$(PY) studies/sink_first_point/study.py
+
+study-noise: venv
+	$(PY) studies/sink_noise/study.py
 
 clean:
 	rm -rf build

@@ -33,6 +33,7 @@ The table below lists the make targets.
 | `make layout` | `build/layout/rampsink.tcl`, `.mag` and `.gds` |
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
 | `make study` | reruns `studies/sink_first_point/` |
+| `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
 | `make test` | pytest |
 
 `python -m arorampbias netlist --point FILE` and `python -m arorampbias layout --point FILE` take another spec point. A missing or garbled spec point, a size that is zero or negative, or an unknown kit stops the command with a message, and nothing is written.
