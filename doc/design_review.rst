@@ -5,7 +5,7 @@ Design review findings of rampbias
 1. Findings of the first review
 ===============================
 
-The first review of the plan worked concrete cases with small ngspice decks on the kit's combined models. Its ten findings are listed below with the fix that the plan adopted and the status in this project. A finding whose covering test or run belongs to a part that does not exist yet reads "not built yet" and has a row in ``signoff/pending``. Figures said to be on the extracted cell were printed by ``signoff run signoff/rampbias.toml`` at all 15 corners.
+The first review of the plan worked concrete cases with small ngspice decks on the kit's combined models. Its ten findings are listed below with the fix that the plan adopted and the status in this project. A finding whose covering test or run belongs to a part that does not exist yet reads "not built yet" and has a row in ``signoff/pending``. Figures said to be on the extracted cell were printed by ``signoff run signoff/rampbias.toml`` at all 15 corners, in the run of ``.ci/run`` on a clean clone of commit 43199fe unless the entry names another.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +20,17 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - The lecture's S_I = (2/3)·4kT·gm underestimates the kit's drain noise 2.4 to 3.1 times. A sink at gm/ID 15 to 18 gives 1.39 mV to 1.54 mV against the specification's 1.2 mV.
      - high
      - The sink is sized from simulated noise densities. The units of ``rampsink`` aim at gm/ID near 8 at 125 °C.
-     - Unit sizing in ``studies/sink_first_point`` (gm/ID at every corner run). The noise bench and the sizer's noise prediction are not built yet.
+     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script: 1.154 mV worst (ff, 125 °C), 1.126 mV white-only at the same corner. The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The sizer's noise prediction is not built yet (``plan:sizer_noise_check``).
    * - R2
      - The gate line's kT/C noise lies below 1/T and is not removed by a filter. A 2.5 pF array gave 1.455 mV against 1.304 mV white-only.
      - high
      - An explicit gate-line capacitor, budgeted as (gm/ID_eff·ΔV)²·kT/C.
-     - The MOS capacitor of ``rampsink``, sized in ``studies/sink_first_point`` from its simulated capacitance. The noise run with the capacitor removed is not built yet.
+     - The noise runs without the gate-line capacitor in ``studies/sink_noise`` (section 2 of its report). At the chosen unit the worst figure at 125 °C is 1.249 mV without the capacitor against 1.154 mV with its 140 fingers, while the white-only figure moves only from 1.123 mV to 1.126 mV.
    * - R3
      - Noise and flatness barely overlap at 125 °C. The headroom rule would pick a native cascode, which gives 1.09 % to 1.11 %.
      - high
      - The cascode is chosen by simulated flatness at the worst corner. A topology study of three candidates records every attempt.
-     - The flatness row on the extracted ``rampsink`` at all 15 corners (0.879 % worst, ss, 125 °C), and the cascode points of ``studies/sink_first_point``. The topology study is not built yet.
+     - The grid of ``studies/sink_noise``, where no point keeps more than 3.8 % of either limit as margin: W/L of 0.10 and below misses flatness and 0.13 misses noise. The flatness and noise rows on the extracted ``rampsink`` at all 15 corners (0.920 % at ss, 125 °C, and 1.154 mV at ff, 125 °C). The topology study is not built yet (``plan:study:sink_topology``).
    * - R4
      - The uncascoded core moves 19.3 %/V at tt, 27 °C over 1.1 V to 1.4 V.
      - high
@@ -192,7 +192,7 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The reference's own noise reaches the ramp through the gate line at full weight, because the line's pole (about 54 kHz) lies far below 1/T. A simple beta multiplier on the line raised the ramp noise from 1.152 mV to 1.207 mV at 125 °C.
      - high
      - The line's share is budgeted from the reference's simulated noise density, and a series resistor much larger than 1/gm filters it. The start-up precharge bypasses that resistor.
-     - Not built yet (noise bench, reference, resistor). Listed as ``plan:gate_line_resistor``, ``plan:cell:startup`` and ``rampbias:spec:ramp_noise``.
+     - Not built yet (reference, resistor). Listed as ``plan:gate_line_resistor`` and ``plan:cell:startup``. The noise row is met only with the benches' noiseless reference, at 1.154 mV. Adding 0.37 mV in quadrature, as the simple beta multiplier did, gives about 1.21 mV.
    * - R14
      - A short precharge switch leaks into the diode node once off. A 0.42/0.35 µm ``pfet_01v8_lvt`` leaks 320 nA to 408 nA at ff, 125 °C, so every branch is 32 % to 41 % high.
      - high
@@ -204,4 +204,4 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The topology study varies the cascode's channel area and its V_DS at 0.3 V, and keeps a booster only if it meets the row with real settling and current.
      - Not built yet. Listed as ``plan:study:sink_topology``, and the row ``ramp_slope`` stays pending.
 
-The same runs on the extracted cell agreed with the project on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference. The project has no noise bench yet, so that figure has not been reproduced here.
+The same runs on the extracted cell agreed with the project on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference. The project's noise bench read 0.990 mV (ss, −40 °C) to 1.167 mV (ff, 125 °C) on the extracted cell at the sizes of that time (``signoff sim signoff/rampbias.toml noise`` in a clean clone of commit 8c71aa4).

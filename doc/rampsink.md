@@ -6,11 +6,11 @@
 
 The ramp sink and each output have their own `nfet_01v8_lvt` cascode. The ramp cascode is biased from `vcasc`, and the four output cascodes from `vcasco`, so an output that moves cannot reach the ramp through a shared cascode line. Each of the three bias lines carries a MOS capacitor of `nfet_01v8_lvt` fingers. The capacitor on the gate line sets the line's kT/C noise, which lies below 1/T and reaches the ramp whatever the filter. The capacitors on the cascode lines hold the lines against the drain swings that couple through each cascode's gate-drain capacitance.
 
-The sizes come from the spec point `designs/rampbias.toml`. They were chosen by `studies/sink_first_point` and stay provisional until the sizer exists. The table below gives the present sizes.
+The sizes come from the spec point `designs/rampbias.toml`. The unit, the cascode shift and the gate-line capacitor were chosen for noise and flatness by `studies/sink_noise`, and the cascodes and the cascode-line capacitors by `studies/sink_first_point`. They stay provisional until the sizer exists. The table below gives the present sizes.
 
 | Part | Device | W (µm) | L (µm) | Count |
 |---|---|---|---|---|
-| Unit | `nfet_01v8_lvt` | 1.56 | 13.5 | 2 reference, 2 per output, 4 ramp, 4 dummies |
+| Unit | `nfet_01v8_lvt` | 1.49 | 13.5 | 2 reference, 2 per output, 4 ramp, 4 dummies |
 | Ramp cascode | `nfet_01v8_lvt` | 12 | 0.5 | 1 |
 | Output cascode | `nfet_01v8_lvt` | 6 | 0.5 | 1 per output |
 | Gate-line capacitor | `nfet_01v8_lvt` | 5 | 5 | 140 fingers |
@@ -30,24 +30,27 @@ The cell has the ports below. The outputs and the ramp sink sink current from th
 | `iramp` | output | 2 µA cascoded ramp sink, compliance 0.3 V to 1.0 V |
 | `vss` | ground | ground and substrate |
 
-`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 7.3 mV to 7.8 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
+`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 6.9 mV to 7.5 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
 
 In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at the top edge on met2, `iout3` and `iout4` at the bottom edge, and `vss` on the guard ring.
 
 ## 3. Results
 
-The figures below were printed by `signoff run signoff/rampbias.toml -j 2` on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
+The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit 43199fe, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.879 % | ss_125 | met |
-| Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 5.05 % | sf_125 | not met, pending |
-| First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.020 mV | fs_m40 | met |
-| Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.21 % | fs_125 | met |
-| Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.86 %/V | ss_m40 | met |
-| Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.111 mV | fs_125 | met |
-| Output change while another output steps 0.9 V, ramp node in track (own, stretch) | ≤ 1 % | 0.654 % | sf_125 | met |
+| Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.920 % | ss_125 | met |
+| Input-referred ramp noise, 100 fF, 0.8 V | ≤ 1.2 mV | 1.154 mV | ff_125 | met |
+| Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 5.45 % | sf_125 | not met, pending |
+| First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.019 mV | fs_m40 | met |
+| Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.22 % | fs_125 | met |
+| Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.83 %/V | ss_m40 | met |
+| Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.112 mV | ss_125 | met |
+| Output change while another output steps 0.9 V, ramp node in track (own, stretch) | ≤ 1 % | 0.714 % | sf_125 | met |
 
-The cell measures 8,642 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.71 %), which no row judges yet.
+The cell measures 8,621 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.77 %), which no row judges yet. With 1 µA into `iref` the ramp sink carries 1.891 µA (fs_m40) to 1.937 µA (sf_125) at 0.65 V (`flatness.iramp_ua`), because the plain reference diode sits at a higher drain voltage than its copies.
 
-The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID 8, which the noise row asks for, the sink needs about 0.22 V across it. A 0.3 V ramp node then leaves under 0.1 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node with up to 16 fF, against 5 fF at 0.95 V, and each femtofarad of change is about 1 % of slope on 100 fF. The sizing study records the attempts and the best figure.
+The noise figure is the weighted integral of the bench `noise`, from its post-script. It runs from 0.980 mV (ss_m40) to 1.154 mV (ff_125). The white-only figure, from the density at 10 MHz alone, is 1.126 mV at ff_125. The difference, 0.25 mV in quadrature, comes from the part of the spectrum that lies above its 10 MHz level, which rises towards low frequencies. Without the gate-line capacitor the weighted figure rises by about 0.1 mV while the white-only figure barely moves (`studies/sink_noise`, schematic). The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
+
+The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID near 8, which the noise row asks for, the sink needs about 0.22 V across it. A 0.3 V ramp node then leaves under 0.1 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node with up to 16 fF, against 5 fF at 0.95 V, and each femtofarad of change is about 1 % of slope on 100 fF. The sizing study records the attempts and the best figure.

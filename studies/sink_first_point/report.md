@@ -2,7 +2,7 @@
 
 ## 1. Chosen point
 
-The cell `rampsink` is sized as in the table below. The unit and the gate-line capacitor are those of the first round (section 6). The ramp cascode, the output cascodes, the shift and the two cascode-line capacitors are new. The finger counts of the two cascode-line capacitors are picked in section 4.6.
+The cell `rampsink` was sized as in the table below. The unit and the gate-line capacitor are those of the first round (section 6). The unit has since been replaced by the 1.49/13.5 µm unit of `studies/sink_noise`, so this study's command now ends by reporting that `designs/rampbias.toml` differs from its chosen point. The cascodes, the shift and the three capacitors of this study stand. The ramp cascode, the output cascodes, the shift and the two cascode-line capacitors are new. The finger counts of the two cascode-line capacitors are picked in section 4.6.
 
 | Device | Model | W (µm) | L (µm) | Count |
 |---|---|---|---|---|
