@@ -68,3 +68,32 @@ def test_run_holds_ngspice_to_one_thread(tmp_path):
     (tmp_path / "deck.sp").write_text(deck)
     figures = ngspice.run("deck.sp", tmp_path, ["threads"], "case")
     assert figures["threads"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Kit
+# ---------------------------------------------------------------------------
+
+def test_kit_models_finds_the_combined_library():
+    folder = ngspice.kit_models()
+    assert (folder / "sky130.lib.spice").is_file()
+    text = ngspice.spiceinit(folder)
+    assert text.endswith("\nset num_threads=1\nset norefvalue\n")
+
+
+def test_kit_models_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT is not set"):
+        ngspice.kit_models()
+
+
+def test_kit_models_in_an_empty_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match=r"sky130\.lib\.spice is missing"):
+        ngspice.kit_models()
+
+
+def test_kit_models_without_ngspice(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(ngspice.NgspiceError, match="ngspice is not on the PATH"):
+        ngspice.kit_models()
