@@ -5,10 +5,11 @@
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
+GDS    := build/layout/rampsink.gds
 POINT  ?= designs/rampbias.toml
 CONFIG := signoff/rampbias.toml
 
-.PHONY: all venv netlist layout signoff test study study-noise clean
+.PHONY: all venv netlist layout check-layout signoff test study study-noise clean
 
 all: signoff
 
@@ -32,6 +33,15 @@ netlist: venv
 
 layout: netlist
 	$(PY) -m arorampbias layout --point $(POINT)
+
+# The project's own layout checks, on the built GDS; KLayout's module is
+# in the machine's $(PYTHON_EXE), not in the venv
+check-layout:
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with KLayout's module, is not set" >&2; exit 1; }
+	@status=0; \
+	$(PYTHON_EXE) -m arorampbias.layout.check_guard_ring --point $(POINT) $(GDS) || status=1; \
+	$(PYTHON_EXE) -m arorampbias.layout.check_centroid --point $(POINT) $(GDS) || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests

@@ -205,3 +205,23 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - Not built yet. Listed as ``plan:study:sink_topology``, and the row ``ramp_slope`` stays pending.
 
 The same runs on the extracted cell agreed with the project on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference. The project's noise bench read 0.990 mV (ss, −40 °C) to 1.167 mV (ff, 125 °C) on the extracted cell at the sizes of that time (``signoff sim signoff/rampbias.toml noise`` in a clean clone of commit 8c71aa4).
+
+6. Survivor of a random draw of design changes
+==============================================
+
+A random draw of design changes was applied to the project and run through every check of the sign-off of its day. One change survived. The table below gives it with the check that now covers it. The same placement, planted by the fault ``centroid_broken``, passes DRC and LVS in ``signoff run signoff/rampbias.toml --only lvs,drc`` on a copy of the project with the fault's patch applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The array drawn as two copies of one row, the second not turned end for end. Each output group then lies 2 or 3 unit pitches off the array's centre, and DRC, LVS and every bench pass, because the kit's mismatch model has no gradient term.
+     - medium
+     - The project's own common-centroid check reads each group's unit positions from the GDS and fails when a centroid lies more than 0.1 unit pitch off the array's centre or a row does not end in a dummy (``make check-layout``, run by ``.ci/run``).
+     - The fault ``centroid_broken`` (a patch on the layout writer, caught with output groups at −3, −2, +2 and +3 pitches), and the case ``row_copied`` of ``tests/cases/layout_checks``.

@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# check_guard_ring.py : p-tap ring around the array, from the GDS
+# ---------------------------------------------------------------------------
+#
+# The project's own check: signoff judges no guard ring, and DRC and LVS
+# pass a layout without one. Run with $PYTHON_EXE, which has KLayout.
+
+import argparse
+import sys
+
+from .. import Error, spec
+from . import gds
+
+# A gap up to the ring's own width is read as closed
+TOLERANCE_UM = 0.41
+SEARCH_UM    = 20.0
+TITLE        = "guard ring"
+
+
+def enclosing(taps, gates, grow):
+    """The tap polygon, grown by grow, whose outline holds every gate; None if there is none."""
+    db = gds.klayout()
+    for polygon in taps.sized(grow).merged().each():
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if (gates - hull).is_empty():
+            return polygon
+    return None
+
+
+def least_growth(taps, gates, limit):
+    """The least growth in database units that closes a ring around the gates, or None up to limit."""
+    if enclosing(taps, gates, limit) is None:
+        return None
+    low, high = -1, limit
+    while high - low > 1:
+        middle = (low + high) // 2
+        if enclosing(taps, gates, middle) is None:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def measure(path, point):
+    """Figures of the ring: its extent, the gap that it closes over, and the verdict."""
+    db = gds.klayout()
+    layout, top = gds.load(path)
+    gates = gds.unit_gates(layout, top, str(path))
+    gds.planned_rows(point, gates, str(path))
+    array = db.Region()
+    for gate in gates.values():
+        array += gate
+    taps = gds.region(layout, top, "tap") & gds.region(layout, top, "psdm")
+
+    to_um = lambda value: gds.microns(layout, value)
+    limit = round(SEARCH_UM / layout.dbu)
+    grow = least_growth(taps, array, limit)
+    figures = {"units": len(gates), "array": array.bbox(), "taps": taps.count(), "to_um": to_um}
+    if grow is None:
+        return dict(figures, ring=None, gap_um=None, passed=False)
+    ring = enclosing(taps, array, grow).bbox()
+    gap = 2 * to_um(grow)
+    return dict(figures, ring=ring, gap_um=gap, passed=gap <= TOLERANCE_UM + 1e-9)
+
+
+def box_text(box, to_um):
+    return (f"{to_um(box.left):.3f}, {to_um(box.bottom):.3f} to "
+            f"{to_um(box.right):.3f}, {to_um(box.top):.3f} um")
+
+
+def report(path, figures):
+    """The report's lines, ending in PASS or FAIL."""
+    to_um = figures["to_um"]
+    lines = [f"{TITLE}: {path}",
+             f"  array: {figures['units']} units, gates over {box_text(figures['array'], to_um)}",
+             f"  p-tap: {figures['taps']} merged shapes"]
+    if figures["ring"] is None:
+        lines += [f"  ring: none encloses the array, even grown by {SEARCH_UM:g} um",
+                  f"FAIL {TITLE}: no p-tap ring around the array"]
+        return lines
+    lines.append(f"  ring: {box_text(figures['ring'], to_um)}")
+    gap = figures["gap_um"]
+    if gap == 0:
+        lines.append(f"  gap: none (tolerance {TOLERANCE_UM:g} um)")
+    else:
+        lines.append(f"  gap: {gap:.3f} um, the widest that the taps must bridge to enclose the array "
+                     f"(tolerance {TOLERANCE_UM:g} um)")
+    if figures["passed"]:
+        lines.append(f"PASS {TITLE}")
+    else:
+        lines.append(f"FAIL {TITLE}: a gap of {gap:.3f} um, over the {TOLERANCE_UM:g} um tolerance")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m arorampbias.layout.check_guard_ring",
+                                     description="p-tap guard ring around the array of rampsink")
+    parser.add_argument("gds", help="GDS of the cell")
+    parser.add_argument("--point", default="designs/rampbias.toml", help="spec point (TOML)")
+    args = parser.parse_args(argv)
+    try:
+        lines = report(args.gds, measure(args.gds, spec.load(args.point)))
+    except Error as error:
+        lines = [f"{TITLE}: {args.gds}", f"FAIL {TITLE}: {error}"]
+    print("\n".join(lines))
+    return 0 if lines[-1] == f"PASS {TITLE}" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

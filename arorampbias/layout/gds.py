@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# gds.py : GDS reading for the layout checks
+# ---------------------------------------------------------------------------
+#
+# Runs under a Python with KLayout's module (the machine's $PYTHON_EXE),
+# so it imports nothing beyond the standard library and the package's
+# device plan.
+
+from pathlib import Path
+
+from .. import Error
+from . import CELL, plan
+
+# sky130 GDS layers, (layer, datatype)
+LAYERS = {
+    "diff": (65, 20),
+    "tap":  (65, 44),
+    "poly": (66, 20),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+}
+
+UNIT_CELL     = f"{CELL}_unit"
+NAME_PROPERTY = 61
+
+
+class CheckError(Error):
+    """A GDS or a plan that a layout check cannot read."""
+
+
+def klayout():
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise CheckError("this Python has no klayout module; run the check with $PYTHON_EXE") from None
+    return db
+
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+def load(path):
+    """The layout and its top cell, which must be the cell the writer draws."""
+    db = klayout()
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: file not found")
+    if path.stat().st_size == 0:
+        raise CheckError(f"{path}: file is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [CELL]:
+        raise CheckError(f"{path}: top cells {tops or 'none'}, not the one cell {CELL}")
+    return layout, layout.top_cell()
+
+
+def region(layout, cell, name):
+    """Every shape of one layer under cell, flattened and merged."""
+    db = klayout()
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def unit_gates(layout, top, where):
+    """Gate region of every array unit placed in the top cell, by instance name, in database units."""
+    unit = layout.cell(UNIT_CELL)
+    if unit is None:
+        raise CheckError(f"{where}: no cell {UNIT_CELL}, so no array unit is placed")
+    gate = region(layout, unit, "poly") & region(layout, unit, "diff")
+    if gate.is_empty():
+        raise CheckError(f"{where}: cell {UNIT_CELL} has no gate (poly over diff)")
+
+    gates = {}
+    for instance in top.each_inst():
+        if instance.cell.name != UNIT_CELL:
+            continue
+        name = instance.property(NAME_PROPERTY)
+        if not name:
+            raise CheckError(f"{where}: an instance of {UNIT_CELL} at {instance.trans} carries no name")
+        if name in gates:
+            raise CheckError(f"{where}: two instances of {UNIT_CELL} are named {name}")
+        if instance.is_regular_array():
+            raise CheckError(f"{where}: {name} is an array instance, which the checks do not read")
+        gates[name] = gate.transformed(instance.cplx_trans)
+    if not gates:
+        raise CheckError(f"{where}: the top cell places no {UNIT_CELL}")
+    return gates
+
+
+def planned_rows(point, gates, where):
+    """The planned array rows, after checking that the GDS places every planned unit and no other."""
+    rows = plan(point)["rows"]
+    planned = {device.name for row in rows for device in row}
+    missing = sorted(planned - set(gates))
+    extra = sorted(set(gates) - planned)
+    if missing or extra:
+        raise CheckError(f"{where}: units missing from the GDS: {', '.join(missing) or 'none'}; "
+                         f"units not in the plan: {', '.join(extra) or 'none'}")
+    return rows
+
+
+def microns(layout, value):
+    return value * layout.dbu

@@ -1,0 +1,259 @@
+# ---------------------------------------------------------------------------
+# test_layout_checks.py : guard-ring and common-centroid checks on GDS cases
+# ---------------------------------------------------------------------------
+
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT      = Path(__file__).resolve().parents[1]
+CASES     = ROOT / "tests" / "cases" / "layout_checks"
+GENERATOR = CASES / "make_cases.py"
+POINT     = ROOT / "designs" / "rampbias.toml"
+
+RING     = "guard ring"
+CENTROID = "common centroid"
+CHECKS   = {RING:     "arorampbias.layout.check_guard_ring",
+            CENTROID: "arorampbias.layout.check_centroid"}
+
+# Last line of each check on each case
+ODRAIN1_OFF = "FAIL common centroid: centroid off the centre by over 0.1 pitch for odrain1"
+VERDICTS = {
+    "ring_closed":        ("PASS guard ring", "PASS common centroid"),
+    "ring_gap_wide":      ("FAIL guard ring: a gap of 0.420 um, over the 0.41 um tolerance",
+                           "PASS common centroid"),
+    "ring_gap_narrow":    ("PASS guard ring", "PASS common centroid"),
+    "ring_nsdm":          ("FAIL guard ring: no p-tap ring around the array", "PASS common centroid"),
+    "ring_missing":       ("FAIL guard ring: no p-tap ring around the array", "PASS common centroid"),
+    "output_right_over":  ("PASS guard ring", ODRAIN1_OFF),
+    "output_left_over":   ("PASS guard ring", ODRAIN1_OFF),
+    "output_right_under": ("PASS guard ring", "PASS common centroid"),
+    "output_left_under":  ("PASS guard ring", "PASS common centroid"),
+    "output_up_over":     ("PASS guard ring", ODRAIN1_OFF),
+    "output_up_under":    ("PASS guard ring", "PASS common centroid"),
+    "row_end_open":       ("PASS guard ring",
+                           "FAIL common centroid: centroid off the centre by over 0.1 pitch for odrain4; "
+                           "a row does not end in a dummy"),
+    "row_copied":         ("PASS guard ring",
+                           "FAIL common centroid: centroid off the centre by over 0.1 pitch for "
+                           "odrain1, odrain2, odrain3, odrain4"),
+    "unit_missing":       ("units missing from the GDS: XOUT1_2; units not in the plan: none",) * 2,
+    "unit_extra":         ("units missing from the GDS: none; units not in the plan: XOUT5_1",) * 2,
+}
+
+# Gap line of the guard-ring report
+GAPS = {
+    "ring_closed":     "gap: none (tolerance 0.41 um)",
+    "ring_gap_narrow": "gap: 0.400 um, the widest that the taps must bridge to enclose the array "
+                       "(tolerance 0.41 um)",
+    "ring_gap_wide":   "gap: 0.420 um, the widest that the taps must bridge to enclose the array "
+                       "(tolerance 0.41 um)",
+    "ring_nsdm":       "ring: none encloses the array, even grown by 20 um",
+    "ring_missing":    "ring: none encloses the array, even grown by 20 um",
+}
+
+# Offsets of the groups that are off the centre: um in x and y, pitch in x and y
+OFFSETS = {
+    "ring_closed":        {},
+    "output_right_over":  {"odrain1": ("+0.270", "+0.000", "+0.101", "+0.000")},
+    "output_left_over":   {"odrain1": ("-0.270", "+0.000", "-0.101", "+0.000")},
+    "output_right_under": {"odrain1": ("+0.265", "+0.000", "+0.099", "+0.000")},
+    "output_left_under":  {"odrain1": ("-0.265", "+0.000", "-0.099", "+0.000")},
+    "output_up_over":     {"odrain1": ("+0.000", "+1.765", "+0.000", "+0.101")},
+    "output_up_under":    {"odrain1": ("+0.000", "+1.730", "+0.000", "+0.099")},
+    "row_end_open":       {"odrain4": ("+1.335", "+0.000", "+0.500", "+0.000")},
+    "row_copied":         {"odrain1": ("-8.010", "+0.000", "-3.000", "+0.000"),
+                           "odrain2": ("-5.340", "+0.000", "-2.000", "+0.000"),
+                           "odrain3": ("+5.340", "+0.000", "+2.000", "+0.000"),
+                           "odrain4": ("+8.010", "+0.000", "+3.000", "+0.000")},
+}
+GROUPS   = {"iref": 2, "odrain1": 2, "odrain2": 2, "odrain3": 2, "odrain4": 2, "sink": 4}
+CENTRED  = ("+0.000", "+0.000", "+0.000", "+0.000")
+PITCHES  = "pitch 2.670 um in a row, 17.480 um between rows; tolerance 0.1 pitch"
+GROUP    = re.compile(r"^  group (\S+): (\d+) units, offset (\S+), (\S+) um \((\S+), (\S+) pitch\)$", re.M)
+
+
+@pytest.fixture(scope="session")
+def python_exe():
+    """The machine's Python with KLayout's module; a check that can't run fails."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        pytest.fail("PYTHON_EXE is not set; the layout checks need the Python that has KLayout's module")
+    try:
+        done = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True, text=True)
+    except OSError as error:
+        pytest.fail(f"PYTHON_EXE={exe} does not run: {error}")
+    if done.returncode != 0:
+        pytest.fail(f"PYTHON_EXE={exe} has no klayout module: {done.stderr.strip().splitlines()[-1]}")
+    return exe
+
+
+def check(python_exe, title, gds, *options):
+    """One check, run from the project root."""
+    command = [python_exe, *options, "-m", CHECKS[title], str(gds), "--point", str(POINT)]
+    return subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+
+def verdict(done):
+    return done.stdout.rstrip("\n").splitlines()[-1]
+
+
+def assert_verdict(done, title, expected):
+    """Last line, exit code and an empty stderr; a bare cause stands for its FAIL line."""
+    last = verdict(done)
+    if not expected.startswith(("PASS", "FAIL")):
+        assert last.startswith(f"FAIL {title}: ") and last.endswith(expected), done.stdout
+    else:
+        assert last == expected, done.stdout
+    assert done.returncode == (0 if last.startswith("PASS") else 1), done.stdout
+    assert done.stderr == ""
+
+
+def assert_fails_on(python_exe, gds, cause):
+    for title in CHECKS:
+        done = check(python_exe, title, gds)
+        last = verdict(done)
+        assert last.startswith(f"FAIL {title}: ") and cause in last, done.stdout + done.stderr
+        assert done.returncode == 1
+        assert "Traceback" not in done.stderr
+
+
+# ---------------------------------------------------------------------------
+# Generated cases
+# ---------------------------------------------------------------------------
+
+def test_every_case_is_in_the_folder():
+    assert sorted(path.stem for path in CASES.glob("*.gds")) == sorted(VERDICTS)
+
+
+@pytest.mark.parametrize("title", sorted(CHECKS))
+@pytest.mark.parametrize("case", sorted(VERDICTS))
+def test_verdict_on_each_case(python_exe, case, title):
+    expected = VERDICTS[case][0 if title == RING else 1]
+    assert_verdict(check(python_exe, title, CASES / f"{case}.gds"), title, expected)
+
+
+@pytest.mark.parametrize("case", sorted(GAPS))
+def test_guard_ring_reports_the_gap(python_exe, case):
+    done = check(python_exe, RING, CASES / f"{case}.gds")
+    lines = done.stdout.splitlines()
+    assert f"  {GAPS[case]}" in lines, done.stdout
+    assert "  array: 18 units, gates over -0.745, -6.750 to 22.105, 24.230 um" in lines
+
+
+@pytest.mark.parametrize("case, shapes", [("ring_closed", 1), ("ring_gap_wide", 1), ("ring_nsdm", 0),
+                                          ("ring_missing", 0)])
+def test_guard_ring_counts_p_tap_shapes(python_exe, case, shapes):
+    done = check(python_exe, RING, CASES / f"{case}.gds")
+    assert f"  p-tap: {shapes} merged shapes" in done.stdout.splitlines(), done.stdout
+
+
+@pytest.mark.parametrize("case", sorted(OFFSETS))
+def test_centroid_reports_each_offset(python_exe, case):
+    done = check(python_exe, CENTROID, CASES / f"{case}.gds")
+    groups = {match[1]: (int(match[2]), match.groups()[2:]) for match in GROUP.finditer(done.stdout)}
+    expected = {drain: (count, OFFSETS[case].get(drain, CENTRED)) for drain, count in GROUPS.items()}
+    assert groups == expected, done.stdout
+
+
+# A misplaced group must neither shrink the pitch nor move the centre
+@pytest.mark.parametrize("case", sorted(OFFSETS))
+def test_centroid_keeps_the_array_pitch_and_centre(python_exe, case):
+    done = check(python_exe, CENTROID, CASES / f"{case}.gds")
+    lines = done.stdout.splitlines()
+    assert f"  centre: 10.680, 8.740 um; {PITCHES}" in lines, done.stdout
+    assert "  rows: 2 of 9, 9 units" in lines
+
+
+def test_centroid_names_the_open_row_end(python_exe):
+    done = check(python_exe, CENTROID, CASES / "row_end_open.gds")
+    assert "  row ends without a dummy: XOUT4_1" in done.stdout.splitlines(), done.stdout
+
+
+def test_generator_rewrites_each_case_byte_for_byte(python_exe, tmp_path):
+    done = subprocess.run([python_exe, str(GENERATOR), str(tmp_path)], cwd=ROOT,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    written = sorted(path.name for path in tmp_path.glob("*.gds"))
+    assert written == sorted(path.name for path in CASES.glob("*.gds"))
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+# ---------------------------------------------------------------------------
+# Unreadable input
+# ---------------------------------------------------------------------------
+
+def test_missing_gds_fails(python_exe, tmp_path):
+    assert_fails_on(python_exe, tmp_path / "rampsink.gds", "file not found")
+
+
+def test_empty_gds_fails(python_exe, tmp_path):
+    gds = tmp_path / "rampsink.gds"
+    gds.write_bytes(b"")
+    assert_fails_on(python_exe, gds, "file is empty")
+
+
+@pytest.mark.parametrize("content", [
+    random.Random(61).randbytes(4096),
+    b"This is not a GDS file.\nIt holds a line of text.\n",
+    (CASES / "ring_closed.gds").read_bytes()[:1000],
+], ids=["random", "text", "truncated"])
+def test_garbled_gds_fails(python_exe, tmp_path, content):
+    gds = tmp_path / "rampsink.gds"
+    gds.write_bytes(content)
+    assert_fails_on(python_exe, gds, "not a readable GDS")
+
+
+def test_check_without_klayout_fails(python_exe):
+    # -S leaves out site-packages, which holds KLayout's module
+    probe = subprocess.run([python_exe, "-S", "-c", "import klayout.db"], capture_output=True, text=True)
+    assert probe.returncode != 0, "KLayout's module loads without site-packages, so this test proves nothing"
+    for title in CHECKS:
+        done = check(python_exe, title, CASES / "ring_closed.gds", "-S")
+        assert verdict(done) == f"FAIL {title}: this Python has no klayout module; run the check with $PYTHON_EXE"
+        assert done.returncode == 1
+
+
+# ---------------------------------------------------------------------------
+# Real cell
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built_gds():
+    """rampsink drawn by Magic into a folder of its own under build/."""
+    parent = ROOT / "build" / "tests"
+    parent.mkdir(parents=True, exist_ok=True)
+    out = Path(tempfile.mkdtemp(prefix="layout_checks_", dir=parent))
+    try:
+        done = subprocess.run([sys.executable, "-m", "arorampbias", "layout", "--point", str(POINT),
+                               "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        yield out / "rampsink.gds"
+    finally:
+        shutil.rmtree(out)
+
+
+@pytest.mark.parametrize("title", sorted(CHECKS))
+def test_built_cell_passes(python_exe, built_gds, title):
+    done = check(python_exe, title, built_gds)
+    assert_verdict(done, title, f"PASS {title}")
+
+
+def test_built_cell_figures(python_exe, built_gds):
+    ring = check(python_exe, RING, built_gds).stdout.splitlines()
+    assert "  gap: none (tolerance 0.41 um)" in ring
+    assert any(line.startswith("  array: 18 units, gates over ") for line in ring)
+
+    centroid = check(python_exe, CENTROID, built_gds).stdout
+    assert f"um; {PITCHES}" in centroid
+    groups = {match[1]: (int(match[2]), match.groups()[2:]) for match in GROUP.finditer(centroid)}
+    assert groups == {drain: (count, CENTRED) for drain, count in GROUPS.items()}

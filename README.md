@@ -31,6 +31,7 @@ The table below lists the make targets.
 |---|---|
 | `make netlist` | `build/netlist/*.spice` from `designs/rampbias.toml` |
 | `make layout` | `build/layout/rampsink.tcl`, `.mag` and `.gds` |
+| `make check-layout` | the project's guard-ring and common-centroid checks on `build/layout/rampsink.gds`, with KLayout's module in `$PYTHON_EXE` |
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
 | `make study` | reruns `studies/sink_first_point/` |
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
@@ -53,4 +54,15 @@ The table below lists the make targets.
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted patches |
 | `build/` | everything generated, ignored by git |
 
-`.ci/run` is the CI job. It runs the tests, builds every netlist and the layout from source, runs `signoff run` whole, prints `signoff/pending` and the time of each step, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`.ci/run` is the CI job. It runs the tests, builds every netlist and the layout from source, runs the layout checks and `signoff run` whole, prints `signoff/pending` and the time of each step, and fails when a layout check fails or on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## 4. Layout checks
+
+`signoff` judges neither a guard ring nor a common-centroid placement: its DRC and LVS pass a layout without a ring, and the kit's mismatch model has no gradient term, so no simulation sees a broken placement. The project therefore checks both itself, on the built GDS, with two KLayout scripts that `make check-layout` runs.
+
+| Check | Fails when | Tolerance |
+|---|---|---|
+| `arorampbias/layout/check_guard_ring.py` | no p-tap ring (tap under p-select) encloses every gate of the array, or the ring closes only over a wider gap | a gap up to 0.41 µm, the ring's own width |
+| `arorampbias/layout/check_centroid.py` | a group's centroid lies off the array's centre, or a row does not end in a dummy | 0.1 of the unit pitch on each axis |
+
+Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
