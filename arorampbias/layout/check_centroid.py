@@ -6,16 +6,16 @@
 # so no simulation sees a broken placement. Run with $PYTHON_EXE, which
 # has KLayout.
 
-import argparse
 import statistics
 import sys
 
-from .. import Error, spec
 from . import gds
 
 # Largest centroid offset, as a fraction of the unit pitch on each axis
 TOLERANCE_PITCH = 0.1
 TITLE           = "common centroid"
+MODULE          = "arorampbias.layout.check_centroid"
+ABOUT           = "common-centroid placement of the array of rampsink"
 
 
 def centres(gates):
@@ -110,17 +110,7 @@ def report(path, figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m arorampbias.layout.check_centroid",
-                                     description="common-centroid placement of the array of rampsink")
-    parser.add_argument("gds", help="GDS of the cell")
-    parser.add_argument("--point", default="designs/rampbias.toml", help="spec point (TOML)")
-    args = parser.parse_args(argv)
-    try:
-        lines = report(args.gds, measure(args.gds, spec.load(args.point)))
-    except Error as error:
-        lines = [f"{TITLE}: {args.gds}", f"FAIL {TITLE}: {error}"]
-    print("\n".join(lines))
-    return 0 if lines[-1] == f"PASS {TITLE}" else 1
+    return gds.run_check(MODULE, TITLE, ABOUT, measure, report, argv)
 
 
 if __name__ == "__main__":

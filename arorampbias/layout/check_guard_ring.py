@@ -5,16 +5,16 @@
 # The project's own check: signoff judges no guard ring, and DRC and LVS
 # pass a layout without one. Run with $PYTHON_EXE, which has KLayout.
 
-import argparse
 import sys
 
-from .. import Error, spec
 from . import gds
 
 # A gap up to the ring's own width is read as closed
 TOLERANCE_UM = 0.41
 SEARCH_UM    = 20.0
 TITLE        = "guard ring"
+MODULE       = "arorampbias.layout.check_guard_ring"
+ABOUT        = "p-tap guard ring around the array of rampsink"
 
 
 def enclosing(taps, gates, grow):
@@ -93,17 +93,7 @@ def report(path, figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m arorampbias.layout.check_guard_ring",
-                                     description="p-tap guard ring around the array of rampsink")
-    parser.add_argument("gds", help="GDS of the cell")
-    parser.add_argument("--point", default="designs/rampbias.toml", help="spec point (TOML)")
-    args = parser.parse_args(argv)
-    try:
-        lines = report(args.gds, measure(args.gds, spec.load(args.point)))
-    except Error as error:
-        lines = [f"{TITLE}: {args.gds}", f"FAIL {TITLE}: {error}"]
-    print("\n".join(lines))
-    return 0 if lines[-1] == f"PASS {TITLE}" else 1
+    return gds.run_check(MODULE, TITLE, ABOUT, measure, report, argv)
 
 
 if __name__ == "__main__":

@@ -6,9 +6,10 @@
 # so it imports nothing beyond the standard library and the package's
 # device plan.
 
+import argparse
 from pathlib import Path
 
-from .. import Error
+from .. import Error, spec
 from . import CELL, plan
 
 # sky130 GDS layers, (layer, datatype)
@@ -108,3 +109,21 @@ def planned_rows(point, gates, where):
 
 def microns(layout, value):
     return value * layout.dbu
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def run_check(module, title, description, measure, report, argv=None):
+    """Measures one GDS, prints the report, and returns 0 only after its PASS line."""
+    parser = argparse.ArgumentParser(prog=f"python -m {module}", description=description)
+    parser.add_argument("gds", help="GDS of the cell")
+    parser.add_argument("--point", default="designs/rampbias.toml", help="spec point (TOML)")
+    args = parser.parse_args(argv)
+    try:
+        lines = report(args.gds, measure(args.gds, spec.load(args.point)))
+    except Error as error:
+        lines = [f"{title}: {args.gds}", f"FAIL {title}: {error}"]
+    print("\n".join(lines))
+    return 0 if lines[-1] == f"PASS {title}" else 1
