@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 #
 # Runs under a Python with KLayout's module (the machine's $PYTHON_EXE),
-# so it imports nothing beyond the standard library and the package's
-# device plan.
+# so it imports only the standard library and the package's spec point
+# and device plan.
 
 import argparse
 from pathlib import Path
