@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(STUDY))
 
 import measure                                  # noqa: E402
-from arorampbias import netlist, ngspice, spec  # noqa: E402
+from arorampbias import markdown, netlist, ngspice, spec  # noqa: E402
 
 POINT   = ROOT / "designs" / "rampbias.toml"
 CONFIG  = ROOT / "signoff" / "rampbias.toml"
@@ -436,12 +436,6 @@ def decimal(value, digits=3):
     return f"{value:.{digits}f}"
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def size_text(candidate):
     return f"{candidate.casc_w:g}/{candidate.casc_l:g}"
 
@@ -458,7 +452,7 @@ def scan_section(points, sizes):
                           value["flatness"][0], decimal(value["slope"][1], 2), value["slope"][0]]
                          + [f"{rows[corner]['flatness_pct']:.3f} / {rows[corner]['slope_pct']:.2f}"
                             for corner in SCAN_CORNERS])
-    return table(header, lines)
+    return markdown.table(header, lines)
 
 
 def headroom_section(points, keys, corner):
@@ -474,7 +468,7 @@ def headroom_section(points, keys, corner):
                           decimal(room["vdsat_sink"]), decimal(room["vx"] - room["vdsat_sink"]),
                           decimal(vcap - room["vx"]), decimal(room["vdsat_casc"]),
                           decimal(room["vgs_casc"] - room["vth_casc"]), decimal(port * 1e15, 1)])
-    return table(header, lines)
+    return markdown.table(header, lines)
 
 
 TABLE_FIGURES = dict(BENCH_FIGURES, ramp=BENCH_FIGURES["ramp"] + ("steady_ns",))
@@ -487,7 +481,7 @@ def bench_section(results, candidates, benches, corners):
         for corner in corners:
             lines.append([label, corner] + [decimal(results[(candidate, corner, bench, None)][figure])
                                             for bench in benches for figure in TABLE_FIGURES[bench]])
-    return table(header, lines)
+    return markdown.table(header, lines)
 
 
 def rows_section(results, rows, candidates, corners):
@@ -498,7 +492,7 @@ def rows_section(results, rows, candidates, corners):
         worsts = [bench_worst(results, candidate, row.bench, row.figure, corners) for _, candidate in candidates]
         lines.append([row.name, row.kind, f"{row.limit:g} {row.unit}"]
                      + [decimal(value) for _, value in worsts] + [corner for corner, _ in worsts])
-    return table(header, lines)
+    return markdown.table(header, lines)
 
 
 # ---------------------------------------------------------------------------
@@ -671,7 +665,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
     sections.append("## First round's point at the telling corners\n\n"
                     + bench_section(results, [("first round", FIRST_ROUND)], FIRST_ROUND_BENCHES, TELLING))
     sections.append("## Scan\n\n" + scan_section(points, sizes))
-    sections.append("## Estimated slope against the flatness allowed\n\n" + table(
+    sections.append("## Estimated slope against the flatness allowed\n\n" + markdown.table(
         ["Flatness ceiling (%)", "Cascode W/L (um)", "Shift (V)", "Worst slope estimate (%)", "Corner",
          "Worst flatness (%)", "Corner"],
         [[f"{ceiling:g}", size_text(candidate), decimal(shift, 2), decimal(slope, 2), value["slope"][0],
@@ -687,14 +681,14 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
                 estimate.append([label, corner, decimal(points[key][corner]["slope_pct"], 2),
                                  decimal(results[(candidate, corner, "ramp", None)]["slope_change_pct"], 2)])
     sections.append("## Slope estimate against the ramp bench\n\n"
-                    + table(["Point", "Corner", "Estimate (%)", "Bench (%)"], estimate))
+                    + markdown.table(["Point", "Corner", "Estimate (%)", "Bench (%)"], estimate))
     sections.append("## Headroom at ss_125\n\n" + headroom_section(
         points, [(label, c.size_tag, c.shift) for label, c in labelled[1:]], "ss_125"))
-    sections.append("## Ramp cascode line fingers\n\n" + table(
+    sections.append("## Ramp cascode line fingers\n\n" + markdown.table(
         ["Fingers", "Worst slope (%)", "Worst repeat (mV)"],
         [[count, decimal(ramp_figures[count]["slope"]), decimal(ramp_figures[count]["repeat"])]
          for count in CASC_FINGERS]) + f"\n\nPicked: {casc_fingers}.")
-    sections.append("## Output cascode line fingers\n\n" + table(
+    sections.append("## Output cascode line fingers\n\n" + markdown.table(
         ["Fingers", "Worst output_to_ramp (mV)", "Worst output_to_output (%)"],
         [[count, decimal(output_figures[count]["ramp_err_mv"]), decimal(output_figures[count]["output_dev_pct"])]
          for count in OUTPUT_FINGERS]) + f"\n\nPicked: {output_fingers}.")
@@ -703,7 +697,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
                         + bench_section(results, [(label, candidate)], BENCH_FIGURES, CORNERS))
     final_points = scan_points({key: value for key, value in results.items()
                                 if key[0] in [c for _, c in finalists] and key[2] == "scan"})
-    sections.append("## Headroom of the chosen point at every corner\n\n" + table(
+    sections.append("## Headroom of the chosen point at every corner\n\n" + markdown.table(
         ["Corner", "gm/ID", "V_x at 0.3 V (V)", "V_x - V_dsat at 0.3 V (V)", "Cascode V_DS at 0.35 V (V)",
          "Cascode V_dsat at 0.35 V (V)", "C_port at 0.35 V (fF)", "C_port at 0.65 V (fF)",
          "C_port at 0.95 V (fF)", "0.3 to 0.4 V (%)", "0.4 to 1.0 V (%)", "Flatness (%)", "Slope estimate (%)"],
@@ -714,7 +708,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
           decimal(row["port_f"][PORT_V.index(0.95)] * 1e15, 1), decimal(row["low_end_pct"]),
           decimal(row["upper_pct"]), decimal(row["flatness_pct"]), decimal(row["slope_pct"], 2)]
          for corner in CORNERS for row in [final_points[(final.size_tag, final.shift)][corner]]]))
-    sections.append("## Gate line of the chosen point\n\n" + table(
+    sections.append("## Gate line of the chosen point\n\n" + markdown.table(
         ["Corner", "gm/ID", "C_cap (pF)", "kT/C share (mV)"],
         [[corner, decimal(value["gm_id"], 2), decimal(value["cap_f"] * 1e12, 2), decimal(value["share_mv"])]
          for corner, value in gate.items()]))

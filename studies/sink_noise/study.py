@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from arorampbias import netlist, ngspice, spec   # noqa: E402
+from arorampbias import markdown, netlist, ngspice, spec   # noqa: E402
 from arorampbias.post import noise as post       # noqa: E402
 
 POINT   = ROOT / "designs" / "rampbias.toml"
@@ -205,12 +205,6 @@ def fewest_fingers(results, ladder):
 # Tables
 # ---------------------------------------------------------------------------
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def figure_cells(results, point, bench, figure, corners, digits=3):
     value, corner = worst(results, point, bench, figure, corners)
     return [f"{value:.{digits}f}", corner]
@@ -236,20 +230,22 @@ def points_text(results, grid, ladders, slope_points, check_points, chosen):
         "with its corner, unless the section says otherwise. The least margin is the smaller of "
         "(1.2 mV − noise)/1.2 mV and (1 % − flatness)/1 %.\n",
         f"## 1. Grid\n\nEvery unit and shift, with {GRID_FINGERS} gate-line capacitor fingers.\n",
-        table(("Unit W/L (µm)", "Area (µm²)", "Shift (V)", *POINT_HEADER),
-              [[point.unit, f"{point.area:.2f}", f"{point.shift:g}", *point_cells(results, point)]
-               for point in grid]) + "\n",
+        markdown.table(("Unit W/L (µm)", "Area (µm²)", "Shift (V)", *POINT_HEADER),
+                       [[point.unit, f"{point.area:.2f}", f"{point.shift:g}", *point_cells(results, point)]
+                        for point in grid]) + "\n",
         "## 2. Gate-line capacitor\n\nThe leading grid points and the starting point over the gate-line "
         "capacitor, from none to 280 fingers.\n",
-        table(("Unit W/L (µm)", "Shift (V)", "Fingers", *POINT_HEADER),
-              [[point.unit, f"{point.shift:g}", point.fingers, *point_cells(results, point)]
-               for ladder in ladders for point in ladder]) + "\n",
+        markdown.table(("Unit W/L (µm)", "Shift (V)", "Fingers", *POINT_HEADER),
+                       [[point.unit, f"{point.shift:g}", point.fingers, *point_cells(results, point)]
+                        for ladder in ladders for point in ladder]) + "\n",
         "## 3. Ramp slope\n\nThe ramp bench for the leading points, each at its fingers, and the starting "
         "point.\n",
-        table(("Point", "Least margin (%)", "Worst ramp_slope (%)", "Corner", "Worst ramp_repeat (mV)", "Corner"),
-              [[point.tag, f"{100 * point_margin(results, point):.1f}",
-                *figure_cells(results, point, "ramp", "slope_change_pct", HOT, 2),
-                *figure_cells(results, point, "ramp", "repeat_err_mv", HOT)] for point in slope_points]) + "\n",
+        markdown.table(("Point", "Least margin (%)", "Worst ramp_slope (%)", "Corner", "Worst ramp_repeat (mV)",
+                        "Corner"),
+                       [[point.tag, f"{100 * point_margin(results, point):.1f}",
+                         *figure_cells(results, point, "ramp", "slope_change_pct", HOT, 2),
+                         *figure_cells(results, point, "ramp", "repeat_err_mv", HOT)]
+                        for point in slope_points]) + "\n",
         "## 4. Every corner\n\nThe chosen point and the starting point at all 15 corners.\n",
     ]
     for point in check_points:
@@ -257,8 +253,8 @@ def points_text(results, grid, ladders, slope_points, check_points, chosen):
                  f"{results[(point, 'noise', corner)]['white_noise_mv']:.4f}",
                  f"{results[(point, 'flatness', corner)]['ramp_change_pct']:.3f}",
                  f"{results[(point, 'noise', corner)]['iramp_ua']:.4f}"] for corner in CORNERS]
-        sections.append(f"### {point.tag}\n\n" + table(("Corner", "Noise (mV)", "White-only (mV)",
-                                                         "Flatness (%)", "I_ramp (µA)"), rows) + "\n")
+        header = ("Corner", "Noise (mV)", "White-only (mV)", "Flatness (%)", "I_ramp (µA)")
+        sections.append(f"### {point.tag}\n\n" + markdown.table(header, rows) + "\n")
     return "\n".join(sections)
 
 
