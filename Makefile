@@ -9,7 +9,7 @@ GDS    := build/layout/rampsink.gds
 POINT  ?= designs/rampbias.toml
 CONFIG := signoff/rampbias.toml
 
-.PHONY: all venv netlist layout check-layout signoff test study study-noise clean
+.PHONY: all venv netlist layout check-layout lut signoff test study study-noise clean
 
 all: signoff
 
@@ -42,6 +42,16 @@ check-layout:
 	$(PYTHON_EXE) -m arorampbias.layout.check_guard_ring --point $(POINT) $(GDS) || status=1; \
 	$(PYTHON_EXE) -m arorampbias.layout.check_centroid --point $(POINT) $(GDS) || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Device tables
+# ---------------------------------------------------------------------------
+
+# Sweeps of the three devices at every corner and temperature, the Pelgrom
+# pairs, and the datasheet of the tables
+lut: venv
+	$(PY) -m arorampbias.tables
+	$(PY) lut/report.py
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import Error
@@ -120,3 +121,18 @@ def run(deck, folder, names, where):
     """Runs one deck and returns the named figures, each printed once as `name = value`."""
     text = simulate(deck, folder, where)
     return read_figures(text, names, f"{where} (see {Path(folder) / LOG})")
+
+
+def run_all(tasks, jobs):
+    """Runs {key: (function, arguments)} with jobs at a time; the first failure cancels the rest and is raised."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in tasks.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except Exception:
+                for other in futures.values():
+                    other.cancel()
+                raise
+    return results

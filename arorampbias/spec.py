@@ -13,10 +13,12 @@ DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "nfet_03v3_nvt", "pfet_01v8_lvt")
 
 # Model ranges of the kit, in um: the bins' shortest and longest L and
 # narrowest W. Past the longest bin ngspice finds no model for the device.
+# The last nfet_03v3_nvt bin ends at 9.0799999e-7 m, so 0.908 um itself is
+# refused and 0.905 um is the longest length on the 5 nm grid.
 DEVICE_LIMITS = {
     "nfet_01v8_lvt": {"l_min": 0.15,  "l_max": 20.2,  "w_min": 0.42},
     "nfet_01v8":     {"l_min": 0.15,  "l_max": 20.2,  "w_min": 0.42},
-    "nfet_03v3_nvt": {"l_min": 0.5,   "l_max": 0.908, "w_min": 0.42},
+    "nfet_03v3_nvt": {"l_min": 0.5,   "l_max": 0.905, "w_min": 0.42},
     "pfet_01v8_lvt": {"l_min": 0.35,  "l_max": 20.2,  "w_min": 0.42},
 }
 

@@ -20,7 +20,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - The lecture's S_I = (2/3)·4kT·gm underestimates the kit's drain noise 2.4 to 3.1 times. A sink at gm/ID 15 to 18 gives 1.39 mV to 1.54 mV against the specification's 1.2 mV.
      - high
      - The sink is sized from simulated noise densities. The units of ``rampsink`` aim at gm/ID near 8 at 125 °C.
-     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script: 1.154 mV worst (ff, 125 °C), 1.126 mV white-only at the same corner. The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The sizer's noise prediction is not built yet (``plan:sizer_noise_check``).
+     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script: 1.154 mV worst (ff, 125 °C), 1.126 mV white-only at the same corner. The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The device tables give the kit's excess noise factor, S_th/((2/3)·4kT·gm) at 10 MHz: 2.83 for ``nfet_01v8_lvt`` at gm/ID 8, 125 °C, L = 13.5 µm and V_DS = 0.2 V, and 2.82 to 2.83 over the five corners (``lut/README.md``, section 4, from the ``make lut`` run that built the committed tables). The sizer's noise prediction from those tables is not built yet (``plan:sizer_noise_check``).
    * - R2
      - The gate line's kT/C noise lies below 1/T and is not removed by a filter. A 2.5 pF array gave 1.455 mV against 1.304 mV white-only.
      - high
@@ -50,7 +50,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - Mismatch is about 24 % worse at −40 °C, and a 40-sample σ moves about 20 %.
      - medium
      - Mismatch is sampled at three temperatures, and units are sized at the −40 °C gm/ID.
-     - Not built yet (mismatch bench).
+     - The Pelgrom fits of the device tables, 200 pairs at three sizes a device at tt_mm: A_VT of an ``nfet_01v8_lvt`` pair is 8.07 mV·µm at 27 °C and 7.70 mV·µm at −40 °C, against 7.72 mV·µm from the kit's matching constant, and ``pfet_01v8_lvt`` reads 15.32 and 16.09 mV·µm (``lut/README.md``, section 6). The kit draws only the threshold and draws it alike at every temperature, so the larger mismatch at −40 °C comes from the higher gm/ID there. The mismatch bench and ``make mc`` are not built yet (``plan:bench:mismatch``, ``plan:make_mc``).
    * - R8
      - The variant ``fastramp`` exceeds 20 µA at the worst corner with a PTAT reference.
      - high

@@ -95,15 +95,22 @@ def test_bad_point_stops_and_writes_nothing(case, message, tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("length, fits", [(20.2, True), (20.25, False)])
-def test_unit_length_stops_at_the_longest_model_bin(length, fits):
-    # nfet_01v8_lvt has no bin past 20.2 um, where ngspice finds no model
+# nfet_01v8_lvt has no bin past 20.2 um; the last nfet_03v3_nvt bin ends at
+# 9.0799999e-7 m, so ngspice finds no model for 0.908 um itself
+@pytest.mark.parametrize("key, device, length, fits", [
+    ("unit_l", "nfet_01v8_lvt", 20.2, True),
+    ("unit_l", "nfet_01v8_lvt", 20.25, False),
+    ("casc_l", "nfet_03v3_nvt", 0.905, True),
+    ("casc_l", "nfet_03v3_nvt", 0.908, False),
+])
+def test_length_stops_inside_the_last_model_bin(key, device, length, fits):
     point = spec.load(POINT)
-    point["rampsink"]["unit_l"] = length
+    point["rampsink"][key.replace("_l", "_device")] = device
+    point["rampsink"][key] = length
     if fits:
         spec.check(point)
     else:
-        with pytest.raises(spec.SpecError, match=r"unit_l = 20.25 um is outside the model's 0.15 to 20.2 um"):
+        with pytest.raises(spec.SpecError, match=rf"{key} = {length:g} um is outside the model's"):
             spec.check(point)
 
 

@@ -97,3 +97,14 @@ def test_kit_models_without_ngspice(monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ngspice.NgspiceError, match="ngspice is not on the PATH"):
         ngspice.kit_models()
+
+
+def test_run_all_returns_every_key():
+    tasks = {key: (pow, (key, 2)) for key in (3, 1, 2)}
+    assert ngspice.run_all(tasks, 2) == {3: 9, 1: 1, 2: 4}
+
+
+def test_run_all_raises_the_first_failure():
+    tasks = {"good": (abs, (-1,)), "bad": (int, ("not a number",))}
+    with pytest.raises(ValueError, match="not a number"):
+        ngspice.run_all(tasks, 2)

@@ -9,7 +9,6 @@ import json
 import shutil
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -162,15 +161,7 @@ def execute_all(base, keys, texts, results):
     """Runs every key that no earlier stage ran; a failed run stops the study."""
     fresh = [key for key in dict.fromkeys(keys) if key not in results]
     print(f"  {len(fresh)} runs, {JOBS} at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {key: pool.submit(execute, base, key, texts) for key in fresh}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except Exception:
-                for other in futures.values():
-                    other.cancel()
-                raise
+    results.update(ngspice.run_all({key: (execute, (base, key, texts)) for key in fresh}, JOBS))
 
 
 # ---------------------------------------------------------------------------

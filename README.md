@@ -31,6 +31,7 @@ The table below lists the make targets.
 |---|---|
 | `make netlist` | `build/netlist/*.spice` from `designs/rampbias.toml` |
 | `make layout` | `build/layout/rampsink.tcl`, `.mag` and `.gds` |
+| `make lut` | the device tables `lut/*.npz` and their datasheet `lut/README.md`, from the sweeps of the three devices at every corner and temperature and the Pelgrom pairs (about 2.5 minutes on 8 cores) |
 | `make check-layout` | the project's guard-ring and common-centroid checks on `build/layout/rampsink.gds`, with KLayout's module in `$PYTHON_EXE` |
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
 | `make study` | reruns `studies/sink_first_point/` |
@@ -44,8 +45,10 @@ The table below lists the make targets.
 | Path | Content |
 |---|---|
 | `arorampbias/` | the package: spec point, equations, ngspice runner, device plan, netlist and layout writers |
+| `arorampbias/tables.py`, `arorampbias/gmid.py` | the device tables' generator and their look-up |
 | `arorampbias/post/` | scripts that `signoff` runs after a bench (the ramp noise figure of the noise bench) |
 | `arorampbias/templates/` | Jinja2 netlist templates |
+| `lut/` | sweep decks, the committed device tables and their datasheet |
 | `designs/` | spec points |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configuration, the locked copy of the specification's limits, `pending` |
@@ -66,3 +69,9 @@ The table below lists the make targets.
 | `arorampbias/layout/check_centroid.py` | a group's centroid lies off the array's centre, or a row does not end in a dummy | 0.1 of the unit pitch on each axis |
 
 Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
+
+## 5. Device tables
+
+The sizer reads the kit's behaviour from three committed tables, one per device (`nfet_01v8_lvt`, `pfet_01v8_lvt`, `nfet_03v3_nvt`). Each holds I_D, gm, gds, gmb, V_th, V_dsat, C_gg, C_gd and C_dd over V_GS, V_DS, L, the five corners and −40, 27 and 125 °C, the drain noise density at 1 kHz and 10 MHz on a coarser grid, and in its header the Pelgrom fits of 200 mismatch pairs at three sizes. `lut/README.md` is their datasheet. The sweeps write ngspice raw files, which spicelib reads.
+
+`arorampbias/gmid.py` looks the tables up by name in the manner of pygmid, for example gm/I_D, I_D/W or the excess noise factor at a given L, V_DS and gm/I_D or V_GS. A query outside the swept grid stops with a message that names the quantity and its range. The tests rebuild two slices and compare them with the committed tables, and check one point of each device against a separate ngspice run (`.op` by a central difference, `.ac` and `.noise`) to 1 %.
