@@ -9,7 +9,7 @@ GDS    := build/layout/rampsink.gds
 POINT  ?= designs/rampbias.toml
 CONFIG := signoff/rampbias.toml
 
-.PHONY: all venv netlist layout check-layout lut signoff test study study-noise clean
+.PHONY: all venv netlist layout check-layout lut signoff mc test study study-noise clean
 
 all: signoff
 
@@ -59,6 +59,11 @@ lut: venv
 
 signoff: netlist layout
 	signoff run $(CONFIG)
+
+# 300 mismatch samples of the extracted cell at tt, 27 C, outside CI; the
+# sigma of each row is printed and left in build/signoff/rampbias.sim.mismatch/spec/
+mc: netlist layout
+	signoff sim $(CONFIG) mismatch --corner tt_27 --samples 300
 
 test: venv
 	$(PY) -m pytest -q tests

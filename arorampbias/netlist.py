@@ -42,7 +42,8 @@ def bench_bias(point, source="designs/rampbias.toml"):
     template = environment().get_template("bench_bias.spice.j2")
     return template.render(source=source, iref_ua=point["array"]["ref_ua"],
                            vcasc_shift=point["rampsink"]["vcasc_shift_v"],
-                           bias_source_kohm=point["bench"]["bias_source_kohm"])
+                           bias_source_kohm=point["bench"]["bias_source_kohm"],
+                           ramp_ratio=point["ramp"]["current_ua"] / point["array"]["branch_ua"])
 
 
 def _natural(device):

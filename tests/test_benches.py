@@ -36,6 +36,8 @@ FIGURES = {
     "compliance": ("ratio_pct", "line_pct_per_v"),
     "coupling":   ("rise_err_mv", "fall_err_mv", "ramp_err_mv", "output_dev_pct", "ramp_to_output_pct"),
     "noise":      ("iramp_ua",),
+    "supply":     ("branch_ratio_pct", "iramp_ua", "iout1_ua", "iout2_ua", "iout3_ua", "iout4_ua"),
+    "mismatch":   ("out12_pct", "out23_pct", "out34_pct", "out41_pct", "ramp1_pct", "bound_pct"),
 }
 
 
@@ -276,3 +278,93 @@ def test_coupling_ramp_too_slow_gives_no_passing_figure(tmp_path):
     slow = COUPLING_STAND_IN.format(b=0, c=0).replace("2e-6 *", "1.3e-6 *")
     with pytest.raises(ngspice.NgspiceError, match="Error: measure"):
         _bench("coupling", slow, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Supply and mismatch benches
+# ---------------------------------------------------------------------------
+
+# Stand-in whose ports each draw a fixed current, in uA
+BRANCH_STAND_IN = """
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
+Rref   iref   vss 100k
+Rcasc  vcasc  vss 1g
+Rcasco vcasco vss 1g
+I1     iout1  vss {i1}u
+I2     iout2  vss {i2}u
+I3     iout3  vss {i3}u
+I4     iout4  vss {i4}u
+Iramp  iramp  vss {iramp}u
+.ends rampsink
+"""
+
+
+def _branches(name, tmp_path, outputs, iramp=2.0):
+    stand_in = BRANCH_STAND_IN.format(i1=outputs[0], i2=outputs[1], i3=outputs[2], i4=outputs[3], iramp=iramp)
+    return _bench(name, stand_in, tmp_path)
+
+
+@pytest.mark.parametrize("outputs, worst", [
+    ((1.02, 0.97, 1.0, 1.0), 3.0),
+    ((0.97, 1.02, 1.0, 1.0), 3.0),
+    ((1.0, 1.0, 1.04, 0.99), 4.0),
+    ((1.0, 1.0, 0.99, 1.04), 4.0),
+])
+def test_supply_branch_ratio_picks_the_worst_output(tmp_path, outputs, worst):
+    # each output against half of the 2 uA ramp sink
+    figures = _branches("supply", tmp_path, outputs)
+    assert figures["branch_ratio_pct"] == pytest.approx(worst, rel=1e-6)
+    assert figures["iramp_ua"] == pytest.approx(2.0, rel=1e-9)
+    for k, current in enumerate(outputs, 1):
+        assert figures[f"iout{k}_ua"] == pytest.approx(current, rel=1e-9)
+
+
+@pytest.mark.parametrize("iramp, ratio", [(2.0 / 1.0499, 4.99), (2.0 / 1.0501, 5.01)])
+def test_supply_branch_ratio_just_under_and_just_past_five_percent(tmp_path, iramp, ratio):
+    # equal outputs of 1 uA against half of a ramp sink 4.99 % or 5.01 % low
+    figures = _branches("supply", tmp_path, (1.0, 1.0, 1.0, 1.0), iramp=iramp)
+    assert figures["branch_ratio_pct"] == pytest.approx(ratio, abs=1e-6)
+
+
+def test_supply_prints_no_total(tmp_path):
+    # the bench leaves total_ua to the reference that is not built, so the
+    # specification's supply row reads no partial total
+    bench = (BENCHES / "supply.sp").read_text()
+    assert "total_ua" not in bench and "idd_ua" not in bench
+
+
+def test_mismatch_figures_against_hand_values(tmp_path):
+    # out12 = 100 (1.01/1.00 - 1), ramp1 = 100 (1.98/1.01/2 - 1); echo
+    # prints six digits
+    figures = _branches("mismatch", tmp_path, (1.01, 1.0, 0.98, 1.0), iramp=1.98)
+    assert figures["out12_pct"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["out23_pct"] == pytest.approx(100 * (1.0 / 0.98 - 1), rel=1e-5)
+    assert figures["out34_pct"] == pytest.approx(-2.0, rel=1e-5)
+    assert figures["out41_pct"] == pytest.approx(100 * (1.0 / 1.01 - 1), rel=1e-5)
+    assert figures["ramp1_pct"] == pytest.approx(100 * (1.98 / 1.01 / 2 - 1), rel=1e-5)
+    assert figures["bound_pct"] == pytest.approx(100 * (1.0 / 0.98 - 1), rel=1e-5)
+
+
+@pytest.mark.parametrize("outputs, iramp, bound", [
+    ((1.0, 1.0, 1.0, 1.0), 2.0 * 1.0449, 4.49),
+    ((1.0, 1.0, 1.0, 1.0), 2.0 * 1.0451, 4.51),
+    ((1.0451, 1.0, 1.0, 1.0), 2.0 * 1.0451, 4.51),
+])
+def test_mismatch_bound_just_under_and_just_past_the_own_row(tmp_path, outputs, iramp, bound):
+    figures = _branches("mismatch", tmp_path, outputs, iramp=iramp)
+    assert figures["bound_pct"] == pytest.approx(bound, abs=1e-6)
+
+
+@pytest.mark.parametrize("outputs, iramp, name", [
+    ((1.0, 1.0, 1.0, 1.0), 1.9, "ramp1_pct"),
+    ((1.0, 1.0, 1.0, 1.0), 2.1, "ramp1_pct"),
+    ((1.0, 1.03, 1.0, 1.0), 2.0, "out23_pct"),
+    ((1.03, 1.0, 1.0, 1.0), 2.0, "out12_pct"),
+])
+def test_mismatch_bound_takes_the_greatest_magnitude_in_both_orders(tmp_path, outputs, iramp, name):
+    # ramp1 of -5 % and +5 %, and the largest of out12 and out23 in either
+    # position; (1.0, 1.03) gives out12 = -2.91 % and out23 = +3 %
+    figures = _branches("mismatch", tmp_path, outputs, iramp=iramp)
+    others = [abs(value) for key, value in figures.items() if key not in (name, "bound_pct")]
+    assert abs(figures[name]) > max(others)
+    assert figures["bound_pct"] == pytest.approx(abs(figures[name]), rel=1e-5)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
@@ -80,6 +81,21 @@ def assert_drawn_as_planned(point, out):
     assert int(cascode[1]) * float(cascode[2]) == pytest.approx(sink["casc_w"], rel=0.005)
 
 
+def resize_units(monkeypatch, role, **sizes):
+    """Gives every array unit of one role other sizes in the device plan."""
+    devices = cells.rampsink_devices
+    monkeypatch.setattr(cells, "rampsink_devices", lambda point: [
+        dataclasses.replace(device, **sizes) if device.role == role else device for device in devices(point)])
+
+
+def array_plan(log):
+    """Pitch of the array and the width of each unit cell, from the PLAN lines of a Magic log."""
+    text = log.read_text()
+    pitch = float(re.search(r"^PLAN array 2 rows of \d+ units at a pitch of (\S+) um$", text, re.M)[1])
+    units = {name: float(w) for name, w in re.findall(r"^PLAN unit (\S+) w (\S+) l \S+$", text, re.M)}
+    return pitch, units
+
+
 def extract(out):
     """Ports of the cell that Magic extracts from out, and its transistors as (drain, gate, source, w, l)."""
     script = out / "extract.tcl"
@@ -144,6 +160,67 @@ def test_driver_groups_the_capacitors_by_line(point):
     counts = {line: len(names.split()) for line, names in groups}
     assert counts == {"iref": sink["cap_fingers"], "vcasc": sink["casc_cap_fingers"],
                       "vcasco": sink["output_casc_cap_fingers"]}
+
+
+# ---------------------------------------------------------------------------
+# Units of unequal width
+# ---------------------------------------------------------------------------
+
+def test_driver_writes_each_unit_width(point, monkeypatch):
+    unit_w = point["rampsink"]["unit_w"]
+    resize_units(monkeypatch, "out2", w=2 * unit_w)
+    text = layout.driver(point)
+    entries = re.findall(r"^        \{(\S+)\s+(\S+)\s+\S+\s+\S+\s+(\S+)\}$", text, re.M)
+    assert len(entries) == sum(len(row) for row in cells.array_rows(point))
+    for name, role, w in entries:
+        assert float(w) == (2 * unit_w if role == "out2" else unit_w), name
+    assert f"set unit    {{model nfet_01v8_lvt w {unit_w:g} l " in text
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"l": 14.5},            "one L"),
+    ({"model": "nfet_01v8"}, "one model"),
+    ({"w": 0.3},             "under the model's"),
+])
+def test_plan_refuses_units_it_cannot_draw(point, monkeypatch, sizes, message):
+    resize_units(monkeypatch, "out2", **sizes)
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.plan(point)
+
+
+def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
+    sink = point["rampsink"]
+    unit_w, unit_l = sink["unit_w"], sink["unit_l"]
+    layout.write(point, tmp_path / "equal")
+    pitch, units = array_plan(tmp_path / "equal" / "rampsink.magic.log")
+    assert units == {"rampsink_unit": unit_w}
+
+    # one output's units twice as wide, in a cell of their own
+    resize_units(monkeypatch, "out2", w=2 * unit_w)
+    out = tmp_path / "unequal"
+    layout.write(point, out)
+    wide_pitch, wide_units = array_plan(out / "rampsink.magic.log")
+    wide_cell = "rampsink_unit_" + f"w{2 * unit_w:g}_l{unit_l:g}".replace(".", "p")
+    assert wide_units == {"rampsink_unit": unit_w, wide_cell: 2 * unit_w}
+    assert wide_pitch == pytest.approx(pitch + unit_w, abs=0.005)
+    assert_drawn_as_planned(point, out)
+
+    # extracted unit width behind each output, through its cascode
+    ports, devices = extract(out)
+    outputs = {}
+    for drain, gate, source, w, l in devices:
+        if gate == "vcasco" and l == sink["casc_l"]:
+            port, node = (drain, source) if drain in ports else (source, drain)
+            outputs[node] = port
+    widths = {}
+    for drain, gate, source, w, l in devices:
+        node = source if drain == "vss" else drain
+        if gate == "iref" and l == unit_l and node in outputs:
+            widths[outputs[node]] = widths.get(outputs[node], 0.0) + w
+    count = spec.unit_counts(point)["output"]
+    expected = {f"iout{k}": count * unit_w for k in range(1, point["array"]["branches"] + 1)}
+    expected["iout2"] = count * 2 * unit_w
+    assert widths == pytest.approx(expected)
 
 
 # ---------------------------------------------------------------------------

@@ -46,6 +46,7 @@ VERDICTS = {
                            "odrain1, odrain2, odrain3, odrain4"),
     "unit_missing":       ("units missing from the GDS: XOUT1_2; units not in the plan: none",) * 2,
     "unit_extra":         ("units missing from the GDS: none; units not in the plan: XOUT5_1",) * 2,
+    "unit_wide":          ("PASS guard ring", "PASS common centroid"),
 }
 
 # Gap line of the guard-ring report

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 from .. import Error, cells, spec
@@ -59,8 +60,18 @@ def plan(point):
             if device.role != role:
                 raise LayoutError(f"{device.name} is a {device.role} unit where the array order has {role}")
         k += len(row)
-    if len({(device.model, device.w, device.l) for device in units}) != 1:
-        raise LayoutError("the array units differ in model or size")
+    models = sorted({device.model for device in units})
+    if len(models) != 1:
+        raise LayoutError(f"the array units mix the models {' and '.join(models)}; "
+                          "every unit must have one model, and only W may differ")
+    lengths = sorted({device.l for device in units})
+    if len(lengths) != 1:
+        raise LayoutError(f"the array units have the lengths {', '.join(f'{l:g}' for l in lengths)} um; "
+                          "every unit must have one L, and only W may differ")
+    least = spec.DEVICE_LIMITS[models[0]]["w_min"]
+    narrow = [device.name for device in units if device.w < least]
+    if narrow:
+        raise LayoutError(f"the W of {', '.join(narrow)} is under the model's {least} um")
     if any(device.source != ground for device in units):
         raise LayoutError(f"every array unit must have its source on {ground}")
     gates = {device.gate for device in units if device.role != "dummy"}
@@ -117,10 +128,12 @@ def plan(point):
 def driver(point):
     """The Tcl driver for Magic: sizes, array order and names."""
     layout = plan(point)
-    unit = layout["rows"][0][0]
+    units = [device for row in layout["rows"] for device in row]
+    unit = units[0]
+    common = Counter(device.w for device in units).most_common(1)[0][0]
     cascode = layout["cascode"]
     outputs = layout["outputs"]
-    width = max(len(device.name) for row in layout["rows"] for device in row)
+    width = max(len(device.name) for device in units)
 
     lines = [
         "# " + "-" * 75,
@@ -132,7 +145,7 @@ def driver(point):
         *(f"source {{{PROCS / name}}}" for name in LIBRARY),
         "",
         "# devices",
-        f"set unit    {{model {unit.model} w {unit.w:g} l {unit.l:g}}}",
+        f"set unit    {{model {unit.model} w {common:g} l {unit.l:g}}}",
         f"set cascode {{name {cascode.name} model {cascode.model} w {cascode.w:g} l {cascode.l:g} "
         f"drain {cascode.drain} gate {cascode.gate} source {cascode.source}}}",
         f"set outputs {{model {outputs[0].model} w {outputs[0].w:g} l {outputs[0].l:g} "
@@ -153,13 +166,14 @@ def driver(point):
     lines += [
         "}",
         "",
-        "# array rows, left to right: name, role, drain, gate",
+        "# array rows, left to right: name, role, drain, gate, W",
         "set rows {",
     ]
     for row in layout["rows"]:
         lines.append("    {")
         for device in row:
-            lines.append(f"        {{{device.name:<{width}} {device.role:<6} {device.drain:<7} {device.gate}}}")
+            lines.append(f"        {{{device.name:<{width}} {device.role:<6} {device.drain:<7} {device.gate:<4} "
+                         f"{device.w:g}}}")
         lines.append("    }")
     lines += [
         "}",

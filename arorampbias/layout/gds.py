@@ -69,27 +69,34 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def is_unit_cell(name):
+    """The common unit cell, or a unit of another width (rampsink_unit_w<W>_l<L>)."""
+    return name == UNIT_CELL or name.startswith(f"{UNIT_CELL}_")
+
+
 def unit_gates(layout, top, where):
     """Gate region of every array unit placed in the top cell, by instance name, in database units."""
-    unit = layout.cell(UNIT_CELL)
-    if unit is None:
+    if layout.cell(UNIT_CELL) is None:
         raise CheckError(f"{where}: no cell {UNIT_CELL}, so no array unit is placed")
-    gate = region(layout, unit, "poly") & region(layout, unit, "diff")
-    if gate.is_empty():
-        raise CheckError(f"{where}: cell {UNIT_CELL} has no gate (poly over diff)")
 
+    cell_gates = {}
     gates = {}
     for instance in top.each_inst():
-        if instance.cell.name != UNIT_CELL:
+        cell = instance.cell
+        if not is_unit_cell(cell.name):
             continue
+        if cell.name not in cell_gates:
+            cell_gates[cell.name] = region(layout, cell, "poly") & region(layout, cell, "diff")
+            if cell_gates[cell.name].is_empty():
+                raise CheckError(f"{where}: cell {cell.name} has no gate (poly over diff)")
         name = instance.property(NAME_PROPERTY)
         if not name:
-            raise CheckError(f"{where}: an instance of {UNIT_CELL} at {instance.trans} carries no name")
+            raise CheckError(f"{where}: an instance of {cell.name} at {instance.trans} carries no name")
         if name in gates:
-            raise CheckError(f"{where}: two instances of {UNIT_CELL} are named {name}")
+            raise CheckError(f"{where}: two array units are named {name}")
         if instance.is_regular_array():
             raise CheckError(f"{where}: {name} is an array instance, which the checks do not read")
-        gates[name] = gate.transformed(instance.cplx_trans)
+        gates[name] = cell_gates[cell.name].transformed(instance.cplx_trans)
     if not gates:
         raise CheckError(f"{where}: the top cell places no {UNIT_CELL}")
     return gates

@@ -314,6 +314,16 @@ proc rampsink::span {shape} {
     return [expr {$right - $left}]
 }
 
+# Name of the array unit cell of width w. The unit of the driver's own width
+# keeps the plain name, which the layout checks look for.
+proc rampsink::unit_name {cell w l common} {
+    if {$w == $common} {
+        return ${cell}_unit
+    }
+    set size [string map {. p} w[format %g $w]_l[format %g $l]]
+    return ${cell}_unit_$size
+}
+
 # A y measured in a cell with its gate contacts on top, in a placed row
 proc rampsink::row_y {origin flip value} {
     return [expr {$flip eq "v" ? $origin - $value : $origin + $value}]
@@ -357,17 +367,36 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     units microns
     snap internal
 
-    # unit cell
-    set unit_cell  ${cell}_unit
-    set unit_w     [expr {double([dict get $unit w])}]
+    # unit cells, one for each width in the rows. The widest sets the
+    # array pitch, and every unit is centred on its slot.
+    set common_w   [expr {double([dict get $unit w])}]
     set unit_l     [expr {double([dict get $unit l])}]
-    draw::device_cell $unit_cell sky130_fd_pr__[dict get $unit model] [mos_parameters $unit_w $unit_l 1 1 1]
-    set shape      [measure $unit_cell 1]
-    set half_len   [lindex [dict get $shape outline] 2]
-    set half_wid   [lindex [dict get $shape outline] 3]
-    set pad_centre [lindex [dict get $shape columns] 1]
-    set gate_strip [dict get $shape gate_top]
-    set jog_end    [expr {[dict get $shape gate_end] - $jog_reach}]
+    set unit_model sky130_fd_pr__[dict get $unit model]
+    set unit_cells [dict create]
+    set half_len   0.0
+    set half_wid   0.0
+    foreach row $rows {
+        foreach entry $row {
+            lassign $entry name - - - w
+            if {![string is double -strict $w] || $w <= 0} {
+                error "unit $name has no width in its row entry"
+            }
+            set w [expr {double($w)}]
+            if {[dict exists $unit_cells $w]} {
+                continue
+            }
+            set unit_cell  [unit_name $cell $w $unit_l $common_w]
+            draw::device_cell $unit_cell $unit_model [mos_parameters $w $unit_l 1 1 1]
+            set shape      [measure $unit_cell 1]
+            set outline    [dict get $shape outline]
+            set half_len   [expr {max($half_len, [lindex $outline 2])}]
+            set half_wid   [expr {max($half_wid, [lindex $outline 3])}]
+            set pad_centre [lindex [dict get $shape columns] 1]
+            set gate_strip [dict get $shape gate_top]
+            set jog_end    [expr {[dict get $shape gate_end] - $jog_reach}]
+            dict set unit_cells $w [list $unit_cell $pad_centre $gate_strip $jog_end]
+        }
+    }
 
     # ---------------------------------------------------------------------------
     # Nets
@@ -613,6 +642,10 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     set pitch       [expr {2.0 * $half_wid + $row_gap}]
     set array_right [expr {$array_left + $columns * $pitch - $row_gap}]
     set divider4    [expr {$array_right + $clear + $half_ring}]
+    puts "PLAN array 2 rows of $columns units at a pitch of [format %.3f $pitch] um"
+    dict for {w entry} $unit_cells {
+        puts "PLAN unit [lindex $entry 0] w $w l $unit_l"
+    }
 
     # ramp cascode, with the iramp riser on its left
     set casc_outline [dict get $casc outline]
@@ -654,7 +687,9 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
         set cy   [lindex $centres $r]
         set side [expr {$r == 0 ? -1 : 1}]
         for {set c 0} {$c < $columns} {incr c} {
-            lassign [lindex $rows $r $c] name role drain gate
+            lassign [lindex $rows $r $c] name role drain gate unit_w
+            set unit_w [expr {double($unit_w)}]
+            lassign [dict get $unit_cells $unit_w] unit_cell pad_centre gate_strip jog_end
             set cx [expr {$array_left + $half_wid + $c * $pitch}]
             draw::place $unit_cell $name $cx $cy [lindex $turns $r]
             set drain_y  [expr {$cy + $side * $pad_centre}]

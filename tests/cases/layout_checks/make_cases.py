@@ -24,6 +24,9 @@ PITCH       = 2670
 ROW_PITCH   = 17480
 DIFF        = db.Box(-7040, -745, 7040, 745)
 POLY        = db.Box(-6750, -1185, 6750, 1185)
+WIDE_DIFF   = db.Box(-7040, -1490, 7040, 1490)
+WIDE_POLY   = db.Box(-6750, -1930, 6750, 1930)
+WIDE_CELL   = f"{gds.UNIT_CELL}_w2p98_l13p5"
 RING_WIDTH  = 410
 RING_MARGIN = 1000
 ENCLOSURE   = 125
@@ -82,26 +85,31 @@ def ring_pieces(inner, gap):
             db.Box(high, top.bottom, top.right, top.top)]
 
 
-def write(path, points, ring="closed", gap=0):
-    """One case: the array at points and a p-tap ring drawn as ring says."""
+def write(path, points, ring="closed", gap=0, wide=()):
+    """One case: the array at points, the units named in wide at twice the W, and a p-tap ring drawn as ring says."""
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell("rampsink")
-    unit = layout.create_cell(gds.UNIT_CELL)
     layer = {name: layout.layer(*numbers) for name, numbers in gds.LAYERS.items()}
 
-    # unit gate
-    unit.shapes(layer["diff"]).insert(DIFF)
-    unit.shapes(layer["poly"]).insert(POLY)
+    # unit gates, of the common width and of twice it
+    cells = {}
+    for name, diff, poly in ((gds.UNIT_CELL, DIFF, POLY), (WIDE_CELL, WIDE_DIFF, WIDE_POLY)):
+        if name == WIDE_CELL and not wide:
+            continue
+        cells[name] = (layout.create_cell(name), diff, poly)
+        cells[name][0].shapes(layer["diff"]).insert(diff)
+        cells[name][0].shapes(layer["poly"]).insert(poly)
 
     # array, each row turned as in the real cell
     array = db.Box()
     for name in sorted(points):
         x, y, row = points[name]
+        unit, diff, poly = cells[WIDE_CELL if name in wide else gds.UNIT_CELL]
         place = db.Trans(db.Trans.R90 if row == 0 else db.Trans.R270, x, y)
         properties = layout.properties_id([[gds.NAME_PROPERTY, name]])
         top.insert(db.CellInstArray(unit.cell_index(), place), properties)
-        array += DIFF.transformed(place) & POLY.transformed(place)
+        array += diff.transformed(place) & poly.transformed(place)
 
     # p-tap ring on tap and select
     if ring != "missing":
@@ -156,6 +164,7 @@ def cases():
         "row_copied.gds":         (centres(copied),     {}),
         "unit_missing.gds":       (centres(missing),    {}),
         "unit_extra.gds":         (centres(extra),      {}),
+        "unit_wide.gds":          (centres(units),      {"wide": group(rows, "odrain2")}),
     }
 
 

@@ -1,0 +1,45 @@
+* supply : branch currents of rampsink, outputs at 0.5 V, ramp node at 0.65 V
+
+* Until the reference exists, the reference current and the cascode bias are
+* ideal sources, so the bench prints the branch currents and their ratio,
+* and no supply total: the reference's own current is not in the circuit.
+.include $ROOT/build/netlist/bench_bias.spice
+
+Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 iramp 0 rampsink
+
+* reference and cascode bias, each line through the bias branch's resistance
+Iref   0      iref   {iref_ua*1e-6}
+Eline  vline  0      iref 0 1
+Vshift vbias  vline  {vcasc_shift}
+Rcasc  vbias  vcasc  {r_bias}
+Rcasco vbias  vcasco {r_bias}
+
+* outputs at mid-range, ramp node at its mid-ramp level
+Vout1  iout1 0 0.5
+Vout2  iout2 0 0.5
+Vout3  iout3 0 0.5
+Vout4  iout4 0 0.5
+Vramp  iramp 0 0.65
+
+.csparam ramp_ratio = {ramp_ratio}
+
+.control
+op
+let iramp_ua = -i(vramp) * 1e6
+let share    = iramp_ua / ramp_ratio
+let ratio    = 0
+echo "iramp_ua = $&iramp_ua"
+
+* worst output against its share of the ramp sink
+foreach k 1 2 3 4
+    let iout_ua = -i(vout$k) * 1e6
+    echo "iout{$k}_ua = $&iout_ua"
+    let err = 100 * abs(iout_ua / share - 1)
+    if err > ratio
+        let ratio = err
+    end
+end
+echo "branch_ratio_pct = $&ratio"
+.endc
+
+.end
