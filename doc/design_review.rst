@@ -45,12 +45,12 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - A doubled output mirror is invisible to a σ taken about the mean.
      - high
      - The branch current ratio row holds each output to its share of the ramp current.
-     - Not built yet (supply and mismatch benches, the two fault entries).
+     - The row ``branch_ratio`` of the bench ``supply`` (worst 0.677 % at fs, 125 °C, against 5 %) and the own row ``mismatch_bound``, which holds every sample of the five mismatch figures within 4.5 % (worst sample 3.08 % at −40 °C), on the extracted ``rampsink`` in the run of ``.ci/run`` on a clean clone of commit fc4b30f. The fault entries ``mirror_doubled_ratio`` and ``mirror_doubled_bound`` plant one output drawn at twice the unit's W, in the schematic and in the layout alike, and must fail each row. The five σ rows cannot see that fault, because a doubled output shifts the mean of its figures by −50 % or +100 % and leaves their spread about that mean near its own.
    * - R7
      - Mismatch is about 24 % worse at −40 °C, and a 40-sample σ moves about 20 %.
      - medium
      - Mismatch is sampled at three temperatures, and units are sized at the −40 °C gm/ID.
-     - The Pelgrom fits of the device tables, 200 pairs at three sizes a device at tt_mm: A_VT of an ``nfet_01v8_lvt`` pair is 8.07 mV·µm at 27 °C and 7.70 mV·µm at −40 °C, against 7.72 mV·µm from the kit's matching constant, and ``pfet_01v8_lvt`` reads 15.32 and 16.09 mV·µm (``lut/README.md``, section 6). The kit draws only the threshold and draws it alike at every temperature, so the larger mismatch at −40 °C comes from the higher gm/ID there. The mismatch bench and ``make mc`` are not built yet (``plan:bench:mismatch``, ``plan:make_mc``).
+     - The Pelgrom fits of the device tables, 200 pairs at three sizes a device at tt_mm: A_VT of an ``nfet_01v8_lvt`` pair is 8.07 mV·µm at 27 °C and 7.70 mV·µm at −40 °C, against 7.72 mV·µm from the kit's matching constant, and ``pfet_01v8_lvt`` reads 15.32 and 16.09 mV·µm (``lut/README.md``, section 6). The kit draws only the threshold and draws it alike at every temperature, so the larger mismatch at −40 °C comes from the higher gm/ID there. The mismatch rows on the extracted ``rampsink``, 40 fixed seeds at tt and three temperatures, read σ up to 1.294 % at −40 °C, 1.089 % at 27 °C and 0.921 % at 125 °C (output 1 against output 2, the worst pair at each), in the run of ``.ci/run`` on a clean clone of commit fc4b30f. The rise from 27 °C to −40 °C, 19 %, follows the unit's gm/ID in the device table (9.09 to 11.26 V⁻¹, 24 %). ``make mc`` on the same commit ran 300 samples at tt, 27 °C, where the worst pair reads 1.165 %, within the 40-sample error of 1.089 %.
    * - R8
      - The variant ``fastramp`` exceeds 20 µA at the worst corner with a PTAT reference.
      - high
@@ -182,7 +182,7 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The units close the mismatch row with no margin at −40 °C. Forty samples at tt, −40 °C gave σ = 1.51 % for output 3 against output 4, and the Pelgrom estimate for the 21 µm² units is 1.36 %.
      - high
      - Units sized for a Pelgrom σ of at most 1.15 % for an output pair at −40 °C, about 30 µm² each.
-     - Not built yet (mismatch bench, sizer). Listed as ``plan:unit_area`` and under the five mismatch rows.
+     - The five mismatch rows on the extracted ``rampsink`` at the present 1.49/13.5 µm units (20.1 µm²), in the run of ``.ci/run`` on a clean clone of commit fc4b30f: 1.294 % at −40 °C for output 1 against output 2, met with 14 % of margin, which is about the 11 % error of a 40-sample σ. The Pelgrom estimate from the kit's matching constant and the table's gm/ID is 1.370 % there. The 30 µm² units wait for the sizer (``plan:unit_area``).
    * - R12
      - The reference diode sits at V_DS = V_GS (0.57 V to 0.67 V) while its copies sit near 0.2 V, so every branch copies 3 % to 6 % low. The project's own run confirms it: with 1 µA into ``iref`` the flatness bench prints ``iramp_ua`` of 1.888 µA (fs, −40 °C) to 1.936 µA (sf, 125 °C) against 2 µA on the extracted cell (``signoff run signoff/rampbias.toml`` on a clean clone of commit 4d40073).
      - medium
@@ -209,7 +209,7 @@ The same runs on the extracted cell agreed with the project on DC flatness (0.87
 6. Survivor of a random draw of design changes
 ==============================================
 
-A random draw of design changes was applied to the project and run through every check of the sign-off of its day. One change survived. The table below gives it with the check that now covers it. The same placement, planted by the fault ``centroid_broken``, passes DRC and LVS in ``signoff run signoff/rampbias.toml --only lvs,drc`` on a copy of the project with the fault's patch applied.
+A random draw of design changes was applied to the project and run through every check of the sign-off of its day. Two changes survived. The table below gives each with the check that now covers it, or its pending row. The same placement, planted by the fault ``centroid_broken``, passes DRC and LVS in ``signoff run signoff/rampbias.toml --only lvs,drc`` on a copy of the project with the fault's patch applied.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,8 @@ A random draw of design changes was applied to the project and run through every
      - medium
      - The project's own common-centroid check reads each group's unit positions from the GDS and fails when a centroid lies more than 0.1 unit pitch off the array's centre or a row does not end in a dummy (``make check-layout``, run by ``.ci/run``).
      - The fault ``centroid_broken`` (a patch on the layout writer, caught with output groups at −3, −2, +2 and +3 pitches), and the case ``row_copied`` of ``tests/cases/layout_checks``.
+   * - D2
+     - The ``vcasc`` capacitor cut from 20 fingers to 2. No row moved, although the ramp bench resets the ramp node to 1.0 V before every ramp. A 0.7 V reset edge through the ramp cascode's gate-drain capacitance of a few fF moves ``vcasc`` by a few mV for about 40 ns with 2 fingers (hand estimate), and the cascode keeps that off the sink's current.
+     - low
+     - None yet. The line is held by the benches' ideal 100 kΩ source, so whether the real low-voltage bias branch needs the capacitor can be judged only once that branch exists. The capacitor stays as the plan draws it.
+     - Listed as ``plan:vcasc_cap``, behind ``plan:bias_branches``.

@@ -31,8 +31,9 @@ The table below lists the make targets.
 |---|---|
 | `make netlist` | `build/netlist/*.spice` from `designs/rampbias.toml` |
 | `make layout` | `build/layout/rampsink.tcl`, `.mag` and `.gds` |
-| `make lut` | the device tables `lut/*.npz` and their datasheet `lut/README.md`, from the sweeps of the three devices at every corner and temperature and the Pelgrom pairs (about 2.5 minutes on 8 cores) |
+| `make lut` | the device tables `lut/*.npz` and their datasheet `lut/README.md`, from the sweeps of the three devices at every corner and temperature and the Pelgrom pairs; its run time is in `lut/README.md` |
 | `make check-layout` | the project's guard-ring and common-centroid checks on `build/layout/rampsink.gds`, with KLayout's module in `$PYTHON_EXE` |
+| `make mc` | 300 mismatch samples of the extracted cell at tt, 27 °C through `signoff sim`, outside CI |
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
 | `make study` | reruns `studies/sink_first_point/` |
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
@@ -68,7 +69,7 @@ The table below lists the make targets.
 | `arorampbias/layout/check_guard_ring.py` | no p-tap ring (tap under p-select) encloses every gate of the array, or the ring closes only over a wider gap | a gap up to 0.41 µm, the ring's own width |
 | `arorampbias/layout/check_centroid.py` | a group's centroid lies off the array's centre, or a row does not end in a dummy | 0.1 of the unit pitch on each axis |
 
-Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
+Both checks read the array units from the GDS by instance name, in the cell `rampsink_unit` and in the cells `rampsink_unit_w<W>_l<L>` that the writer draws for a unit of another width. Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
 
 ## 5. Device tables
 

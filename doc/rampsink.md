@@ -36,7 +36,7 @@ In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at t
 
 ## 3. Results
 
-The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit 43199fe, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
+The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit fc4b30f, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -48,9 +48,29 @@ The figures below were printed by `signoff run signoff/rampbias.toml`, in the ru
 | Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.83 %/V | ss_m40 | met |
 | Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.112 mV | ss_125 | met |
 | Output change while another output steps 0.9 V, ramp node in track (own, stretch) | ≤ 1 % | 0.714 % | sf_125 | met |
+| Branch ratio, worst output against half the ramp sink | ≤ 5 % | 0.677 % | fs_125 | met |
+| Mismatch σ, output 1 against output 2 | ≤ 1.5 % | 1.294 % | tt_m40 | met |
+| Mismatch σ, output 2 against output 3 | ≤ 1.5 % | 1.090 % | tt_m40 | met |
+| Mismatch σ, output 3 against output 4 | ≤ 1.5 % | 1.261 % | tt_m40 | met |
+| Mismatch σ, output 4 against output 1 | ≤ 1.5 % | 1.216 % | tt_m40 | met |
+| Mismatch σ, ramp sink against output 1 | ≤ 1.5 % | 1.186 % | tt_m40 | met |
+| Largest mismatch figure of any sample (own) | ≤ 4.5 % | 3.08 % | tt_m40 | met |
+| Total supply current | ≤ 20 µA | not measured | | pending, no reference yet |
 
 The cell measures 8,621 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.77 %), which no row judges yet. With 1 µA into `iref` the ramp sink carries 1.891 µA (fs_m40) to 1.937 µA (sf_125) at 0.65 V (`flatness.iramp_ua`), because the plain reference diode sits at a higher drain voltage than its copies.
 
 The noise figure is the weighted integral of the bench `noise`, from its post-script. It runs from 0.980 mV (ss_m40) to 1.154 mV (ff_125). The white-only figure, from the density at 10 MHz alone, is 1.126 mV at ff_125. The difference, 0.25 mV in quadrature, comes from the part of the spectrum that lies above its 10 MHz level, which rises towards low frequencies. Without the gate-line capacitor the weighted figure rises by about 0.1 mV while the white-only figure barely moves (`studies/sink_noise`, schematic). The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
 
 The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID near 8, which the noise row asks for, the sink needs about 0.22 V across it. A 0.3 V ramp node then leaves under 0.1 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node with up to 16 fF, against 5 fF at 0.95 V, and each femtofarad of change is about 1 % of slope on 100 fF. The sizing study records the attempts and the best figure.
+
+The mismatch rows are sampled at tt only, with 40 fixed seeds at each of −40 °C, 27 °C and 125 °C, on the extracted cell. Each figure is the output pair's current ratio less its nominal ratio, so the diode's own mismatch, common to every branch, drops out. The worst pair reads 1.294 % at −40 °C, 1.089 % at 27 °C and 0.921 % at 125 °C, and the rise towards cold follows the unit's gm/ID (`lut/README.md`). The table below compares the 40-sample σ at 27 °C with 300 samples of `make mc` on the same commit and with the Pelgrom estimate, gm/ID × A_VT × √(1/(n_a WL) + 1/(n_b WL)), from the kit's matching constant of 5.456 mV·µm and the table's gm/ID of 9.09 V⁻¹ for the unit at 0.5 µA.
+
+| Figure | 40 samples, 27 °C (%) | 300 samples, 27 °C (%) | Pelgrom (%) |
+|---|---|---|---|
+| Output 1 against output 2 | 1.089 | 1.165 | 1.106 |
+| Output 2 against output 3 | 0.909 | 1.118 | 1.106 |
+| Output 3 against output 4 | 1.057 | 1.125 | 1.106 |
+| Output 4 against output 1 | 1.024 | 1.133 | 1.106 |
+| Ramp sink against output 1 | 1.002 | 1.006 | 0.958 |
+
+A σ about the mean cannot see a branch drawn at the wrong size, which shifts the mean. The own row `mismatch_bound` therefore holds every sample of every figure within 4.5 %, and `branch_ratio` holds each output within 5 % of half the ramp sink at every corner. The faults `mirror_doubled_ratio` and `mirror_doubled_bound` draw output 2 at twice the unit's W, in the schematic and the layout alike, and each of the two rows catches it.
