@@ -43,6 +43,7 @@ DERIVED = {
 }
 SPECIAL = ("FT", "GAMMA")
 NAMES   = (*BASE, "STH", "SFL", *DERIVED, *SPECIAL)
+ON_NOISE_GRID = ("STH", "SFL", "GAMMA", *(name for name, (_, _, grid) in DERIVED.items() if grid == "noise"))
 
 
 class TableError(Error, ValueError):
@@ -212,11 +213,8 @@ class Table:
         """
         if name not in NAMES:
             raise TableError(f"{self.device}: unknown quantity {name!r} (known: {', '.join(NAMES)})")
-        grid = "noise" if name in ("STH", "SFL", "GAMMA") or DERIVED.get(name, ("", "", ""))[2] == "noise" else "dc"
-        self._slice(corner, temp)
-        length = self._check("L", L, "L", grid)
-        vds = self._check("VDS", VDS, "NOISE_VDS" if grid == "noise" else "VDS", grid)
-        vgs = self._gate(grid, corner, temp, length, vds, VGS, GM_ID, ID_W)
+        grid = "noise" if name in ON_NOISE_GRID else "dc"
+        length, vds, vgs = self._point(grid, corner, temp, L, VDS, VGS, GM_ID, ID_W)
 
         def base(part):
             return float(self._base(part, corner, temp, length, vds, vgs)[0])
@@ -252,7 +250,11 @@ class Table:
 
     def gate_voltage(self, *, L, VDS, corner="tt", temp=27, GM_ID=None, ID_W=None):
         """V_GS of a query by GM_ID or ID_W on the DC grid."""
+        return self._point("dc", corner, temp, L, VDS, None, GM_ID, ID_W)[2]
+
+    def _point(self, grid, corner, temp, L, VDS, VGS, GM_ID, ID_W):
+        """L, V_DS and V_GS of a query, each checked against the grid."""
         self._slice(corner, temp)
-        length = self._check("L", L, "L", "dc")
-        vds = self._check("VDS", VDS, "VDS", "dc")
-        return self._gate("dc", corner, temp, length, vds, None, GM_ID, ID_W)
+        length = self._check("L", L, "L", grid)
+        vds = self._check("VDS", VDS, "NOISE_VDS" if grid == "noise" else "VDS", grid)
+        return length, vds, self._gate(grid, corner, temp, length, vds, VGS, GM_ID, ID_W)

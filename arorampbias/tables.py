@@ -266,6 +266,15 @@ def _check_axis(values, expected, what, where):
         raise TableError(f"{where}: the raw file's {what} does not match the sweep grid")
 
 
+def on_grid(sweep, values, what):
+    """Index of each value in the swept grid; a value between sweep points is an error, not the nearest."""
+    indices = [int(np.argmin(abs(sweep - v))) for v in values]
+    for index, value in zip(indices, values):
+        if abs(sweep[index] - value) > 1e-9:
+            raise TableError(f"{what} {value:g} V is not on the {STEP_V:g} V sweep")
+    return indices
+
+
 def terminal_factor(op, current, vgs, vds):
     """1 + (gm + gmbs) R_s + gds (R_s + R_d), which divides the channel's conductances at the terminals.
 
@@ -298,9 +307,9 @@ def read_sweep(folder, device, lengths):
     _check_axis(sign * _trace(dc, "v(g)", size, where).reshape(vgs.size, vds.size)[:, 0], vgs, "gate grid", where)
     _check_axis(sign * _trace(dc, "v(d)", size, where).reshape(vgs.size, vds.size)[0, :], vds, "drain grid", where)
 
-    keep = [int(np.argmin(abs(vds - v))) for v in VDS_TABLE]
-    noise_g = [int(np.argmin(abs(vgs - v))) for v in device.noise_vgs]
-    noise_d = [int(np.argmin(abs(vds - v))) for v in NOISE_VDS]
+    keep = on_grid(vds, VDS_TABLE, "table drain point")
+    noise_g = on_grid(vgs, device.noise_vgs, "noise gate point")
+    noise_d = on_grid(vds, NOISE_VDS, "noise drain point")
     tables = {name: np.empty((len(lengths), len(VDS_TABLE), vgs.size)) for name in QUANTITIES}
     noise_gm = np.empty((len(lengths), len(NOISE_VDS), len(device.noise_vgs)))
     noise_id = np.empty_like(noise_gm)
@@ -382,26 +391,24 @@ def pair_seed(device, size_index, temp):
     return 1 + 100 * list(DEVICES).index(device.name) + 10 * size_index + PAIR_TEMPS.index(temp)
 
 
+def run_op(folder, title, device, corner, temp, sizes, bias, seed=None):
+    """id, gm and vth of one instance per (w, l) in sizes, from one operating point."""
+    folder = _prepare(folder, {"run.spice": op_run(title, device, corner, temp, sizes, bias, seed=seed),
+                               "op.sp": (DECKS / "op.sp").read_text()})
+    ngspice.simulate("op.sp", folder, f"lut {title}", log_name="op.log")
+    return read_op(folder, device, len(sizes))
+
+
 def run_pairs(build, device, size_index, temp):
     w, length = device.pair_sizes[size_index]
-    sizes = [(w, length)] * (2 * PAIRS)
-    folder = _prepare(Path(build) / device.name / f"pairs_{w:g}x{length:g}_{temp}",
-                      {"run.spice": op_run(f"{device.name} {PAIRS} pairs of {w:g}/{length:g} at {temp} C",
-                                           device, PAIR_CORNER, temp, sizes, PAIR_BIAS,
-                                           seed=pair_seed(device, size_index, temp)),
-                       "op.sp": (DECKS / "op.sp").read_text()})
-    ngspice.simulate("op.sp", folder, f"lut pairs {device.name} {w:g}/{length:g} {temp}", log_name="op.log")
-    return read_op(folder, device, 2 * PAIRS)
+    return run_op(Path(build) / device.name / f"pairs_{w:g}x{length:g}_{temp}",
+                  f"{device.name} {PAIRS} pairs of {w:g}/{length:g} at {temp} C", device, PAIR_CORNER, temp,
+                  [(w, length)] * (2 * PAIRS), PAIR_BIAS, seed=pair_seed(device, size_index, temp))
 
 
 def run_widths(build, device):
-    sizes = [(w, device.width_l) for w in WIDTHS_UM]
-    folder = _prepare(Path(build) / device.name / "widths",
-                      {"run.spice": op_run(f"{device.name} widths at L = {device.width_l:g} um",
-                                           device, "tt", 27, sizes, device.width_bias),
-                       "op.sp": (DECKS / "op.sp").read_text()})
-    ngspice.simulate("op.sp", folder, f"lut widths {device.name}", log_name="op.log")
-    return read_op(folder, device, len(sizes))
+    return run_op(Path(build) / device.name / "widths", f"{device.name} widths at L = {device.width_l:g} um",
+                  device, "tt", 27, [(w, device.width_l) for w in WIDTHS_UM], device.width_bias)
 
 
 # ---------------------------------------------------------------------------

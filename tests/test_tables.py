@@ -186,6 +186,13 @@ def test_terminal_gm_against_a_central_difference():
     assert op["gm"][0] / factor[0] == pytest.approx(2.49496e-4, rel=1e-3)
 
 
+def test_grid_points_are_found_and_points_between_refused():
+    sweep = np.array(tables.VDS_SWEEP)
+    assert tables.on_grid(sweep, (0.025, 1.4), "point") == [1, len(sweep) - 1]
+    with pytest.raises(tables.TableError, match="point 0.0375 V is not on the 0.025 V sweep"):
+        tables.on_grid(sweep, (0.0375,), "point")
+
+
 def test_terminal_factor_is_one_without_current():
     op = {"gm": np.array([1e-9]), "gmbs": np.array([1e-10]), "gds": np.array([1e-10]),
           "vgs": np.array([0.1]), "vds": np.array([0.0])}
