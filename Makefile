@@ -5,9 +5,11 @@
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
-GDS    := build/layout/rampsink.gds
-POINT  ?= designs/rampbias.toml
 CONFIG := signoff/rampbias.toml
+
+# POINT=FILE takes another spec point; the package knows the default
+POINT        ?=
+POINT_OPTION := $(if $(POINT),--point $(POINT))
 
 .PHONY: all venv netlist layout check-layout lut signoff mc test study study-noise clean
 
@@ -28,19 +30,25 @@ $(VENV)/.installed: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
+# Every cell of the list in arorampbias/cells, in build order
 netlist: venv
-	$(PY) -m arorampbias netlist --point $(POINT)
+	$(PY) -m arorampbias netlist $(POINT_OPTION)
 
 layout: netlist
-	$(PY) -m arorampbias layout --point $(POINT)
+	$(PY) -m arorampbias layout $(POINT_OPTION)
 
-# The project's own layout checks, on the built GDS; KLayout's module is
-# in the machine's $(PYTHON_EXE), not in the venv
+# The project's own layout checks of each cell, on its built GDS. KLayout's
+# module is in the machine's $(PYTHON_EXE), not in the venv.
 check-layout:
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with KLayout's module, is not set" >&2; exit 1; }
-	@status=0; \
-	$(PYTHON_EXE) -m arorampbias.layout.check_guard_ring --point $(POINT) $(GDS) || status=1; \
-	$(PYTHON_EXE) -m arorampbias.layout.check_centroid --point $(POINT) $(GDS) || status=1; \
+	@checks=$$($(PYTHON_EXE) -m arorampbias.cells --checks) || exit 1; \
+	test -n "$$checks" || { echo "error: no cell lists a layout check" >&2; exit 1; }; \
+	status=0; \
+	set -- $$checks; \
+	while [ $$# -ge 2 ]; do \
+	    $(PYTHON_EXE) -m arorampbias.layout.$$2 --cell $$1 $(POINT_OPTION) build/layout/$$1.gds || status=1; \
+	    shift 2; \
+	done; \
 	exit $$status
 
 # ---------------------------------------------------------------------------

@@ -5,34 +5,35 @@
 import argparse
 import sys
 
-from . import Error, netlist, spec
-
-DEFAULT_POINT = "designs/rampbias.toml"
+from . import Error, cells, kit, netlist, spec
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arorampbias")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist_command = commands.add_parser("netlist", help="write the schematic netlists")
-    netlist_command.add_argument("--point", default=DEFAULT_POINT, help="spec point (TOML)")
+    netlist_command = commands.add_parser("netlist", help="write the schematic netlists of every cell")
+    netlist_command.add_argument("--point", default=kit.DEFAULT_POINT, help="spec point (TOML)")
     netlist_command.add_argument("--out", default="build/netlist", help="output folder")
 
-    layout_command = commands.add_parser("layout", help="write the Magic Tcl and draw the layout")
-    layout_command.add_argument("--point", default=DEFAULT_POINT, help="spec point (TOML)")
+    layout_command = commands.add_parser("layout", help="write the Magic Tcl and draw every cell")
+    layout_command.add_argument("--point", default=kit.DEFAULT_POINT, help="spec point (TOML)")
     layout_command.add_argument("--out", default="build/layout", help="output folder")
+    layout_command.add_argument("--cell", action="append", help="draw only this cell (repeat)")
     layout_command.add_argument("--tcl-only", action="store_true", help="write the Tcl, do not run Magic")
 
     args = parser.parse_args(argv)
     try:
+        listed = cells.names()
         point = spec.load(args.point)
         if args.command == "netlist":
             for path in netlist.write(point, args.out, source=args.point):
                 print(f"wrote {path}")
         elif args.command == "layout":
             from . import layout
-            for path in layout.write(point, args.out, run_magic=not args.tcl_only):
-                print(f"wrote {path}")
+            for name in args.cell or listed:
+                for path in layout.write(cells.cell(name), point, args.out, run_magic=not args.tcl_only):
+                    print(f"wrote {path}")
     except Error as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

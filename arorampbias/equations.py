@@ -9,9 +9,7 @@ import math
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-CHARGE    = 1.602176634e-19
-KELVIN    = 273.15
+from .kit import BOLTZMANN, CHARGE, kelvin
 
 # ENOB = (SNR_dB - 20 log10 sqrt(12)) / (20 log10 2)
 ENOB_OFFSET_DB = 20.0 * math.log10(math.sqrt(12.0))
@@ -41,13 +39,13 @@ def _positive(name, value):
 # ---------------------------------------------------------------------------
 
 def thermal_voltage(temp_c=27.0):
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+    return BOLTZMANN * kelvin(temp_c) / CHARGE
 
 
 def current_noise_density(gm, temp_c=27.0):
     """S_I = (2/3) 4kT gm, in A^2/Hz."""
     gm = _positive("gm", gm)
-    return (2.0 / 3.0) * 4.0 * BOLTZMANN * (temp_c + KELVIN) * gm
+    return (2.0 / 3.0) * 4.0 * BOLTZMANN * kelvin(temp_c) * gm
 
 
 def ramp_time(cap, span, current):

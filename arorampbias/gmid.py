@@ -12,12 +12,10 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import Error
+from .kit import BOLTZMANN, KIT, TABLE_FORMAT, kelvin
 
 LUT       = Path(__file__).resolve().parents[1] / "lut"
-KIT       = "sky130"
 DEVICES   = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
-FORMAT    = 1
-BOLTZMANN = 1.380649e-23
 
 AXES      = ("CORNER", "TEMP", "L", "VDS", "VGS", "NOISE_VDS", "NOISE_VGS")
 BASE      = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", "CGG", "CGD", "CDD")
@@ -95,8 +93,9 @@ class Table:
         if not isinstance(self.header, dict):
             raise TableError(f"{self.path}: header is not a record")
         self.device = self.header.get("device")
-        if self.header.get("format") != FORMAT:
-            raise TableError(f"{self.path}: table format {self.header.get('format')!r}, {FORMAT} expected")
+        if self.header.get("format") != TABLE_FORMAT:
+            raise TableError(f"{self.path}: table format {self.header.get('format')!r}, "
+                             f"{TABLE_FORMAT} expected")
         if device is not None and self.device != device:
             raise TableError(f"{self.path}: holds {self.device!r}, not {device!r}")
         if self.header.get("kit", {}).get("name") != kit:
@@ -225,7 +224,7 @@ class Table:
         elif name == "FT":
             value = base("GM") / (2 * math.pi * base("CGG"))
         elif name == "GAMMA":
-            value = base("STH") / ((2 / 3) * 4 * BOLTZMANN * (temp + 273.15) * base("NOISE_GM"))
+            value = base("STH") / ((2 / 3) * 4 * BOLTZMANN * kelvin(temp) * base("NOISE_GM"))
         else:
             value = base(name)
         if not math.isfinite(value):

@@ -7,21 +7,14 @@ from pathlib import Path
 
 import jinja2
 
-from . import cells
+from . import cells, kit
 
-TEMPLATES = Path(__file__).parent / "templates"
+TEMPLATES  = Path(__file__).parent / "templates"
+BENCH_BIAS = "bench_bias.spice"
 
-RAMPSINK_GROUPS = [
-    ("ref",             "reference diode"),
-    ("output",          "outputs"),
-    ("output_cascode",  "output cascodes"),
-    ("ramp",            "ramp sink"),
-    ("cascode",         "ramp cascode"),
-    ("cap",             "gate-line capacitor"),
-    ("casc_cap",        "ramp cascode line capacitor"),
-    ("output_casc_cap", "output cascode line capacitor"),
-    ("dummy",           "dummies"),
-]
+
+class NetlistError(cells.CellError):
+    """Bench conditions that two cells both set."""
 
 
 def environment():
@@ -30,30 +23,33 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def rampsink(point, source="designs/rampbias.toml"):
-    template = environment().get_template("rampsink.spice.j2")
-    return template.render(cell="rampsink", source=source,
-                           ports=cells.rampsink_ports(point),
-                           devices=sorted(cells.rampsink_devices(point), key=_natural),
-                           groups=RAMPSINK_GROUPS)
+def cell_netlist(cell, point, source=kit.DEFAULT_POINT):
+    """The schematic subcircuit of one cell, its devices grouped and in natural order."""
+    template = environment().get_template(f"{cell.NAME}.spice.j2")
+    return template.render(cell=cell.NAME, source=source, ports=cell.ports(point),
+                           devices=sorted(cell.devices(point), key=_natural), groups=cell.GROUPS)
 
 
-def bench_bias(point, source="designs/rampbias.toml"):
-    template = environment().get_template("bench_bias.spice.j2")
-    return template.render(source=source, iref_ua=point["array"]["ref_ua"],
-                           vcasc_shift=point["rampsink"]["vcasc_shift_v"],
-                           bias_source_kohm=point["bench"]["bias_source_kohm"],
-                           ramp_ratio=point["ramp"]["current_ua"] / point["array"]["branch_ua"])
+def bench_bias(point, source=kit.DEFAULT_POINT):
+    """The .param lines that the benches and the bench stand-in read, from every cell that sets some."""
+    parameters = {}
+    for cell in cells.every():
+        for name, value in getattr(cell, "bench_parameters", lambda point: {})(point).items():
+            if name in parameters:
+                raise NetlistError(f"bench parameter {name} is set by two cells")
+            parameters[name] = value
+    template = environment().get_template(f"{BENCH_BIAS}.j2")
+    return template.render(source=source, parameters=parameters)
 
 
 def _natural(device):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", device.name)]
 
 
-def write(point, folder, source="designs/rampbias.toml"):
+def write(point, folder, source=kit.DEFAULT_POINT):
     """Renders every netlist first, then writes them, so a failure writes nothing."""
-    texts = {"rampsink.spice":   rampsink(point, source),
-             "bench_bias.spice": bench_bias(point, source)}
+    texts = {f"{cell.NAME}.spice": cell_netlist(cell, point, source) for cell in cells.every()}
+    texts[BENCH_BIAS] = bench_bias(point, source)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []

@@ -10,7 +10,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import Error
+from . import Error, kit
 
 FIGURE     = re.compile(r"^\s*([A-Za-z_][\w.]*) = (.*?)\s*$")
 LOG_FAULTS = re.compile(r"^[ \t]*(error|fatal)\b|aborted|timestep too small|singular matrix|failed!|"
@@ -67,9 +67,6 @@ def read_figures(text, names, where):
 # Kit
 # ---------------------------------------------------------------------------
 
-KIT_MODELS = "sky130A/libs.tech/combined"
-
-
 def kit_models():
     """The kit's combined model folder, once ngspice, its library and spinit are found."""
     if shutil.which("ngspice") is None:
@@ -77,7 +74,7 @@ def kit_models():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NgspiceError("PDK_ROOT is not set")
-    folder = Path(root) / KIT_MODELS
+    folder = Path(root) / kit.MODELS
     for name in ("sky130.lib.spice", "spinit"):
         if not (folder / name).is_file():
             raise NgspiceError(f"{folder / name} is missing")

@@ -12,10 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arorampbias import gmid, markdown   # noqa: E402
+from arorampbias import gmid, kit, markdown   # noqa: E402
 
 README = ROOT / "lut" / "README.md"
-POINT  = ROOT / "designs" / "rampbias.toml"
+POINT  = ROOT / kit.DEFAULT_POINT
 
 NOISE_GM_ID   = (4, 6, 8, 10, 12, 15, 18)
 NOISE_LENGTHS = (13.5, 0.5)
@@ -150,10 +150,11 @@ def main():
                 "touches them.", "")
 
     # 5. Drain capacitance
-    sink = point["rampsink"]
+    sizes = point["rampsink"]
     ramp_ua, branch_ua = point["ramp"]["current_ua"], point["array"]["branch_ua"]
-    cascodes = ((f"{sink['casc_w']:g}/{sink['casc_l']:g}", sink["casc_w"], sink["casc_l"], ramp_ua),
-                (f"{sink['output_casc_w']:g}/{sink['casc_l']:g}", sink["output_casc_w"], sink["casc_l"], branch_ua))
+    cascode_l = sizes["cascode_l"]
+    cascodes = ((f"{sizes['cascode_w']:g}/{cascode_l:g}", sizes["cascode_w"], cascode_l, ramp_ua),
+                (f"{sizes['output_cascode_w']:g}/{cascode_l:g}", sizes["output_cascode_w"], cascode_l, branch_ua))
     add("## 5. Drain capacitance near triode", "")
     add("The cascodes of `rampsink` load the ramp port and the outputs with their drain capacitance, which "
         "grows as V_DS falls toward triode at the bottom of the ramp. The table below gives C_dd of each "

@@ -11,12 +11,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arorampbias import netlist, ngspice, spec
+from arorampbias import kit, netlist, ngspice, spec
 from arorampbias.post import noise
 
-ROOT    = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-POINT   = ROOT / "designs" / "rampbias.toml"
+ROOT     = Path(__file__).resolve().parents[1]
+BENCHES  = ROOT / "benches" / "rampsink"
+STAND_IN_FILE = ROOT / "benches" / "standin.spice"
+POINT    = ROOT / kit.DEFAULT_POINT
 
 # Stand-in for the cell: the ramp port draws i0 + (V - 0.65 V) / r, the
 # other ports draw nothing. Only the bench's arithmetic is under test.
@@ -51,15 +52,18 @@ Gramp iramp vss value={{ {i0} * (1 + {k} * (v(iramp, vss) - 0.65)) * (1 + {boost
 """
 
 
-def _bench(name, stand_in, tmp_path, kit=False):
-    # $ROOT is the project's root to signoff; here it is a folder with the bias
+def _bench(name, stand_in, tmp_path, models=False):
+    # $ROOT is the project's root to signoff; here it is a folder with the
+    # bias conditions and the bench stand-in
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     bias = netlist.bench_bias(spec.load(POINT))
     (tmp_path / "build" / "netlist" / "bench_bias.spice").write_text(bias)
+    (tmp_path / "benches").mkdir()
+    shutil.copy(STAND_IN_FILE, tmp_path / "benches" / "standin.spice")
     bench = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(tmp_path))
     title, rest = bench.split("\n", 1)
     header = ".param vdd = 1.2\n"
-    if kit:
+    if models:
         combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
         shutil.copy(combined / "spinit", tmp_path / ".spiceinit")
         header += f".lib {combined / 'sky130.lib.spice'} tt\n"
@@ -94,17 +98,31 @@ def test_flatness_sense_of_slope(tmp_path, sign):
     assert figures["rout_mohm"] == pytest.approx(sign * 70.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["flatness", "ramp"])
-def test_bench_takes_its_bias_from_the_spec_point(name):
+@pytest.mark.parametrize("name", sorted(FIGURES))
+def test_bench_takes_its_bias_from_the_stand_in(name):
     point = spec.load(POINT)
     bias = netlist.bench_bias(point)
     shift = float(re.search(r"^\.param vcasc_shift\s*=\s*(\S+)", bias, re.M).group(1))
     iref = float(re.search(r"^\.param iref_ua\s*=\s*(\S+)", bias, re.M).group(1))
-    assert shift == point["rampsink"]["vcasc_shift_v"]
+    assert shift == point["rampsink"]["cascode_shift_v"]
     assert iref == point["array"]["ref_ua"]
+
+    # one include of each, and every bias line from an instance of the stand-in
     bench = (BENCHES / f"{name}.sp").read_text()
-    assert ".include $ROOT/build/netlist/bench_bias.spice" in bench
-    assert not re.search(r"^\.param\s+(vcasc_shift|iref_ua)\b", bench, re.M)
+    assert bench.count(".include $ROOT/build/netlist/bench_bias.spice\n") == 1
+    assert bench.count(".include $ROOT/benches/standin.spice\n") == 1
+    assert not re.search(r"^\.param\s+(vcasc_shift|iref_ua|r_bias)\b", bench, re.M)
+    assert not re.search(r"\{(iref_ua|vcasc_shift|r_bias)", bench)
+    instances = re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+bias_standin$", bench, re.M)
+    cells = re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+.*\srampsink$", bench, re.M)
+    assert instances and sorted(instances) == sorted(cells)
+
+
+def test_stand_in_is_one_subcircuit_of_ideal_sources():
+    text = STAND_IN_FILE.read_text()
+    assert re.findall(r"^\.subckt (.*)$", text, re.M) == ["bias_standin iref vcasc vcasco"]
+    elements = [line.split()[0][0] for line in text.splitlines() if line[:1].isalpha()]
+    assert sorted(elements) == ["E", "I", "R", "R", "V"]
 
 
 # ---------------------------------------------------------------------------
@@ -164,7 +182,7 @@ Gramp iramp  vss value={{ 2e-6 }}
 
 @pytest.mark.parametrize("a1, a2", [(0.04, -0.03), (-0.03, 0.04)])
 def test_compliance_share_and_line_pick_the_worst_output(tmp_path, a1, a2):
-    figures = _bench("compliance", COMPLIANCE_STAND_IN.format(a1=a1, a2=a2), tmp_path, kit=True)
+    figures = _bench("compliance", COMPLIANCE_STAND_IN.format(a1=a1, a2=a2), tmp_path, models=True)
     # share: worst |a| over 0.3 V to 1.2 V is 0.04 * 0.9 V = 3.6 %
     assert figures["ratio_pct"] == pytest.approx(3.6, rel=1e-3)
     # line: about 100 a / (1 + a (V_d - 0.3)) %/V for the steeper output, with
@@ -174,7 +192,7 @@ def test_compliance_share_and_line_pick_the_worst_output(tmp_path, a1, a2):
 
 def test_compliance_share_just_past_five_percent(tmp_path):
     # 0.0556 * 0.9 V = 5.004 %
-    figures = _bench("compliance", COMPLIANCE_STAND_IN.format(a1=0.0556, a2=0), tmp_path, kit=True)
+    figures = _bench("compliance", COMPLIANCE_STAND_IN.format(a1=0.0556, a2=0), tmp_path, models=True)
     assert figures["ratio_pct"] == pytest.approx(5.004, rel=1e-3)
 
 

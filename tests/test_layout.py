@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout.py : tests of the rampsink layout writer
+# test_layout.py : Magic runner and the rampsink layout
 # ---------------------------------------------------------------------------
 
 import copy
@@ -10,20 +10,24 @@ from pathlib import Path
 
 import pytest
 
-from arorampbias import Error, cells, layout, spec
+from arorampbias import Error, kit, layout, spec
 from arorampbias.__main__ import main
+from arorampbias.cells import rampsink
 
 ROOT  = Path(__file__).resolve().parents[1]
-POINT = ROOT / "designs" / "rampbias.toml"
+POINT = ROOT / kit.DEFAULT_POINT
 
 # Points apart from the default: branches, cascode sizes, finger counts
 SPREAD = {
-    "two_large":   ({"branches": 2}, {"output_casc_w": 40.0, "casc_w": 40.0, "casc_l": 0.5,
-                                      "cap_fingers": 200, "casc_cap_fingers": 10, "output_casc_cap_fingers": 10}),
-    "eight_small": ({"branches": 8}, {"output_casc_w": 3.0, "casc_w": 3.0, "casc_l": 1.0,
-                                      "cap_fingers": 17, "casc_cap_fingers": 13, "output_casc_cap_fingers": 11}),
-    "eight_large": ({"branches": 8}, {"output_casc_w": 40.0, "casc_l": 0.5,
-                                      "cap_fingers": 150, "casc_cap_fingers": 60, "output_casc_cap_fingers": 200}),
+    "two_large":   ({"branches": 2}, {"output_cascode_w": 40.0, "cascode_w": 40.0, "cascode_l": 0.5,
+                                      "gate_capacitor_fingers": 200, "cascode_capacitor_fingers": 10,
+                                      "output_cascode_capacitor_fingers": 10}),
+    "eight_small": ({"branches": 8}, {"output_cascode_w": 3.0, "cascode_w": 3.0, "cascode_l": 1.0,
+                                      "gate_capacitor_fingers": 17, "cascode_capacitor_fingers": 13,
+                                      "output_cascode_capacitor_fingers": 11}),
+    "eight_large": ({"branches": 8}, {"output_cascode_w": 40.0, "cascode_l": 0.5,
+                                      "gate_capacitor_fingers": 150, "cascode_capacitor_fingers": 60,
+                                      "output_cascode_capacitor_fingers": 200}),
 }
 
 # Magic script that extracts the written cell, once with its ports and once flat
@@ -63,28 +67,28 @@ def plans(log):
 
 
 def assert_drawn_as_planned(point, out):
-    sink = point["rampsink"]
-    assert sorted(port_labels(out / "rampsink.mag")) == sorted(cells.rampsink_ports(point))
+    sizes = point["rampsink"]
+    assert sorted(port_labels(out / "rampsink.mag")) == sorted(rampsink.ports(point))
     capacitors, outputs, cascode = plans(out / "rampsink.magic.log")
 
     # capacitor fingers at the schematic's own size, as many as it has
-    for line, key in (("iref", "cap_fingers"), ("vcasc", "casc_cap_fingers"),
-                      ("vcasco", "output_casc_cap_fingers")):
+    for line, key in (("iref", "gate_capacitor_fingers"), ("vcasc", "cascode_capacitor_fingers"),
+                      ("vcasco", "output_cascode_capacitor_fingers")):
         w, l, rows = capacitors[line]
-        assert (w, l) == (sink["cap_w"], sink["cap_l"])
-        assert sum(rows) == sink[key]
+        assert (w, l) == (sizes["capacitor_w"], sizes["capacitor_l"])
+        assert sum(rows) == sizes[key]
 
     # cascodes whose fingers add up within the 1 % that LVS allows
     assert int(outputs[1]) == point["array"]["branches"]
-    assert int(outputs[2]) * float(outputs[3]) == pytest.approx(sink["output_casc_w"], rel=0.005)
-    assert float(outputs[4]) == sink["casc_l"]
-    assert int(cascode[1]) * float(cascode[2]) == pytest.approx(sink["casc_w"], rel=0.005)
+    assert int(outputs[2]) * float(outputs[3]) == pytest.approx(sizes["output_cascode_w"], rel=0.005)
+    assert float(outputs[4]) == sizes["cascode_l"]
+    assert int(cascode[1]) * float(cascode[2]) == pytest.approx(sizes["cascode_w"], rel=0.005)
 
 
 def resize_units(monkeypatch, role, **sizes):
     """Gives every array unit of one role other sizes in the device plan."""
-    devices = cells.rampsink_devices
-    monkeypatch.setattr(cells, "rampsink_devices", lambda point: [
+    devices = rampsink.devices
+    monkeypatch.setattr(rampsink, "devices", lambda point: [
         dataclasses.replace(device, **sizes) if device.role == role else device for device in devices(point)])
 
 
@@ -100,7 +104,7 @@ def extract(out):
     """Ports of the cell that Magic extracts from out, and its transistors as (drain, gate, source, w, l)."""
     script = out / "extract.tcl"
     script.write_text(EXTRACT)
-    command = [*layout.magic_command()[:-1], script.name]
+    command = layout.magic_command(script.name)
     done = subprocess.run(command, cwd=out, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     ports = re.search(r"^\.subckt rampsink (.*)$", (out / "rampsink_ports.spice").read_text(), re.M)[1].split()
@@ -118,48 +122,56 @@ def extract(out):
 # ---------------------------------------------------------------------------
 
 def test_driver_names_every_device_once(point):
-    text = layout.driver(point)
-    for device in cells.rampsink_devices(point):
+    text = layout.driver(rampsink, point)
+    for device in rampsink.devices(point):
         assert len(re.findall(rf"\b{device.name}\b", text)) == 1, device.name
 
 
 def test_driver_passes_every_port_in_order(point):
-    text = layout.driver(point)
+    text = layout.driver(rampsink, point)
     ports = re.search(r"^set ports \{(.*)\}$", text, re.M)[1].split()
-    assert ports == cells.rampsink_ports(point)
+    assert ports == rampsink.ports(point)
 
 
 def test_driver_rows_follow_the_array_order(point):
-    text = layout.driver(point)
+    text = layout.driver(rampsink, point)
     roles = re.findall(r"^        \{\S+\s+(\S+)\s", text, re.M)
-    assert roles == [role for row in cells.array_rows(point) for role in row]
+    assert roles == [role for row in rampsink.array_rows(point) for role in row]
+
+
+def test_driver_sources_the_shared_library_and_the_cell(point):
+    text = layout.driver(rampsink, point)
+    sources = re.findall(r"^source \{(.*)\}$", text, re.M)
+    assert sources == [str(layout.PROCS / "draw.tcl"), str(layout.PROCS / "rampsink.tcl")]
+    assert "    rampsink::draw rampsink vss $unit $rows $cascode $outputs $capacitors $ports\n" in text
+    assert "    draw::write rampsink\n" in text
 
 
 def test_driver_follows_the_spec_point(point):
     point["rampsink"]["unit_w"] = 1.25
     point["rampsink"]["unit_l"] = 16.0
-    point["rampsink"]["cap_fingers"] = 60
-    point["rampsink"]["output_casc_w"] = 12.5
-    point["rampsink"]["casc_l"] = 0.75
-    text = layout.driver(point)
-    assert "set unit    {model nfet_01v8_lvt w 1.25 l 16}" in text
-    assert "set outputs {model nfet_01v8_lvt w 12.5 l 0.75 gate vcasco devices {" in text
+    point["rampsink"]["gate_capacitor_fingers"] = 60
+    point["rampsink"]["output_cascode_w"] = 12.5
+    point["rampsink"]["cascode_l"] = 0.75
+    text = layout.driver(rampsink, point)
+    assert "set unit    {model sky130_fd_pr__nfet_01v8_lvt w 1.25 l 16}" in text
+    assert "set outputs {model sky130_fd_pr__nfet_01v8_lvt w 12.5 l 0.75 gate vcasco devices {" in text
     assert "XCAP60" in text and "XCAP61" not in text
 
 
 def test_driver_wires_each_output_cascode(point):
-    text = layout.driver(point)
+    text = layout.driver(rampsink, point)
     for k in range(1, point["array"]["branches"] + 1):
-        assert f"    {{XOCASC{k} iout{k} odrain{k}}}" in text
+        assert f"    {{XOCASC{k} iout{k} output_drain{k}}}" in text
 
 
 def test_driver_groups_the_capacitors_by_line(point):
-    text = layout.driver(point)
+    text = layout.driver(rampsink, point)
     groups = re.findall(r"^    \{model \S+ w \S+ l \S+ gate (\S+) names \{\n(.*?)\n    \}\}$", text, re.M | re.S)
-    sink = point["rampsink"]
+    sizes = point["rampsink"]
     counts = {line: len(names.split()) for line, names in groups}
-    assert counts == {"iref": sink["cap_fingers"], "vcasc": sink["casc_cap_fingers"],
-                      "vcasco": sink["output_casc_cap_fingers"]}
+    assert counts == {"iref": sizes["gate_capacitor_fingers"], "vcasc": sizes["cascode_capacitor_fingers"],
+                      "vcasco": sizes["output_cascode_capacitor_fingers"]}
 
 
 # ---------------------------------------------------------------------------
@@ -168,13 +180,13 @@ def test_driver_groups_the_capacitors_by_line(point):
 
 def test_driver_writes_each_unit_width(point, monkeypatch):
     unit_w = point["rampsink"]["unit_w"]
-    resize_units(monkeypatch, "out2", w=2 * unit_w)
-    text = layout.driver(point)
+    resize_units(monkeypatch, "output2", w=2 * unit_w)
+    text = layout.driver(rampsink, point)
     entries = re.findall(r"^        \{(\S+)\s+(\S+)\s+\S+\s+\S+\s+(\S+)\}$", text, re.M)
-    assert len(entries) == sum(len(row) for row in cells.array_rows(point))
+    assert len(entries) == sum(len(row) for row in rampsink.array_rows(point))
     for name, role, w in entries:
-        assert float(w) == (2 * unit_w if role == "out2" else unit_w), name
-    assert f"set unit    {{model nfet_01v8_lvt w {unit_w:g} l " in text
+        assert float(w) == (2 * unit_w if role == "output2" else unit_w), name
+    assert f"set unit    {{model sky130_fd_pr__nfet_01v8_lvt w {unit_w:g} l " in text
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -183,22 +195,22 @@ def test_driver_writes_each_unit_width(point, monkeypatch):
     ({"w": 0.3},             "under the model's"),
 ])
 def test_plan_refuses_units_it_cannot_draw(point, monkeypatch, sizes, message):
-    resize_units(monkeypatch, "out2", **sizes)
+    resize_units(monkeypatch, "output2", **sizes)
     with pytest.raises(layout.LayoutError, match=message):
-        layout.plan(point)
+        rampsink.layout_plan(point)
 
 
 def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
-    sink = point["rampsink"]
-    unit_w, unit_l = sink["unit_w"], sink["unit_l"]
-    layout.write(point, tmp_path / "equal")
+    sizes = point["rampsink"]
+    unit_w, unit_l = sizes["unit_w"], sizes["unit_l"]
+    layout.write(rampsink, point, tmp_path / "equal")
     pitch, units = array_plan(tmp_path / "equal" / "rampsink.magic.log")
     assert units == {"rampsink_unit": unit_w}
 
     # one output's units twice as wide, in a cell of their own
-    resize_units(monkeypatch, "out2", w=2 * unit_w)
+    resize_units(monkeypatch, "output2", w=2 * unit_w)
     out = tmp_path / "unequal"
-    layout.write(point, out)
+    layout.write(rampsink, point, out)
     wide_pitch, wide_units = array_plan(out / "rampsink.magic.log")
     wide_cell = "rampsink_unit_" + f"w{2 * unit_w:g}_l{unit_l:g}".replace(".", "p")
     assert wide_units == {"rampsink_unit": unit_w, wide_cell: 2 * unit_w}
@@ -209,7 +221,7 @@ def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
     ports, devices = extract(out)
     outputs = {}
     for drain, gate, source, w, l in devices:
-        if gate == "vcasco" and l == sink["casc_l"]:
+        if gate == "vcasco" and l == sizes["cascode_l"]:
             port, node = (drain, source) if drain in ports else (source, drain)
             outputs[node] = port
     widths = {}
@@ -217,7 +229,7 @@ def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
         node = source if drain == "vss" else drain
         if gate == "iref" and l == unit_l and node in outputs:
             widths[outputs[node]] = widths.get(outputs[node], 0.0) + w
-    count = spec.unit_counts(point)["output"]
+    count = rampsink.unit_counts(point)["output"]
     expected = {f"iout{k}": count * unit_w for k in range(1, point["array"]["branches"] + 1)}
     expected["iout2"] = count * 2 * unit_w
     assert widths == pytest.approx(expected)
@@ -228,21 +240,21 @@ def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("table, key, value", [
-    (None, "kit", "nokit"),
-    ("rampsink", "unit_w", 0),
-    ("rampsink", "casc_l", -1.0),
-    ("rampsink", "cap_fingers", 2.5),
-    ("rampsink", "casc_cap_fingers", 0),
-    ("rampsink", "output_casc_w", -3.0),
-    ("rampsink", "unit_l", 40.0),
-    ("rampsink", "cap_w", 30.0),
-    ("rampsink", "casc_device", "pfet_01v8_lvt"),
+    (None,       "kit",                       "nokit"),
+    ("rampsink", "unit_w",                    0),
+    ("rampsink", "cascode_l",                 -1.0),
+    ("rampsink", "gate_capacitor_fingers",    2.5),
+    ("rampsink", "cascode_capacitor_fingers", 0),
+    ("rampsink", "output_cascode_w",          -3.0),
+    ("rampsink", "unit_l",                    40.0),
+    ("rampsink", "capacitor_w",               30.0),
+    ("rampsink", "cascode_device",            "pfet_01v8_lvt"),
 ])
 def test_bad_point_raises_and_writes_nothing(point, tmp_path, table, key, value):
     (point[table] if table else point)[key] = value
     out = tmp_path / "layout"
     with pytest.raises(Error):
-        layout.write(point, out)
+        layout.write(rampsink, point, out)
     assert not out.exists()
 
 
@@ -265,7 +277,7 @@ def test_command_stops_on_a_missing_point(tmp_path):
 def test_source_tree_is_refused(point):
     target = layout.PROCS / "out"
     with pytest.raises(layout.LayoutError, match="source tree"):
-        layout.write(point, target, run_magic=False)
+        layout.write(rampsink, point, target, run_magic=False)
     assert not target.exists()
 
 
@@ -275,7 +287,7 @@ def test_source_tree_is_refused(point):
 
 def test_magic_draws_the_cell(point, tmp_path):
     out = tmp_path / "layout"
-    written = layout.write(point, out)
+    written = layout.write(rampsink, point, out)
     gds = out / "rampsink.gds"
     assert gds in written
     assert gds.read_bytes()[:4] == b"\x00\x06\x00\x02"
@@ -289,18 +301,18 @@ def test_magic_draws_a_spread_of_points(point, tmp_path, name):
     changed["array"].update(array)
     changed["rampsink"].update(sizes)
     out = tmp_path / name
-    layout.write(changed, out)
+    layout.write(rampsink, changed, out)
     assert_drawn_as_planned(changed, out)
 
 
 # Under 0.26 um the generator staggers the gate contacts of the cascode fingers
 @pytest.mark.parametrize("length", [0.15, 0.25])
 def test_short_cascodes_extract_with_their_own_ports(point, tmp_path, length):
-    point["rampsink"]["casc_l"] = length
+    point["rampsink"]["cascode_l"] = length
     out = tmp_path / "layout"
-    layout.write(point, out)
+    layout.write(rampsink, point, out)
     ports, devices = extract(out)
-    assert ports == cells.rampsink_ports(point)
+    assert ports == rampsink.ports(point)
 
     # every cascode finger on its line and its output, none left floating
     widths = {}
@@ -308,16 +320,16 @@ def test_short_cascodes_extract_with_their_own_ports(point, tmp_path, length):
         if l == length:
             end = " ".join(sorted({drain, source} & set(ports)))
             widths[gate, end] = widths.get((gate, end), 0.0) + w
-    sink = point["rampsink"]
-    expected = {("vcasco", f"iout{k}"): sink["output_casc_w"] for k in range(1, point["array"]["branches"] + 1)}
-    expected["vcasc", "iramp"] = sink["casc_w"]
+    sizes = point["rampsink"]
+    expected = {("vcasco", f"iout{k}"): sizes["output_cascode_w"] for k in range(1, point["array"]["branches"] + 1)}
+    expected["vcasc", "iramp"] = sizes["cascode_w"]
     assert widths == pytest.approx(expected, rel=0.005)
 
 
 def test_short_capacitor_rows_raise(point, tmp_path):
-    point["rampsink"]["cap_l"] = 0.15
-    with pytest.raises(layout.LayoutError, match="cap_l"):
-        layout.write(point, tmp_path / "layout")
+    point["rampsink"]["capacitor_l"] = 0.15
+    with pytest.raises(layout.LayoutError, match="capacitor"):
+        layout.write(rampsink, point, tmp_path / "layout")
 
 
 def test_every_subcell_is_written_and_stale_ones_go(point, tmp_path):
@@ -325,25 +337,25 @@ def test_every_subcell_is_written_and_stale_ones_go(point, tmp_path):
     out.mkdir()
     stale = out / "rampsink_capacitor_999.mag"
     stale.write_text("magic\n")
-    written = layout.write(point, out)
+    written = layout.write(rampsink, point, out)
     used = set(re.findall(r"^use (\S+)", (out / "rampsink.mag").read_text(), re.M))
     assert {path.stem for path in written if path.suffix == ".mag"} == used | {"rampsink"}
     assert not stale.exists()
 
 
 def test_magic_failure_raises(point, tmp_path, monkeypatch):
-    monkeypatch.setattr(layout, "driver", lambda point: 'puts "LAYOUT FAILED: planted"\nquit -noprompt\n')
+    monkeypatch.setattr(layout, "driver", lambda cell, point: 'puts "LAYOUT FAILED: planted"\nquit -noprompt\n')
     with pytest.raises(layout.LayoutError, match="planted"):
-        layout.write(point, tmp_path / "layout")
+        layout.write(rampsink, point, tmp_path / "layout")
 
 
 def test_cell_that_does_not_fit_raises(point, tmp_path):
-    point["rampsink"]["output_casc_w"] = 0.6
+    point["rampsink"]["output_cascode_w"] = 0.6
     with pytest.raises(layout.LayoutError, match="output cascodes"):
-        layout.write(point, tmp_path / "layout")
+        layout.write(rampsink, point, tmp_path / "layout")
 
 
 def test_missing_gds_raises(point, tmp_path, monkeypatch):
-    monkeypatch.setattr(layout, "driver", lambda point: f'puts "{layout.DONE}"\nquit -noprompt\n')
+    monkeypatch.setattr(layout, "driver", lambda cell, point: f'puts "{layout.DONE}"\nquit -noprompt\n')
     with pytest.raises(layout.LayoutError, match="wrote no"):
-        layout.write(point, tmp_path / "layout")
+        layout.write(rampsink, point, tmp_path / "layout")

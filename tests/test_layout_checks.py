@@ -13,10 +13,13 @@ from pathlib import Path
 
 import pytest
 
+from arorampbias import kit
+
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "layout_checks"
 GENERATOR = CASES / "make_cases.py"
-POINT     = ROOT / "designs" / "rampbias.toml"
+POINT     = ROOT / kit.DEFAULT_POINT
+CELL      = "rampsink"
 
 RING     = "guard ring"
 CENTROID = "common centroid"
@@ -24,7 +27,7 @@ CHECKS   = {RING:     "arorampbias.layout.check_guard_ring",
             CENTROID: "arorampbias.layout.check_centroid"}
 
 # Last line of each check on each case
-ODRAIN1_OFF = "FAIL common centroid: centroid off the centre by over 0.1 pitch for odrain1"
+ODRAIN1_OFF = "FAIL common centroid: centroid off the centre by over 0.1 pitch for output_drain1"
 VERDICTS = {
     "ring_closed":        ("PASS guard ring", "PASS common centroid"),
     "ring_gap_wide":      ("FAIL guard ring: a gap of 0.420 um, over the 0.41 um tolerance",
@@ -39,11 +42,11 @@ VERDICTS = {
     "output_up_over":     ("PASS guard ring", ODRAIN1_OFF),
     "output_up_under":    ("PASS guard ring", "PASS common centroid"),
     "row_end_open":       ("PASS guard ring",
-                           "FAIL common centroid: centroid off the centre by over 0.1 pitch for odrain4; "
+                           "FAIL common centroid: centroid off the centre by over 0.1 pitch for output_drain4; "
                            "a row does not end in a dummy"),
     "row_copied":         ("PASS guard ring",
                            "FAIL common centroid: centroid off the centre by over 0.1 pitch for "
-                           "odrain1, odrain2, odrain3, odrain4"),
+                           "output_drain1, output_drain2, output_drain3, output_drain4"),
     "unit_missing":       ("units missing from the GDS: XOUT1_2; units not in the plan: none",) * 2,
     "unit_extra":         ("units missing from the GDS: none; units not in the plan: XOUT5_1",) * 2,
     "unit_wide":          ("PASS guard ring", "PASS common centroid"),
@@ -63,19 +66,19 @@ GAPS = {
 # Offsets of the groups that are off the centre: um in x and y, pitch in x and y
 OFFSETS = {
     "ring_closed":        {},
-    "output_right_over":  {"odrain1": ("+0.270", "+0.000", "+0.101", "+0.000")},
-    "output_left_over":   {"odrain1": ("-0.270", "+0.000", "-0.101", "+0.000")},
-    "output_right_under": {"odrain1": ("+0.265", "+0.000", "+0.099", "+0.000")},
-    "output_left_under":  {"odrain1": ("-0.265", "+0.000", "-0.099", "+0.000")},
-    "output_up_over":     {"odrain1": ("+0.000", "+1.765", "+0.000", "+0.101")},
-    "output_up_under":    {"odrain1": ("+0.000", "+1.730", "+0.000", "+0.099")},
-    "row_end_open":       {"odrain4": ("+1.335", "+0.000", "+0.500", "+0.000")},
-    "row_copied":         {"odrain1": ("-8.010", "+0.000", "-3.000", "+0.000"),
-                           "odrain2": ("-5.340", "+0.000", "-2.000", "+0.000"),
-                           "odrain3": ("+5.340", "+0.000", "+2.000", "+0.000"),
-                           "odrain4": ("+8.010", "+0.000", "+3.000", "+0.000")},
+    "output_right_over":  {"output_drain1": ("+0.270", "+0.000", "+0.101", "+0.000")},
+    "output_left_over":   {"output_drain1": ("-0.270", "+0.000", "-0.101", "+0.000")},
+    "output_right_under": {"output_drain1": ("+0.265", "+0.000", "+0.099", "+0.000")},
+    "output_left_under":  {"output_drain1": ("-0.265", "+0.000", "-0.099", "+0.000")},
+    "output_up_over":     {"output_drain1": ("+0.000", "+1.765", "+0.000", "+0.101")},
+    "output_up_under":    {"output_drain1": ("+0.000", "+1.730", "+0.000", "+0.099")},
+    "row_end_open":       {"output_drain4": ("+1.335", "+0.000", "+0.500", "+0.000")},
+    "row_copied":         {"output_drain1": ("-8.010", "+0.000", "-3.000", "+0.000"),
+                           "output_drain2": ("-5.340", "+0.000", "-2.000", "+0.000"),
+                           "output_drain3": ("+5.340", "+0.000", "+2.000", "+0.000"),
+                           "output_drain4": ("+8.010", "+0.000", "+3.000", "+0.000")},
 }
-GROUPS   = {"iref": 2, "odrain1": 2, "odrain2": 2, "odrain3": 2, "odrain4": 2, "sink": 4}
+GROUPS   = {"iref": 2, "output_drain1": 2, "output_drain2": 2, "output_drain3": 2, "output_drain4": 2, "sink": 4}
 CENTRED  = ("+0.000", "+0.000", "+0.000", "+0.000")
 PITCHES  = "pitch 2.670 um in a row, 17.480 um between rows; tolerance 0.1 pitch"
 GROUP    = re.compile(r"^  group (\S+): (\d+) units, offset (\S+), (\S+) um \((\S+), (\S+) pitch\)$", re.M)
@@ -98,7 +101,7 @@ def python_exe():
 
 def check(python_exe, title, gds, *options):
     """One check, run from the project root."""
-    command = [python_exe, *options, "-m", CHECKS[title], str(gds), "--point", str(POINT)]
+    command = [python_exe, *options, "-m", CHECKS[title], str(gds), "--cell", CELL, "--point", str(POINT)]
     return subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
@@ -258,3 +261,27 @@ def test_built_cell_figures(python_exe, built_gds):
     assert f"um; {PITCHES}" in centroid
     groups = {match[1]: (int(match[2]), match.groups()[2:]) for match in GROUP.finditer(centroid)}
     assert groups == {drain: (count, CENTRED) for drain, count in GROUPS.items()}
+
+
+# ---------------------------------------------------------------------------
+# Cell argument
+# ---------------------------------------------------------------------------
+
+def test_check_of_an_unlisted_cell_fails(python_exe):
+    for title in CHECKS:
+        command = [python_exe, "-m", CHECKS[title], str(CASES / "ring_closed.gds"), "--cell", "nocell",
+                   "--point", str(POINT)]
+        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        assert verdict(done) == f"FAIL {title}: no cell 'nocell'; the cells are rampsink", done.stdout
+        assert done.returncode == 1
+
+
+def test_gds_of_another_cell_fails(python_exe, tmp_path):
+    gds = tmp_path / "other.gds"
+    rename = ("import sys, klayout.db as db\n"
+              "layout = db.Layout(); layout.read(sys.argv[1])\n"
+              "layout.top_cell().name = 'other'; layout.write(sys.argv[2])\n")
+    done = subprocess.run([python_exe, "-c", rename, str(CASES / "ring_closed.gds"), str(gds)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert_fails_on(python_exe, gds, "top cells ['other'], not the one cell rampsink")

@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arorampbias import gmid, netlist, ngspice, spec
+from arorampbias import gmid, kit, netlist, ngspice, spec
+from arorampbias.cells import rampsink
 
 ROOT    = Path(__file__).resolve().parents[1]
-POINT   = ROOT / "designs" / "rampbias.toml"
+POINT   = ROOT / kit.DEFAULT_POINT
 INCLUDE = ".include $ROOT/build/netlist/bench_bias.spice"
 SAMPLES = 40
 FIGURES = ("out12_pct", "out23_pct", "out34_pct", "out41_pct", "ramp1_pct", "bound_pct")
@@ -24,15 +25,16 @@ TOLERANCE = 0.2
 
 
 def sample(folder, seed, cell, bias, bench):
-    kit = ngspice.kit_models()
+    models = ngspice.kit_models()
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(ngspice.spiceinit(kit))
+    (folder / ".spiceinit").write_text(ngspice.spiceinit(models))
     (folder / "rampsink.spice").write_text(cell)
     (folder / "bench_bias.spice").write_text(bias)
     title, rest = bench.split("\n", 1)
-    header = (f".lib {kit / 'sky130.lib.spice'} tt_mm\n.temp 27\n.option seed={seed}\n"
+    header = (f".lib {models / 'sky130.lib.spice'} tt_mm\n.temp 27\n.option seed={seed}\n"
               ".param vdd = 1.2\n.include rampsink.spice\n")
-    (folder / "deck.sp").write_text(f"{title}\n{header}{rest.replace(INCLUDE, '.include bench_bias.spice')}")
+    rest = rest.replace(INCLUDE, ".include bench_bias.spice").replace("$ROOT", str(ROOT))
+    (folder / "deck.sp").write_text(f"{title}\n{header}{rest}")
     return ngspice.run("deck.sp", folder, FIGURES, f"mismatch sample {seed}")
 
 
@@ -40,8 +42,8 @@ def sample(folder, seed, cell, bias, bench):
 def draws(tmp_path_factory):
     """The mismatch bench on the schematic cell, tt_mm at 27 C, seeds 1 to 40."""
     point = spec.load(POINT)
-    cell, bias = netlist.rampsink(point), netlist.bench_bias(point)
-    bench = (ROOT / "benches" / "mismatch.sp").read_text()
+    cell, bias = netlist.cell_netlist(rampsink, point), netlist.bench_bias(point)
+    bench = (ROOT / "benches" / "rampsink" / "mismatch.sp").read_text()
     assert bench.count(INCLUDE) == 1
     base = tmp_path_factory.mktemp("mismatch")
     tasks = {seed: (sample, (base / f"seed{seed}", seed, cell, bias, bench)) for seed in range(1, SAMPLES + 1)}
@@ -56,26 +58,26 @@ def hand_sigma(units_a, units_b):
     per-device constant and gm/I_D of the unit from the device table.
     """
     point = spec.load(POINT)
-    sink = point["rampsink"]
+    sizes = point["rampsink"]
     text = (ngspice.kit_models() / "continuous" / "models_global.spice").read_text()
     avt = float(re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt\s*=\s*([0-9.eE+-]+)", text).group(1))
-    area = sink["unit_w"] * sink["unit_l"]
+    area = sizes["unit_w"] * sizes["unit_l"]
     unit_a = point["array"]["unit_ua"] * 1e-6
-    gm_id = gmid.load("nfet_01v8_lvt").lookup("GM_ID", L=sink["unit_l"], VDS=0.2, ID_W=unit_a / sink["unit_w"],
+    gm_id = gmid.load("nfet_01v8_lvt").lookup("GM_ID", L=sizes["unit_l"], VDS=0.2, ID_W=unit_a / sizes["unit_w"],
                                                temp=27)
     return 100 * gm_id * avt * math.sqrt(1 / (units_a * area) + 1 / (units_b * area))
 
 
 def test_output_pair_sigma_against_pelgrom(draws):
     # two 0.5 uA units an output; the four output pairs pooled
-    counts = spec.unit_counts(spec.load(POINT))
+    counts = rampsink.unit_counts(spec.load(POINT))
     sigma = np.mean([np.std(draws[name], ddof=1) for name in ("out12_pct", "out23_pct", "out34_pct", "out41_pct")])
     assert sigma == pytest.approx(hand_sigma(counts["output"], counts["output"]), rel=TOLERANCE)
 
 
 def test_ramp_sigma_against_pelgrom(draws):
     # four units of the ramp sink against the two of output 1
-    counts = spec.unit_counts(spec.load(POINT))
+    counts = rampsink.unit_counts(spec.load(POINT))
     sigma = np.std(draws["ramp1_pct"], ddof=1)
     assert sigma == pytest.approx(hand_sigma(counts["ramp"], counts["output"]), rel=TOLERANCE)
 

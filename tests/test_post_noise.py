@@ -11,12 +11,12 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from arorampbias import ngspice, spec
+from arorampbias import kit, ngspice, spec
 from arorampbias.post import noise
 
 ROOT      = Path(__file__).resolve().parents[1]
-POINT     = ROOT / "designs" / "rampbias.toml"
-BENCH     = ROOT / "benches" / "noise.sp"
+POINT     = ROOT / kit.DEFAULT_POINT
+BENCH     = ROOT / "benches" / "rampsink" / "noise.sp"
 SYNTHETIC = ROOT / "tests" / "cases" / "noise_synthetic.sp"
 
 RAMP  = spec.load(POINT)["ramp"]

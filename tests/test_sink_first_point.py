@@ -271,23 +271,26 @@ def test_slope_estimate_needs_a_sink_current_and_falling_segments():
 # Study decks and picks
 # ---------------------------------------------------------------------------
 
-BENCH = """* bench
-.include $ROOT/build/netlist/bench_bias.spice
+BIAS    = ".include $ROOT/build/netlist/bench_bias.spice\n"
+STANDIN = ".include $ROOT/benches/standin.spice\n"
+BENCH   = f"""* bench
+{BIAS}{STANDIN}
 Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 iramp 0 rampsink
+Xbias iref vcasc vcasco bias_standin
 """
 
 
-def test_bench_bias_include_points_at_the_run_folder():
-    text = study.with_local_bias(BENCH, "case")
+def test_bench_includes_point_at_the_run_folder():
+    text = study.with_local_includes(BENCH, "case")
     assert ".include bench_bias.spice" in text
+    assert ".include standin.spice" in text
     assert "$ROOT" not in text
 
 
-@pytest.mark.parametrize("text", [BENCH.replace(".include $ROOT/build/netlist/bench_bias.spice\n", ""),
-                                  BENCH + ".include $ROOT/build/netlist/bench_bias.spice\n"])
-def test_bench_without_one_bias_include_raises(text):
+@pytest.mark.parametrize("text", [BENCH.replace(BIAS, ""), BENCH + BIAS, BENCH.replace(STANDIN, ""), BENCH + STANDIN])
+def test_bench_without_one_of_each_include_raises(text):
     with pytest.raises(study.StudyError):
-        study.with_local_bias(text, "case")
+        study.with_local_includes(text, "case")
 
 
 def test_rows_and_limits_come_from_the_signoff_files():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from arorampbias import spec
+from arorampbias import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,7 +56,7 @@ def test_unit_size_keeps_the_length_and_rounds_the_width():
 
 
 def test_grid_stays_inside_the_model_bins():
-    limits = spec.DEVICE_LIMITS["nfet_01v8_lvt"]
+    limits = kit.DEVICE_LIMITS["nfet_01v8_lvt"]
     for length in study.LENGTHS_UM:
         for ratio in study.RATIOS:
             w, l = study.unit_size(length, ratio)

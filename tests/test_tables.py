@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arorampbias import gmid, ngspice, tables
+from arorampbias import gmid, kit, ngspice, tables
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -157,8 +157,8 @@ def test_header_names_generator_kit_and_simulator(device):
     assert header["command"].startswith("python -m arorampbias.tables")
     assert header["kit"]["node"] == "sky130A"
     assert header["ngspice"].startswith("ngspice-")
-    assert header["grid"]["corners"] == list(tables.CORNERS)
-    assert header["grid"]["temps_c"] == list(tables.TEMPS)
+    assert header["grid"]["corners"] == list(kit.PROCESSES)
+    assert header["grid"]["temps_c"] == list(kit.TEMPERATURES)
     assert header["grid"]["l_um"] == list(tables.DEVICES[device].lengths)
 
 

@@ -15,7 +15,7 @@ from . import gds
 TOLERANCE_PITCH = 0.1
 TITLE           = "common centroid"
 MODULE          = "arorampbias.layout.check_centroid"
-ABOUT           = "common-centroid placement of the array of rampsink"
+ABOUT           = "common-centroid placement of the array of a cell"
 
 
 def centres(gates):
@@ -51,11 +51,11 @@ def pitches(rows, points, levels):
     return pitch_x, (min(down) if down else pitch_x)
 
 
-def measure(path, point):
+def measure(path, cell, point):
     """Each group's centroid offset from the array's centre, and the rows' ends."""
-    layout, top = gds.load(path)
+    layout, top = gds.load(path, cell.NAME)
     gates = gds.unit_gates(layout, top, str(path))
-    planned = gds.planned_rows(point, gates, str(path))
+    planned = gds.planned_rows(cell, point, gates, str(path))
     roles = {device.name: device for row in planned for device in row}
     points = centres(gates)
 

@@ -14,7 +14,7 @@ TOLERANCE_UM = 0.41
 SEARCH_UM    = 20.0
 TITLE        = "guard ring"
 MODULE       = "arorampbias.layout.check_guard_ring"
-ABOUT        = "p-tap guard ring around the array of rampsink"
+ABOUT        = "p-tap guard ring around the array of a cell"
 
 
 def enclosing(taps, gates, grow):
@@ -41,12 +41,12 @@ def least_growth(taps, gates, limit):
     return high
 
 
-def measure(path, point):
+def measure(path, cell, point):
     """Figures of the ring: its extent, the gap that it closes over, and the verdict."""
     db = gds.klayout()
-    layout, top = gds.load(path)
+    layout, top = gds.load(path, cell.NAME)
     gates = gds.unit_gates(layout, top, str(path))
-    gds.planned_rows(point, gates, str(path))
+    gds.planned_rows(cell, point, gates, str(path))
     array = db.Region()
     for gate in gates.values():
         array += gate

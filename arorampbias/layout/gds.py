@@ -4,13 +4,12 @@
 #
 # Runs under a Python with KLayout's module (the machine's $PYTHON_EXE),
 # so it imports only the standard library and the package's spec point
-# and device plan.
+# and device plans.
 
 import argparse
 from pathlib import Path
 
-from .. import Error, spec
-from . import CELL, plan
+from .. import Error, cells, kit, spec
 
 # sky130 GDS layers, (layer, datatype)
 LAYERS = {
@@ -21,7 +20,6 @@ LAYERS = {
     "nsdm": (93, 44),
 }
 
-UNIT_CELL     = f"{CELL}_unit"
 NAME_PROPERTY = 61
 
 
@@ -41,7 +39,7 @@ def klayout():
 # Layout
 # ---------------------------------------------------------------------------
 
-def load(path):
+def load(path, name):
     """The layout and its top cell, which must be the cell the writer draws."""
     db = klayout()
     path = Path(path)
@@ -55,8 +53,8 @@ def load(path):
     except RuntimeError as error:
         raise CheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
     tops = [cell.name for cell in layout.top_cells()]
-    if tops != [CELL]:
-        raise CheckError(f"{path}: top cells {tops or 'none'}, not the one cell {CELL}")
+    if tops != [name]:
+        raise CheckError(f"{path}: top cells {tops or 'none'}, not the one cell {name}")
     return layout, layout.top_cell()
 
 
@@ -69,21 +67,27 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def is_unit_cell(name):
-    """The common unit cell, or a unit of another width (rampsink_unit_w<W>_l<L>)."""
-    return name == UNIT_CELL or name.startswith(f"{UNIT_CELL}_")
+def unit_cell(top):
+    """Name of the array's unit cell: the top cell's name and _unit."""
+    return f"{top.name}_unit"
+
+
+def is_unit_cell(name, unit):
+    """The common unit cell, or a unit of another width (the unit's name, _w<W>_l<L>)."""
+    return name == unit or name.startswith(f"{unit}_")
 
 
 def unit_gates(layout, top, where):
     """Gate region of every array unit placed in the top cell, by instance name, in database units."""
-    if layout.cell(UNIT_CELL) is None:
-        raise CheckError(f"{where}: no cell {UNIT_CELL}, so no array unit is placed")
+    unit = unit_cell(top)
+    if layout.cell(unit) is None:
+        raise CheckError(f"{where}: no cell {unit}, so no array unit is placed")
 
     cell_gates = {}
     gates = {}
     for instance in top.each_inst():
         cell = instance.cell
-        if not is_unit_cell(cell.name):
+        if not is_unit_cell(cell.name, unit):
             continue
         if cell.name not in cell_gates:
             cell_gates[cell.name] = region(layout, cell, "poly") & region(layout, cell, "diff")
@@ -98,13 +102,13 @@ def unit_gates(layout, top, where):
             raise CheckError(f"{where}: {name} is an array instance, which the checks do not read")
         gates[name] = cell_gates[cell.name].transformed(instance.cplx_trans)
     if not gates:
-        raise CheckError(f"{where}: the top cell places no {UNIT_CELL}")
+        raise CheckError(f"{where}: the top cell places no {unit}")
     return gates
 
 
-def planned_rows(point, gates, where):
+def planned_rows(cell, point, gates, where):
     """The planned array rows, after checking that the GDS places every planned unit and no other."""
-    rows = plan(point)["rows"]
+    rows = cell.layout_plan(point)["rows"]
     planned = {device.name for row in rows for device in row}
     missing = sorted(planned - set(gates))
     extra = sorted(set(gates) - planned)
@@ -126,10 +130,11 @@ def run_check(module, title, description, measure, report, argv=None):
     """Measures one GDS, prints the report, and returns 0 only after its PASS line."""
     parser = argparse.ArgumentParser(prog=f"python -m {module}", description=description)
     parser.add_argument("gds", help="GDS of the cell")
-    parser.add_argument("--point", default="designs/rampbias.toml", help="spec point (TOML)")
+    parser.add_argument("--cell", required=True, help="the cell that the GDS holds")
+    parser.add_argument("--point", default=kit.DEFAULT_POINT, help="spec point (TOML)")
     args = parser.parse_args(argv)
     try:
-        lines = report(args.gds, measure(args.gds, spec.load(args.point)))
+        lines = report(args.gds, measure(args.gds, cells.cell(args.cell), spec.load(args.point)))
     except Error as error:
         lines = [f"{title}: {args.gds}", f"FAIL {title}: {error}"]
     print("\n".join(lines))

@@ -3,315 +3,43 @@
 # ---------------------------------------------------------------------------
 
 namespace eval rampsink {
-    variable clear       0.5
-    variable row_gap     0.3
-    variable pair_gap    0.3
-    variable track_width 0.3
-    variable track_pitch 0.5
-    variable track_clear 0.45
-    variable stub_width  0.26
-    variable stub_apart  0.46
-    variable strap_width 0.32
-    variable spine_width 0.32
-    variable metal_space 0.14
-    variable wide_space  0.28
-    variable bar_reach   0.1
-    variable plate_reach 1.5
-    variable casc_finger 10.0
-    variable cap_finger  26.0
-    variable via_rise    0.14
-    variable pin_length  0.5
-    variable pad_metal   0.115
-    variable diff_edge   0.06
-    variable jog_reach   0.12
-    variable casc_spread 2.0
-    variable search      30
-    variable tap_reach   14.5
-    variable rows_more   2
-    variable other_width 30.0
-}
+    # Rules as Magic's sky130A tech file names them
+    variable row_gap      0.3    ;# um, chosen gap between units in a row, over poly.2 0.21
+    variable pair_gap     0.3    ;# um, chosen gap across a shared gate bar, over poly.2 0.21
+    variable track_width  0.3    ;# um, chosen width of a track, riser or lane, over met1.1 and met2.1 0.14
+    variable track_pitch  0.5    ;# um, via pad 0.32 and 0.18 beside it, over met2.2 0.14
+    variable track_clear  0.45   ;# um, chosen; via pad half 0.16 and 0.29 to the rows' metal1, over met1.2 0.14
+    variable stub_width   0.26   ;# um, chosen width of a drain stub, that of a via1 contact
+    variable stub_apart   0.46   ;# um, two via pads 0.32 and 0.14 between them (met1.2)
+    variable strap_width  0.32   ;# um, chosen width of a row's gate strap, that of a via pad
+    variable spine_width  0.32   ;# um, chosen width of a spine, that of a via pad
+    variable metal_space  0.14   ;# um, metal1 and metal2 spacing (met1.2, met2.2)
+    variable wide_space   0.28   ;# um, spacing to metal over 3 um wide (met1.3b, met2.3b)
+    variable bar_reach    0.1    ;# um, chosen reach of an output gate bar past its cell outline
+    variable plate_reach  1.5    ;# um, chosen reach of the shield plate past the gate line's track
+    variable casc_finger  10.0   ;# um, chosen widest finger of a cascode
+    variable cap_finger   26.0   ;# um, widest capacitor finger whose diffusion taps reach, 15 um (LU.2)
+    variable via_rise     0.14   ;# um, chosen rise of vcasc vias over gate contacts; short L needs 0.05 (met1.2)
+    variable pin_length   0.5    ;# um, chosen length of a pin label along its riser
+    variable pad_metal    0.115  ;# um, half a generator's metal1 column: half an mcon 0.17, 0.03 beyond (mcon.1, met1.4)
+    variable diff_edge    0.06   ;# um, diffusion beyond a contact row's end (licon.5c)
+    variable jog_reach    0.12   ;# um, chosen setback of a unit's gate jog from its gate contact's end
+    variable casc_spread  2.0    ;# um, chosen greatest rise of the ramp cascode's drains above its sources
+    variable finger_slack 0.3    ;# um, chosen slack taken off the room for a ramp cascode finger
+    variable tap_reach    14.5   ;# um, the 15 um of LU.2 from a tap to diffusion, less a 0.5 margin
+    variable rows_more    2      ;# capacitor rows tried above those that the array's height holds
+    variable other_width  30.0   ;# um, rough width of the cascodes, spines and ring, for the area estimate
 
-# ---------------------------------------------------------------------------
-# Device cells
-# ---------------------------------------------------------------------------
+    # Widths of draw.tcl, which is sourced first, and their halves
+    variable clear        $draw::clear
+    variable ring         $draw::tap_width
+    variable half_ring    [expr {$draw::tap_width / 2.0}]
+    variable pad          [expr {$draw::via_pad / 2.0}]
+    variable half_spine   [expr {$spine_width / 2.0}]
+    variable half_track   [expr {$track_width / 2.0}]
 
-proc rampsink::mos_parameters {w l nf top bottom} {
-    return [list w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom \
-                 viasrc 100 viadrn 100 viagate 100 full_metal 0]
-}
-
-# Contact centres of an n-channel device cell, measured from what the
-# generator drew. Source and drain contacts alternate from the left. The
-# gate metal is that of a cell with its gate contacts on top.
-#
-# Under a length that the kit sets, the generator staggers the gate contacts
-# of a cell of several fingers, the first finger's below the strip. Then join
-# holds a poly bar across the finger ends above the strip, which ties every
-# gate to the contacts on top, and a metal1 bar over the contacts below,
-# which alone are under the least metal1 area. Otherwise join is empty.
-proc rampsink::measure {cell nf} {
-    load $cell
-    select top cell
-    set outline  [lmap value [box values] { string trimright $value um }]
-    set contacts [draw::layer_box ndc]
-    set metal    [draw::layer_box metal1]
-    set half_cut $draw::cut_half
-    lassign $outline left floor right ceiling
-
-    set first [expr {[lindex $contacts 0] + $half_cut}]
-    set last  [expr {[lindex $contacts 2] - $half_cut}]
-    set step  [expr {($last - $first) / $nf}]
-    set columns {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend columns [expr {$first + $j * $step}]
-    }
-    set fingers {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend fingers [expr {$first + ($k + 0.5) * $step}]
-    }
-    set bottom    [lindex $contacts 1]
-    set top       [lindex $contacts 3]
-    set middle    [expr {($bottom + $top) / 2.0}]
-    set gates     [draw::layer_box pc [list $left $middle $right $ceiling]]
-    set enclosure [expr {[lindex $metal 3] - [lindex $gates 3]}]
-
-    # staggered gate contacts, where the first finger has none above
-    set join {}
-    if {[lindex $gates 0] > [lindex $fingers 0]} {
-        set edge  [expr {$top + [dict get $sky130::ruleset diff_surround]}]
-        set low   [expr {$edge + [dict get $sky130::ruleset diff_poly_space]}]
-        set high  [expr {[lindex $gates 3] + [dict get $sky130::ruleset poly_surround]}]
-        set ends  [draw::layer_box poly [list $left $edge $right $low]]
-        set below [draw::layer_box pc [list $left $floor $right $middle]]
-        lassign $ends x0 - x1
-        lappend join [list poly $x0 $low $x1 $high] \
-                     [list metal1 $x0 [expr {[lindex $below 1] - $enclosure}] $x1 \
-                                      [expr {[lindex $below 3] + $enclosure}]]
-    }
-    return [dict create outline $outline columns $columns fingers $fingers \
-                strip_bottom $bottom strip_top $top strip_middle $middle \
-                gate_top [expr {[lindex $gates 3] - $half_cut}] \
-                gate_bottom [expr {[lindex $gates 1] + $half_cut}] \
-                gate_end [lindex $gates 2] \
-                gate_metal_bottom [expr {[lindex $gates 1] - $enclosure}] \
-                gate_metal_top [lindex $metal 3] join $join]
-}
-
-# Bars of a placed cell with staggered gate contacts
-proc rampsink::join_gates {shape x origin flip} {
-    foreach bar [dict get $shape join] {
-        lassign $bar layer x0 y0 x1 y1
-        draw::rect $layer [expr {$x + $x0}] [row_y $origin $flip $y0] [expr {$x + $x1}] [row_y $origin $flip $y1]
-    }
-}
-
-# Fingers of equal width for a total width, no taller than room. Widths are
-# whole multiples of 10 nm, so that the generator's half widths stay on the
-# 5 nm grid.
-proc rampsink::fingers_for {total room} {
-    set count [expr {max(1, int(ceil($total / $room)))}]
-    set width [expr {round($total / $count / 0.01) * 0.01}]
-    while {$width > $room + 1e-9} {
-        incr count
-        set width [expr {round($total / $count / 0.01) * 0.01}]
-    }
-    return [list $count $width]
-}
-
-# A measured cell with its height and the top of its outline, which the
-# generator centres on the origin
-proc rampsink::heights {shape} {
-    set top [lindex [dict get $shape outline] 3]
-    return [dict merge $shape [dict create height [expr {2.0 * $top}] top $top]]
-}
-
-# ---------------------------------------------------------------------------
-# Row stacks
-# ---------------------------------------------------------------------------
-
-# Rows stacked upward from floor to roof in blocks: pairs that face each
-# other across a shared gate bar, and one row alone at the top or the bottom
-# when the count is odd, its gate toward the ring. Taps lie between blocks.
-# Each block keeps a zone about its gate bar, depth deep from a row's gate
-# edge, out of the band where the channel tracks pass. Of the ways to do so,
-# the one with the widest margin to the band is taken. Returns the blocks as
-# {kind start} and the tap centres between them, or nothing when the rows do
-# not fit.
-proc rampsink::stack {count height gap depth floor roof band} {
-    variable clear
-    set tap    $draw::tap_width
-    set far    1e9
-    set pairs  [lrepeat [expr {$count / 2}] pair]
-    set orders [expr {$count % 2 ? [list [concat $pairs top] [concat bottom $pairs]] : [list $pairs]}]
-    lassign $band low high
-
-    set best {}
-    set widest -1.0
-    foreach kinds $orders {
-        # packed from the floor
-        set starts {}
-        set y [expr {$floor + $clear}]
-        foreach kind $kinds {
-            lappend starts $y
-            set y [expr {$y + [block_height $kind $height $gap] + 2.0 * $clear + $tap}]
-        }
-        set slack [expr {$roof - ($y - $clear - $tap)}]
-        if {$slack < 0} {
-            continue
-        }
-        set zones [lmap kind $kinds start $starts { zone $kind $start $height $gap $depth }]
-
-        # band below block k: that block and those above it rise by the slack
-        for {set k 0} {$k <= [llength $kinds]} {incr k} {
-            set below  [expr {$k > 0 ? $low - [lindex $zones $k-1 1] : $far}]
-            set above  [expr {$k < [llength $kinds] ? [lindex $zones $k 0] + $slack - $high : $far}]
-            set margin [expr {min($below, $above)}]
-            if {$margin >= 0 && $margin > $widest} {
-                set widest $margin
-                set moved {}
-                for {set i 0} {$i < [llength $starts]} {incr i} {
-                    lappend moved [expr {[lindex $starts $i] + ($i >= $k ? $slack : 0.0)}]
-                }
-                set best [list $kinds $moved]
-            }
-        }
-    }
-    if {![llength $best]} {
-        return {}
-    }
-
-    lassign $best kinds starts
-    set blocks {}
-    set taps {}
-    foreach kind $kinds start $starts {
-        if {[llength $blocks]} {
-            lassign [lindex $blocks end] before_kind before_start
-            set end [expr {$before_start + [block_height $before_kind $height $gap]}]
-            lappend taps [expr {($end + $start) / 2.0}]
-        }
-        lappend blocks [list $kind $start]
-    }
-    return [list $blocks $taps]
-}
-
-proc rampsink::block_height {kind height gap} {
-    return [expr {$kind eq "pair" ? 2.0 * $height + $gap : $height}]
-}
-
-proc rampsink::zone {kind start height gap depth} {
-    switch $kind {
-        pair   { set edge [expr {$start + $height}]; set far [expr {$edge + $gap}] }
-        top    { set edge [expr {$start + $height}]; set far $edge }
-        bottom { set edge $start; set far $start }
-    }
-    return [list [expr {$edge - $depth}] [expr {$far + $depth}]]
-}
-
-# The band grown by reach on each side, but no closer than the zones. An
-# edge that ends near a tap stripe takes the whole stripe in, so that the
-# metal between them leaves neither a notch nor a hole.
-proc rampsink::widen {layout height gap depth band reach floor roof space} {
-    lassign $layout blocks taps
-    lassign $band low high
-    set bottom [expr {$low - $reach}]
-    set top    [expr {$high + $reach}]
-    foreach block $blocks {
-        lassign [zone {*}$block $height $gap $depth] zone_low zone_high
-        if {$zone_high <= $low} {
-            set bottom [expr {max($bottom, $zone_high)}]
-        } elseif {$zone_low >= $high} {
-            set top [expr {min($top, $zone_low)}]
-        }
-    }
-
-    set half [expr {$draw::tap_width / 2.0}]
-    foreach y [list [expr {$floor - $half}] {*}$taps [expr {$roof + $half}]] {
-        if {$bottom > $y - $half && $bottom < $y + $half + $space} {
-            set bottom [expr {$y - $half}]
-        }
-        if {$top < $y + $half && $top > $y - $half - $space} {
-            set top [expr {$y + $half}]
-        }
-    }
-    return [list $bottom $top]
-}
-
-# Most rows of a shape that stack under the roof
-proc rampsink::rows_under {roof height gap depth floor band} {
-    set count [expr {int(($roof - $floor) / $height) + 1}]
-    while {$count > 0 && ![llength [stack $count $height $gap $depth $floor $roof $band]]} {
-        incr count -1
-    }
-    return $count
-}
-
-# Lowest roof from low to high under which count rows stack, on a 10 nm
-# grid, or nothing. More room never undoes a stack, so halving works.
-proc rampsink::roof_for {count height gap depth floor band low high} {
-    variable search
-    if {![llength [stack $count $height $gap $depth $floor $high $band]]} {
-        return ""
-    }
-    for {set i 0} {$i < $search && $high - $low > 0.01} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[llength [stack $count $height $gap $depth $floor $middle $band]]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {ceil($high / 0.01 - 1e-6) * 0.01}]
-}
-
-# Rows of a stack: cell origin y, flip, y of the tap that the source and
-# drain side faces, the gate bar and the block. A flipped row has its gate
-# contacts below.
-proc rampsink::stack_rows {layout shape gap floor roof} {
-    lassign $layout blocks taps
-    set half_tap [expr {$draw::tap_width / 2.0}]
-    set height   [dict get $shape height]
-    set top      [dict get $shape top]
-    set depth    [expr {$top - [dict get $shape gate_metal_bottom]}]
-    set rows {}
-    set last [expr {[llength $blocks] - 1}]
-    for {set i 0} {$i <= $last} {incr i} {
-        lassign [lindex $blocks $i] kind start
-        set below [expr {$i == 0 ? $floor - $half_tap : [lindex $taps [expr {$i - 1}]]}]
-        set above [expr {$i == $last ? $roof + $half_tap : [lindex $taps $i]}]
-        set edge  [expr {$start + $height}]
-        set lip   [expr {$top - [dict get $shape gate_metal_top]}]
-        switch $kind {
-            pair {
-                set bar [list [expr {$edge - $depth}] [expr {$edge + $gap + $depth}]]
-                lappend rows [list [expr {$start + $top}] 0 $below $bar $i] \
-                             [list [expr {$edge + $gap + $top}] v $above $bar $i]
-            }
-            top {
-                set bar [list [expr {$edge - $depth}] [expr {$edge - $lip}]]
-                lappend rows [list [expr {$start + $top}] 0 $below $bar $i]
-            }
-            bottom {
-                set bar [list [expr {$start + $lip}] [expr {$start + $depth}]]
-                lappend rows [list [expr {$start + $top}] v $above $bar $i]
-            }
-        }
-    }
-    return $rows
-}
-
-# Rough area of the cell with each capacitor spread over count rows, and
-# other as the width of all but the capacitors
-proc rampsink::area {height count totals single step other} {
-    set width $other
-    foreach total $totals {
-        set width [expr {$width + $single + (ceil(double($total) / $count) - 1) * $step}]
-    }
-    return [expr {$height * $width}]
-}
-
-proc rampsink::span {shape} {
-    lassign [dict get $shape outline] left bottom right top
-    return [expr {$right - $left}]
+    # The drawing under way, which the steps of draw share
+    variable cell
 }
 
 # Name of the array unit cell of width w. The unit of the driver's own width
@@ -324,58 +52,65 @@ proc rampsink::unit_name {cell w l common} {
     return ${cell}_unit_$size
 }
 
-# A y measured in a cell with its gate contacts on top, in a placed row
-proc rampsink::row_y {origin flip value} {
-    return [expr {$flip eq "v" ? $origin - $value : $origin + $value}]
-}
-
 # ---------------------------------------------------------------------------
 # Cell
 # ---------------------------------------------------------------------------
 
-proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
-    variable clear
-    variable row_gap
-    variable pair_gap
-    variable track_width
-    variable track_pitch
-    variable track_clear
-    variable stub_width
-    variable stub_apart
-    variable strap_width
-    variable spine_width
-    variable metal_space
-    variable wide_space
-    variable bar_reach
-    variable plate_reach
-    variable casc_finger
-    variable cap_finger
-    variable via_rise
-    variable pin_length
-    variable pad_metal
-    variable diff_edge
-    variable jog_reach
-    variable casc_spread
-    variable tap_reach
-    variable rows_more
-    variable other_width
-    set ring       $draw::tap_width
-    set half_ring  [expr {$ring / 2.0}]
-    set pad        [expr {$draw::via_pad / 2.0}]
-    set half_spine [expr {$spine_width / 2.0}]
-    set half_track [expr {$track_width / 2.0}]
+# The cell from the driver's sizes, array order and names. The steps below
+# share the values of the drawing in the namespace array cell.
+proc rampsink::draw {name ground unit rows cascode outputs capacitors ports} {
+    variable cell
+    unset -nocomplain cell
+    array set cell [list name $name ground $ground unit $unit rows $rows cascode $cascode \
+                        outputs $outputs capacitors $capacitors ports $ports]
     units microns
     snap internal
 
-    # unit cells, one for each width in the rows. The widest sets the
-    # array pitch, and every unit is centred on its slot.
-    set common_w   [expr {double([dict get $unit w])}]
-    set unit_l     [expr {double([dict get $unit l])}]
-    set unit_model sky130_fd_pr__[dict get $unit model]
+    # Sizes and device cells. Every device cell is drawn and measured before
+    # the cell opens for editing, since measuring loads each one.
+    unit_cells
+    nets
+    channel
+    capacitor_probe
+    cell_height
+    output_cascodes
+    ramp_cascode
+    capacitor_cells
+    widths
+    cascode_levels
+
+    # placement, wiring, taps and ports
+    draw::edit_cell $name
+    place_cascode
+    place_array
+    place_capacitors
+
+    route_gates
+    route_cascode
+    route_outputs
+    route_spines
+    taps
+    pins
+
+    puts "OUTLINE [format %.3f $cell(width)] x [format %.3f $cell(height)] um"
+    return [list $cell(width) $cell(height)]
+}
+
+# ---------------------------------------------------------------------------
+# Unit cells
+# ---------------------------------------------------------------------------
+
+# One unit cell for each width in the rows. The widest sets the array
+# pitch, and every unit is centred on its slot.
+proc rampsink::unit_cells {} {
+    variable cell
+    variable jog_reach
+    set common_w   [expr {double([dict get $cell(unit) w])}]
+    set unit_l     [expr {double([dict get $cell(unit) l])}]
     set unit_cells [dict create]
     set half_len   0.0
     set half_wid   0.0
-    foreach row $rows {
+    foreach row $cell(rows) {
         foreach entry $row {
             lassign $entry name - - - w
             if {![string is double -strict $w] || $w <= 0} {
@@ -385,9 +120,9 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
             if {[dict exists $unit_cells $w]} {
                 continue
             }
-            set unit_cell  [unit_name $cell $w $unit_l $common_w]
-            draw::device_cell $unit_cell $unit_model [mos_parameters $w $unit_l 1 1 1]
-            set shape      [measure $unit_cell 1]
+            set unit_cell  [unit_name $cell(name) $w $unit_l $common_w]
+            draw::device_cell $unit_cell [dict get $cell(unit) model] [draw::mos_parameters $w $unit_l 1 1 1]
+            set shape      [draw::measure $unit_cell 1]
             set outline    [dict get $shape outline]
             set half_len   [expr {max($half_len, [lindex $outline 2])}]
             set half_wid   [expr {max($half_wid, [lindex $outline 3])}]
@@ -397,17 +132,25 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
             dict set unit_cells $w [list $unit_cell $pad_centre $gate_strip $jog_end]
         }
     }
+    array set cell [list unit_l $unit_l unit_cells $unit_cells half_len $half_len half_wid $half_wid]
+}
 
-    # ---------------------------------------------------------------------------
-    # Nets
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Nets
+# ---------------------------------------------------------------------------
+
+proc rampsink::nets {} {
+    variable cell
+    set ground  $cell(ground)
+    set cascode $cell(cascode)
+    set outputs $cell(outputs)
 
     # drain nets of the array and the gate line
     set drain_nets {}
     set line ""
-    foreach row $rows {
+    foreach row $cell(rows) {
         foreach entry $row {
-            lassign $entry name role drain gate
+            lassign $entry - - drain gate
             if {$drain ne $ground} {
                 lappend drain_nets $drain
             }
@@ -418,15 +161,16 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     }
     set drain_nets [lsort -unique $drain_nets]
 
-    # channel tracks, top to bottom: the odrain tracks of the upper tier of
-    # output cascodes, the gate line, those of the lower tier, the sink
-    set sink     [dict get $cascode source]
-    set branches [dict get $outputs devices]
-    set count    [llength $branches]
-    set upper    [expr {($count + 1) / 2}]
-    set lower    [expr {$count - $upper}]
-    set odrains  [lmap branch $branches { lindex $branch 2 }]
-    set nets     [list {*}[lrange $odrains 0 $upper-1] $line {*}[lrange $odrains $upper end] $sink]
+    # Channel tracks, top to bottom: the source nets of the upper tier of
+    # output cascodes, the gate line, those of the lower tier, and the source
+    # net of the ramp cascode, the sink
+    set sink         [dict get $cascode source]
+    set branches     [dict get $outputs devices]
+    set count        [llength $branches]
+    set upper        [expr {($count + 1) / 2}]
+    set lower        [expr {$count - $upper}]
+    set branch_nets  [lmap branch $branches { lindex $branch 2 }]
+    set nets [list {*}[lrange $branch_nets 0 $upper-1] $line {*}[lrange $branch_nets $upper end] $sink]
     if {[lsort $nets] ne $drain_nets || [llength $nets] != [llength $drain_nets]} {
         error "the array drains [join $drain_nets {, }] must be the gate line and the cascode sources"
     }
@@ -437,7 +181,7 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
         error "the gate line and the two cascode lines must be three nets"
     }
     set groups [dict create]
-    foreach group $capacitors {
+    foreach group $cell(capacitors) {
         set net [dict get $group gate]
         if {![dict exists $lines $net] || [dict exists $groups [dict get $lines $net]]} {
             error "no single capacitor compartment for the line $net"
@@ -447,13 +191,25 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     if {[dict size $groups] != 3} {
         error "each of the three lines needs its capacitor"
     }
+    array set cell [list line $line sink $sink branches $branches count $count upper $upper lower $lower \
+                        branch_nets $branch_nets nets $nets groups $groups]
+}
 
-    # ---------------------------------------------------------------------------
-    # Heights
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Heights
+# ---------------------------------------------------------------------------
 
-    # array compartment, which sets the least height
-    set columns       [llength [lindex $rows 0]]
+# Array compartment, which sets the least height: two rows about the
+# channel of tracks
+proc rampsink::channel {} {
+    variable cell
+    variable clear
+    variable ring
+    variable track_clear
+    variable track_pitch
+    set nets          $cell(nets)
+    set half_len      $cell(half_len)
+    set columns       [llength [lindex $cell(rows) 0]]
     set channel       [expr {2.0 * $track_clear + ([llength $nets] - 1) * $track_pitch}]
     set row2_centre   [expr {$ring + $clear + $half_len}]
     set channel_floor [expr {$row2_centre + $half_len}]
@@ -464,53 +220,83 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     for {set i 0} {$i < [llength $nets]} {incr i} {
         dict set track_y [lindex $nets $i] [expr {$channel_roof - $track_clear - $i * $track_pitch}]
     }
-    set line_y [dict get $track_y $line]
-    set sink_y [dict get $track_y $sink]
-    set floor  $ring
+    array set cell [list columns $columns channel_floor $channel_floor channel_roof $channel_roof \
+                        row1_centre $row1_centre row2_centre $row2_centre height $height floor $ring \
+                        track_y $track_y line_y [dict get $track_y $cell(line)] \
+                        sink_y [dict get $track_y $cell(sink)]]
+}
 
-    # capacitor rows, each finger at the schematic's own width. A finger over
-    # 26 um would leave diffusion beyond the 15 um reach of the taps (LU.2).
-    set cap_model sky130_fd_pr__[dict get [dict get $groups gate] model]
-    set cap_w     [expr {double([dict get [dict get $groups gate] w])}]
-    set cap_l     [expr {double([dict get [dict get $groups gate] l])}]
+# Capacitor rows, each finger at the schematic's own width, measured on a
+# probe cell of one finger
+proc rampsink::capacitor_probe {} {
+    variable cell
+    variable cap_finger
+    variable track_clear
+    variable wide_space
+    set gate_group [dict get $cell(groups) gate]
+    set cap_model  [dict get $gate_group model]
+    set cap_w      [expr {double([dict get $gate_group w])}]
+    set cap_l      [expr {double([dict get $gate_group l])}]
     foreach kind {ramp output} {
-        set group [dict get $groups $kind]
+        set group [dict get $cell(groups) $kind]
         if {[dict get $group w] != $cap_w || [dict get $group l] != $cap_l
-                || "sky130_fd_pr__[dict get $group model]" ne $cap_model} {
+                || [dict get $group model] ne $cap_model} {
             error "the three capacitors must have fingers of one model and size"
         }
     }
     if {$cap_w > $cap_finger} {
         error "a capacitor finger of $cap_w um is over the $cap_finger um that the taps reach (LU.2)"
     }
-    draw::device_cell ${cell}_probe $cap_model [mos_parameters $cap_w $cap_l 1 1 0]
-    set probe     [measure ${cell}_probe 1]
-    set cap_shape [heights $probe]
-    set cap_high  [dict get $cap_shape height]
+    draw::device_cell $cell(name)_probe $cap_model [draw::mos_parameters $cap_w $cap_l 1 1 0]
+    set probe     [draw::measure $cell(name)_probe 1]
+    set cap_shape [draw::heights $probe]
     set cap_depth [expr {[dict get $cap_shape top] - [dict get $cap_shape gate_metal_bottom] + $wide_space}]
 
-    # the gate line's track crosses the output line's capacitor on its way
+    # The gate line's track crosses the output line's capacitor on its way
     # to its own, over a plate
-    set plate [list [expr {$line_y - $track_clear}] [expr {$line_y + $track_clear}]]
+    set plate [list [expr {$cell(line_y) - $track_clear}] [expr {$cell(line_y) + $track_clear}]]
+    array set cell [list cap_model $cap_model cap_w $cap_w cap_l $cap_l probe $probe cap_shape $cap_shape \
+                        cap_high [dict get $cap_shape height] cap_depth $cap_depth plate $plate]
+}
 
-    # cell height: the array's, or more where one or two more capacitor rows
-    # save more width than the height costs. The upper units must stay within
-    # reach of the channel stripe or the ring (LU.2).
-    set step     [expr {[lindex [dict get $probe columns] 1] - [lindex [dict get $probe columns] 0]}]
-    set single   [span $probe]
-    set totals   [lmap group [dict values $groups] { llength [dict get $group names] }]
-    set other    [expr {$columns * (2.0 * $half_wid + $row_gap) + $other_width}]
-    set highest  [expr {($channel_floor + $channel_roof + $ring) / 2.0 + 2.0 * $tap_reach + $ring}]
-    set cap_rows [rows_under [expr {$height - $ring}] $cap_high $pair_gap $cap_depth $floor $plate]
-    set least    [expr {$cap_rows ? [area $height $cap_rows $totals $single $step $other] : 1e12}]
+# Cell height: the array's, or more where one or two more capacitor rows
+# save more width than the height costs. The upper units must stay within
+# reach of the channel stripe or the ring (LU.2).
+proc rampsink::cell_height {} {
+    variable cell
+    variable ring
+    variable row_gap
+    variable pair_gap
+    variable plate_reach
+    variable wide_space
+    variable tap_reach
+    variable rows_more
+    variable other_width
+    set height    $cell(height)
+    set floor     $cell(floor)
+    set plate     $cell(plate)
+    set cap_high  $cell(cap_high)
+    set cap_depth $cell(cap_depth)
+    set columns   [dict get $cell(probe) columns]
+
+    # rows that the array's height holds
+    set step     [expr {[lindex $columns 1] - [lindex $columns 0]}]
+    set single   [draw::span $cell(probe)]
+    set totals   [lmap group [dict values $cell(groups)] { llength [dict get $group names] }]
+    set other    [expr {$cell(columns) * (2.0 * $cell(half_wid) + $row_gap) + $other_width}]
+    set highest  [expr {($cell(channel_floor) + $cell(channel_roof) + $ring) / 2.0 + 2.0 * $tap_reach + $ring}]
+    set cap_rows [draw::rows_under [expr {$height - $ring}] $cap_high $pair_gap $cap_depth $floor $plate]
+    set least    [expr {$cap_rows ? [draw::area $height $cap_rows $totals $single $step $other] : 1e12}]
     set first    $cap_rows
+
+    # more rows under a higher roof
     for {set more 1} {$more <= $rows_more && $highest > $height} {incr more} {
         set stacked [expr {$first + $more}]
-        set roof    [roof_for $stacked $cap_high $pair_gap $cap_depth $floor $plate \
+        set roof    [draw::roof_for $stacked $cap_high $pair_gap $cap_depth $floor $plate \
                          [expr {$height - $ring}] [expr {$highest - $ring}]]
         if {$roof ne ""} {
             set taller [expr {$roof + $ring}]
-            set area   [area $taller $stacked $totals $single $step $other]
+            set area   [draw::area $taller $stacked $totals $single $step $other]
             if {$area < $least} {
                 set least    $area
                 set height   $taller
@@ -519,101 +305,163 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
         }
     }
     if {!$cap_rows} {
-        error "no capacitor finger of $cap_w um fits the height of [format %.2f $height] um"
+        error "no capacitor finger of $cell(cap_w) um fits the height of [format %.2f $height] um"
     }
     set roof      [expr {$height - $ring}]
-    set cap_stack [stack $cap_rows $cap_high $pair_gap $cap_depth $floor $roof $plate]
-    set cap_slots [stack_rows $cap_stack $cap_shape $pair_gap $floor $roof]
-    set plate     [widen $cap_stack $cap_high $pair_gap $cap_depth $plate $plate_reach $floor $roof $wide_space]
+    set cap_stack [draw::stack $cap_rows $cap_high $pair_gap $cap_depth $floor $roof $plate]
+    set cap_slots [draw::stack_rows $cap_stack $cell(cap_shape) $pair_gap $floor $roof]
+    set plate     [draw::widen $cap_stack $cap_high $pair_gap $cap_depth $plate $plate_reach $floor $roof $wide_space]
+    array set cell [list height $height roof $roof cap_rows $cap_rows cap_stack $cap_stack \
+                        cap_slots $cap_slots plate $plate]
+}
 
-    # output cascodes in two tiers about the channel, gates toward it on the
-    # output line, drains against the ring and out through it. The line must
-    # run a via's width clear of the tracks; the fingers take the room left.
-    # An even finger count puts sources on both ends, so that the drains of
-    # neighbours face odrain metal rather than each other.
-    set out_w      [expr {double([dict get $outputs w])}]
-    set out_l      [expr {double([dict get $outputs l])}]
-    set up_line    [expr {[dict get $track_y [lindex $odrains 0]] + 2.0 * $pad + $metal_space}]
-    set down_line  [expr {[dict get $track_y [lindex $odrains end]] - 2.0 * $pad - $metal_space}]
-    set margin     [expr {[dict get $cap_shape top] - $cap_w / 2.0}]
-    set lip        [expr {[dict get $cap_shape top] - [dict get $cap_shape gate_metal_bottom]}]
-    set beyond     [expr {($bar_reach - $lip) / 2.0 + 2.0 * $margin}]
-    set out_room   [expr {$roof - $clear - $up_line - $beyond}]
-    if {$lower} {
+# Output cascodes in two tiers about the channel, gates toward it on the
+# output line, drains against the ring and out through it. The line must
+# run a via's width clear of the tracks; the fingers take the room left.
+# An even finger count puts sources on both ends, so that the drains of
+# neighbours face source metal rather than each other.
+proc rampsink::output_cascodes {} {
+    variable cell
+    variable clear
+    variable pad
+    variable metal_space
+    variable bar_reach
+    variable track_pitch
+    variable casc_finger
+    set outputs   $cell(outputs)
+    set cap_shape $cell(cap_shape)
+    set cap_w     $cell(cap_w)
+    set roof      $cell(roof)
+    set floor     $cell(floor)
+    set track_y   $cell(track_y)
+
+    # room for the fingers
+    set out_w     [expr {double([dict get $outputs w])}]
+    set out_l     [expr {double([dict get $outputs l])}]
+    set up_line   [expr {[dict get $track_y [lindex $cell(branch_nets) 0]] + 2.0 * $pad + $metal_space}]
+    set down_line [expr {[dict get $track_y [lindex $cell(branch_nets) end]] - 2.0 * $pad - $metal_space}]
+    set margin    [expr {[dict get $cap_shape top] - $cap_w / 2.0}]
+    set lip       [expr {[dict get $cap_shape top] - [dict get $cap_shape gate_metal_bottom]}]
+    set beyond    [expr {($bar_reach - $lip) / 2.0 + 2.0 * $margin}]
+    set out_room  [expr {$roof - $clear - $up_line - $beyond}]
+    if {$cell(lower)} {
         set out_room [expr {min($out_room, $down_line - $floor - $clear - $beyond)}]
     }
-    set strip      [expr {[dict get $cap_shape strip_top] - [dict get $cap_shape strip_bottom]}]
-    set out_least  [expr {$track_pitch + 2.0 * $pad + $cap_w - $strip}]
+    set strip     [expr {[dict get $cap_shape strip_top] - [dict get $cap_shape strip_bottom]}]
+    set out_least [expr {$track_pitch + 2.0 * $pad + $cap_w - $strip}]
     if {$out_room < $out_least || $out_w < $out_least} {
         error "output cascodes of $out_w um have no room for fingers of [format %.2f $out_least] um or more"
     }
-    lassign [fingers_for $out_w [expr {min($casc_finger, $out_room)}]] out_nf out_fw
+
+    # fingers, an even count where they stay wide enough
+    lassign [draw::fingers_for $out_w [expr {min($casc_finger, $out_room)}]] out_nf out_fw
     if {$out_nf % 2 && $out_w / ($out_nf + 1) >= $out_least} {
         incr out_nf
-        set out_fw [expr {round($out_w / $out_nf / 0.01) * 0.01}]
+        set out_fw [expr {round($out_w / $out_nf / $draw::size_step) * $draw::size_step}]
     }
     if {$out_fw < $out_least} {
         error "output cascodes of $out_w um split into fingers of $out_fw um,\
                under the [format %.2f $out_least] um of two vias"
     }
-    set out_cell ${cell}_output_cascode
-    draw::device_cell $out_cell sky130_fd_pr__[dict get $outputs model] [mos_parameters $out_fw $out_l $out_nf 1 0]
-    set out      [measure $out_cell $out_nf]
+    set out_cell $cell(name)_output_cascode
+    draw::device_cell $out_cell [dict get $outputs model] [draw::mos_parameters $out_fw $out_l $out_nf 1 0]
+    set out      [draw::measure $out_cell $out_nf]
+
+    # the two tiers: output line, cell origin and flip
     set out_top  [lindex [dict get $out outline] 3]
     set offset   [expr {($out_top + $bar_reach + [dict get $out gate_metal_bottom]) / 2.0}]
     set up       [expr {$roof - $clear - $out_top}]
     set down     [expr {$floor + $clear + $out_top}]
     set tiers    [list [list [expr {$up - $offset}] $up v] [list [expr {$down + $offset}] $down 0]]
-    if {$up - $offset < $up_line - 0.001 || ($lower && $down + $offset > $down_line + 0.001)} {
+    if {$up - $offset < $up_line - 0.001 || ($cell(lower) && $down + $offset > $down_line + 0.001)} {
         error "the output lines come too close to the channel tracks"
     }
-    puts "PLAN output cascodes $count x $out_nf fingers of w $out_fw l $out_l"
+    puts "PLAN output cascodes $cell(count) x $out_nf fingers of w $out_fw l $out_l"
+    array set cell [list out_cell $out_cell out $out out_top $out_top tiers $tiers]
+}
 
-    # ramp cascode, fingers no taller than the room about the sink track.
-    # The middle of a finger lies between half a track pitch and half the
-    # spread above the sink track.
+# Ramp cascode, fingers no taller than the room about the sink track. The
+# middle of a finger lies between half a track pitch and half the spread
+# above the sink track.
+proc rampsink::ramp_cascode {} {
+    variable cell
+    variable clear
+    variable ring
+    variable pad
+    variable via_rise
+    variable casc_spread
+    variable track_pitch
+    variable diff_edge
+    variable finger_slack
+    variable casc_finger
+    set cascode   $cell(cascode)
+    set sink_y    $cell(sink_y)
     set casc_l    [expr {double([dict get $cascode l])}]
-    set casc_roof [expr {$height - $ring - $clear - $pad - $via_rise - [dict get $sky130::ruleset gate_to_polycont]}]
+    set casc_roof [expr {$cell(height) - $ring - $clear - $pad - $via_rise
+                         - [dict get $sky130::ruleset gate_to_polycont]}]
     set casc_room [expr {2.0 * min($casc_roof - $sink_y - $casc_spread / 2.0,
-                                   $sink_y + $track_pitch / 2.0 - $ring - $clear - $diff_edge) - $row_gap}]
-    lassign [fingers_for [expr {double([dict get $cascode w])}] [expr {min($casc_finger, $casc_room)}]] casc_nf casc_w
+                                   $sink_y + $track_pitch / 2.0 - $ring - $clear - $diff_edge) - $finger_slack}]
+    lassign [draw::fingers_for [expr {double([dict get $cascode w])}] [expr {min($casc_finger, $casc_room)}]] \
+        casc_nf casc_w
     if {$casc_w < $track_pitch + 2.0 * $pad} {
         error "a cascode finger of $casc_w um has no room for its two vias"
     }
-    set casc_cell ${cell}_cascode
-    draw::device_cell $casc_cell sky130_fd_pr__[dict get $cascode model] [mos_parameters $casc_w $casc_l $casc_nf 1 0]
-    set casc [measure $casc_cell $casc_nf]
+    set casc_cell $cell(name)_cascode
+    draw::device_cell $casc_cell [dict get $cascode model] [draw::mos_parameters $casc_w $casc_l $casc_nf 1 0]
+    set casc [draw::measure $casc_cell $casc_nf]
     puts "PLAN cascode $casc_nf fingers of w $casc_w l $casc_l"
+    array set cell [list casc_cell $casc_cell casc $casc casc_w $casc_w]
+}
 
-    # capacitor cells: full rows and one shorter row, shared by the groups
+# Capacitor cells: full rows and one shorter row, shared by the groups
+proc rampsink::capacitor_cells {} {
+    variable cell
+    set cap_w      $cell(cap_w)
+    set cap_l      $cell(cap_l)
     set cap_plan   [dict create]
     set cap_shapes [dict create]
     foreach kind {gate output ramp} {
-        set group  [dict get $groups $kind]
+        set group  [dict get $cell(groups) $kind]
         set total  [llength [dict get $group names]]
-        set across [expr {int(ceil(double($total) / $cap_rows))}]
+        set across [expr {int(ceil(double($total) / $cell(cap_rows)))}]
         set used   [expr {int(ceil(double($total) / $across))}]
         set counts [lrepeat [expr {$used - 1}] $across]
         lappend counts [expr {$total - ($used - 1) * $across}]
         foreach nf [lsort -unique -integer $counts] {
             if {![dict exists $cap_shapes $nf]} {
-                draw::device_cell ${cell}_capacitor_$nf $cap_model [mos_parameters $cap_w $cap_l $nf 1 0]
-                dict set cap_shapes $nf [measure ${cell}_capacitor_$nf $nf]
+                set name $cell(name)_capacitor_$nf
+                draw::device_cell $name $cell(cap_model) [draw::mos_parameters $cap_w $cap_l $nf 1 0]
+                dict set cap_shapes $nf [draw::measure $name $nf]
                 if {[llength [dict get $cap_shapes $nf join]]} {
                     error "capacitor rows of l $cap_l um get gate contacts below the strip as well,\
                            where their sources and drains run to the tap; give a longer cap_l"
                 }
             }
         }
-        dict set cap_plan $kind [dict create counts $counts span [span [dict get $cap_shapes $across]] \
+        dict set cap_plan $kind [dict create counts $counts span [draw::span [dict get $cap_shapes $across]] \
                                      net [dict get $group gate]]
         puts "PLAN capacitor [dict get $group gate] $total fingers of w $cap_w l $cap_l\
               in rows of [join $counts { }]"
     }
+    array set cell [list cap_plan $cap_plan cap_shapes $cap_shapes]
+}
 
-    # ---------------------------------------------------------------------------
-    # Widths
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Widths
+# ---------------------------------------------------------------------------
+
+# Compartments from left to right, with a tap divider between each two
+proc rampsink::widths {} {
+    variable cell
+    variable clear
+    variable ring
+    variable half_ring
+    variable pad
+    variable half_spine
+    variable half_track
+    variable row_gap
+    set cap_plan $cell(cap_plan)
+    set out      $cell(out)
 
     # gate line capacitor, spine on its right
     set compartments [dict create]
@@ -630,25 +478,24 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     dict set compartments output [dict create left $x right $right spine $spine]
     set divider2 [expr {$spine + $half_spine + $clear + $half_ring}]
 
-    # output cascodes, each with its odrain lane on its right
-    set out_outline [dict get $out outline]
-    set out_span    [span $out]
-    set out_pitch   [expr {$out_span + 2.0 * $clear + 2.0 * $pad}]
-    set out_left    [expr {$divider2 + $half_ring + $clear}]
-    set divider3    [expr {$out_left + $upper * $out_pitch + $half_ring}]
+    # output cascodes, each with its source lane on its right
+    set out_span  [draw::span $out]
+    set out_pitch [expr {$out_span + 2.0 * $clear + 2.0 * $pad}]
+    set out_left  [expr {$divider2 + $half_ring + $clear}]
+    set divider3  [expr {$out_left + $cell(upper) * $out_pitch + $half_ring}]
 
     # array
     set array_left  [expr {$divider3 + $half_ring + $clear}]
-    set pitch       [expr {2.0 * $half_wid + $row_gap}]
-    set array_right [expr {$array_left + $columns * $pitch - $row_gap}]
+    set pitch       [expr {2.0 * $cell(half_wid) + $row_gap}]
+    set array_right [expr {$array_left + $cell(columns) * $pitch - $row_gap}]
     set divider4    [expr {$array_right + $clear + $half_ring}]
-    puts "PLAN array 2 rows of $columns units at a pitch of [format %.3f $pitch] um"
-    dict for {w entry} $unit_cells {
-        puts "PLAN unit [lindex $entry 0] w $w l $unit_l"
+    puts "PLAN array 2 rows of $cell(columns) units at a pitch of [format %.3f $pitch] um"
+    dict for {w entry} $cell(unit_cells) {
+        puts "PLAN unit [lindex $entry 0] w $w l $cell(unit_l)"
     }
 
     # ramp cascode, with the iramp riser on its left
-    set casc_outline [dict get $casc outline]
+    set casc_outline [dict get $cell(casc) outline]
     set iramp_x      [expr {$divider4 + $half_ring + $clear + $half_track}]
     set casc_x       [expr {$iramp_x + $pad + $clear - [lindex $casc_outline 0]}]
     set divider5     [expr {$casc_x + [lindex $casc_outline 2] + $clear + $half_ring}]
@@ -660,37 +507,67 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
     dict set compartments ramp [dict create left $x right $right spine $spine]
     set width [expr {$right + $clear + $ring}]
 
-    # y of the ramp cascode: sources on the sink track, drains on a bar above
-    set casc_rise [expr {max($track_pitch, min($casc_w / 2.0, $casc_spread))}]
+    array set cell [list compartments $compartments out_span $out_span out_pitch $out_pitch \
+                        out_left $out_left array_left $array_left pitch $pitch iramp_x $iramp_x \
+                        casc_x $casc_x width $width \
+                        dividers [list $divider1 $divider2 $divider3 $divider4 $divider5]]
+}
+
+# y of the ramp cascode: sources on the sink track, drains on a bar above
+proc rampsink::cascode_levels {} {
+    variable cell
+    variable clear
+    variable ring
+    variable pad
+    variable via_rise
+    variable track_pitch
+    variable casc_spread
+    set casc      $cell(casc)
+    set sink_y    $cell(sink_y)
+    set casc_rise [expr {max($track_pitch, min($cell(casc_w) / 2.0, $casc_spread))}]
     set casc_y    [expr {$sink_y + $casc_rise / 2.0 - [dict get $casc strip_middle]}]
     set iramp_y   [expr {$sink_y + $casc_rise}]
     set casc_gate [expr {$casc_y + [dict get $casc gate_top]}]
     set vcasc_y   [expr {$casc_gate + $via_rise}]
-    if {$casc_y + [lindex $casc_outline 1] < $ring + $clear || $vcasc_y + $pad > $height - $ring - $clear} {
+    if {$casc_y + [lindex [dict get $casc outline] 1] < $ring + $clear
+            || $vcasc_y + $pad > $cell(height) - $ring - $clear} {
         error "the cascode does not fit beside the channel"
     }
+    array set cell [list casc_y $casc_y iramp_y $iramp_y casc_gate $casc_gate vcasc_y $vcasc_y]
+}
 
-    # ---------------------------------------------------------------------------
-    # Placement
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
 
-    draw::edit_cell $cell
-    draw::place $casc_cell [dict get $cascode name] $casc_x $casc_y 0
-    join_gates $casc $casc_x $casc_y 0
+proc rampsink::place_cascode {} {
+    variable cell
+    draw::place $cell(casc_cell) [dict get $cell(cascode) name] $cell(casc_x) $cell(casc_y) 0
+    draw::join_gates $cell(casc) $cell(casc_x) $cell(casc_y) 0
+}
 
-    # array, turned so that the drains of both rows face the channel
-    set centres    [list $row1_centre $row2_centre]
+# Array, turned so that the drains of both rows face the channel
+proc rampsink::place_array {} {
+    variable cell
+    variable ring
+    variable pad
+    variable pad_metal
+    variable stub_width
+    variable stub_apart
+    set ground     $cell(ground)
+    set height     $cell(height)
+    set centres    [list $cell(row1_centre) $cell(row2_centre)]
     set turns      {270 90}
     set gate_vias  {{} {}}
     set track_vias [dict create]
     for {set r 0} {$r < 2} {incr r} {
         set cy   [lindex $centres $r]
         set side [expr {$r == 0 ? -1 : 1}]
-        for {set c 0} {$c < $columns} {incr c} {
-            lassign [lindex $rows $r $c] name role drain gate unit_w
+        for {set c 0} {$c < $cell(columns)} {incr c} {
+            lassign [lindex $cell(rows) $r $c] name - drain gate unit_w
             set unit_w [expr {double($unit_w)}]
-            lassign [dict get $unit_cells $unit_w] unit_cell pad_centre gate_strip jog_end
-            set cx [expr {$array_left + $half_wid + $c * $pitch}]
+            lassign [dict get $cell(unit_cells) $unit_w] unit_cell pad_centre gate_strip jog_end
+            set cx [expr {$cell(array_left) + $cell(half_wid) + $c * $cell(pitch)}]
             draw::place $unit_cell $name $cx $cy [lindex $turns $r]
             set drain_y  [expr {$cy + $side * $pad_centre}]
             set source_y [expr {$cy - $side * $pad_centre}]
@@ -719,9 +596,9 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
                     [expr {$cx + $gate_strip + $pad_metal}] [expr {$cy + $side * $jog_end}]
             }
 
-            # drain stub into the channel, left of centre in the upper row and
+            # Drain stub into the channel, left of centre in the upper row and
             # right of it in the lower row, so that the two never meet
-            set y [dict get $track_y $drain]
+            set y [dict get $cell(track_y) $drain]
             set stub_x [expr {$cx + $side * max(($unit_w - $stub_width) / 2.0, $stub_apart / 2.0)}]
             draw::vwire metal1 $stub_x $drain_y [expr {$y + $side * $pad}] $stub_width
             draw::via1 $stub_x $y
@@ -734,22 +611,27 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
             }
         }
     }
+    array set cell [list centres $centres gate_vias $gate_vias track_vias $track_vias]
+}
 
-    # capacitor rows, aligned on the side of their spine
+# Capacitor rows, aligned on the side of their spine
+proc rampsink::place_capacitors {} {
+    variable cell
+    variable pad_metal
     set spine_ends [dict create]
     foreach kind {gate output ramp} {
-        set plan   [dict get $cap_plan $kind]
-        set place  [dict get $compartments $kind]
+        set plan   [dict get $cell(cap_plan) $kind]
+        set place  [dict get $cell(compartments) $kind]
         set toward_left [expr {$kind eq "ramp"}]
         set bars   [dict create]
         set bars_y [dict create]
         set placed 0
-        foreach fingers [dict get $plan counts] slot $cap_slots {
+        foreach fingers [dict get $plan counts] slot $cell(cap_slots) {
             if {$fingers eq ""} {
                 break
             }
             lassign $slot origin flip tap bar block
-            set shape   [dict get $cap_shapes $fingers]
+            set shape   [dict get $cell(cap_shapes) $fingers]
             set outline [dict get $shape outline]
             if {$toward_left} {
                 set x [expr {[dict get $place left] - [lindex $outline 0]}]
@@ -757,10 +639,10 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
                 set x [expr {[dict get $place right] - [lindex $outline 2]}]
             }
             set instance [string toupper [dict get $plan net]]_CAP[incr placed]
-            draw::place ${cell}_capacitor_$fingers $instance $x $origin $flip
+            draw::place $cell(name)_capacitor_$fingers $instance $x $origin $flip
 
             # sources and drains to the tap they face
-            set middle [row_y $origin $flip [dict get $shape strip_middle]]
+            set middle [draw::row_y $origin $flip [dict get $shape strip_middle]]
             foreach column [dict get $shape columns] {
                 draw::vwire metal1 [expr {$x + $column}] $middle $tap [expr {2.0 * $pad_metal}]
             }
@@ -784,27 +666,47 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
         }
         dict set spine_ends $kind $ys
     }
+    set cell(spine_ends) $spine_ends
+}
 
-    # ---------------------------------------------------------------------------
-    # Routing
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Routing
+# ---------------------------------------------------------------------------
 
-    # row gate straps; the reference diodes join them to the line's track
+# Row gate straps, which the reference diodes join to the line's track, and
+# that track out to its spine, over the output line's capacitor
+proc rampsink::route_gates {} {
+    variable cell
+    variable pad
+    variable strap_width
+    variable track_width
     for {set r 0} {$r < 2} {incr r} {
-        set xs [lsort -real [lindex $gate_vias $r]]
-        draw::hwire metal2 [expr {[lindex $xs 0] - $pad}] [expr {[lindex $xs end] + $pad}] [lindex $centres $r] \
-            $strap_width
+        set xs [lsort -real [lindex $cell(gate_vias) $r]]
+        draw::hwire metal2 [expr {[lindex $xs 0] - $pad}] [expr {[lindex $xs end] + $pad}] \
+            [lindex $cell(centres) $r] $strap_width
     }
 
-    # gate line track out to its spine, over the output line's capacitor
-    set gate_spine [dict get [dict get $compartments gate] spine]
-    set last [lindex [lsort -real [dict get $track_vias $line]] end]
-    draw::hwire metal2 [expr {$gate_spine - $pad}] [expr {$last + $pad}] $line_y $track_width
-    draw::via1 $gate_spine $line_y
-    dict lappend spine_ends gate $line_y
+    set gate_spine [dict get [dict get $cell(compartments) gate] spine]
+    set last [lindex [lsort -real [dict get $cell(track_vias) $cell(line)]] end]
+    draw::hwire metal2 [expr {$gate_spine - $pad}] [expr {$last + $pad}] $cell(line_y) $track_width
+    draw::via1 $gate_spine $cell(line_y)
+    dict lappend cell(spine_ends) gate $cell(line_y)
+}
 
-    # ramp cascode: sources on the sink track, drains on iramp, gates on vcasc
-    set casc_columns [lmap x [dict get $casc columns] { expr {$casc_x + $x} }]
+# Ramp cascode: sources on the sink track, drains on iramp, gates on vcasc
+proc rampsink::route_cascode {} {
+    variable cell
+    variable pad
+    variable half_track
+    variable track_width
+    set casc_x  $cell(casc_x)
+    set sink_y  $cell(sink_y)
+    set iramp_x $cell(iramp_x)
+    set iramp_y $cell(iramp_y)
+    set vcasc_y $cell(vcasc_y)
+
+    # vias of the sources, the drains and the gates
+    set casc_columns [lmap x [dict get $cell(casc) columns] { expr {$casc_x + $x} }]
     set sink_end 0
     set drains {}
     for {set j 0} {$j < [llength $casc_columns]} {incr j} {
@@ -817,119 +719,159 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
             lappend drains $x
         }
     }
-    set casc_fingers [lmap x [dict get $casc fingers] { expr {$casc_x + $x} }]
+    set casc_fingers [lmap x [dict get $cell(casc) fingers] { expr {$casc_x + $x} }]
     foreach x $casc_fingers {
-        draw::gate_via $x $casc_gate $vcasc_y
+        draw::gate_via $x $cell(casc_gate) $vcasc_y
     }
-    set ramp_spine [dict get [dict get $compartments ramp] spine]
-    set first [lindex [lsort -real [dict get $track_vias $sink]] 0]
+
+    # sink track, iramp bar and riser, vcasc track to the spine
+    set ramp_spine [dict get [dict get $cell(compartments) ramp] spine]
+    set first [lindex [lsort -real [dict get $cell(track_vias) $cell(sink)]] 0]
     draw::hwire metal2 [expr {$first - $pad}] $sink_end $sink_y $track_width
     draw::hwire metal2 [expr {$iramp_x - $half_track}] [expr {[lindex $drains end] + $pad}] $iramp_y $track_width
-    draw::vwire metal2 $iramp_x $iramp_y $height $track_width
+    draw::vwire metal2 $iramp_x $iramp_y $cell(height) $track_width
     draw::hwire metal2 [expr {[lindex $casc_fingers 0] - $pad}] [expr {$ramp_spine + $pad}] $vcasc_y $track_width
     draw::via1 $ramp_spine $vcasc_y
-    dict lappend spine_ends ramp $vcasc_y
+    dict lappend cell(spine_ends) ramp $vcasc_y
+}
 
-    # output cascodes: gates to the output line of their tier, sources to
-    # their odrain lane, drains out through the ring to a pin on the edge
-    set out_spine   [dict get [dict get $compartments output] spine]
-    set out_columns [dict get $out columns]
-    set out_fingers [dict get $out fingers]
-    set pins  [dict create]
+# Output cascodes and the output line of each tier out to its spine
+proc rampsink::route_outputs {} {
+    variable cell
+    variable pad
+    variable track_width
+    set cell(pins) [dict create]
     set reach [list 0 0]
-    for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $branches $k] name drain source
-        set tier [expr {$k < $upper ? 0 : 1}]
-        set index [expr {$k < $upper ? $k : $k - $upper}]
-        lassign [lindex $tiers $tier] gate_y origin flip
-        set x    [expr {$out_left + $index * $out_pitch - [lindex $out_outline 0]}]
-        set lane [expr {$out_left + $index * $out_pitch + $out_span + $clear + $pad}]
-        draw::place $out_cell $name $x $origin $flip
-        join_gates $out $x $origin $flip
-
-        # gate bar over the contacts, one via to the line for each finger
-        set bar_low  [row_y $origin $flip [dict get $out gate_metal_bottom]]
-        set bar_high [row_y $origin $flip [expr {$out_top + $bar_reach}]]
-        draw::rect metal1 [expr {$x + [lindex $out_columns 0] - $pad}] $bar_low \
-            [expr {$x + [lindex $out_columns end] + $pad}] $bar_high
-        foreach finger $out_fingers {
-            draw::via1 [expr {$x + $finger}] $gate_y
-        }
-        lset reach $tier [expr {$x + [lindex $out_fingers end] + $pad}]
-
-        # source bar near the gates, drain bar near the ring; sources from
-        # the left end
-        set source_y [row_y $origin $flip [expr {[dict get $out strip_top] - $pad}]]
-        set drain_y  [row_y $origin $flip [expr {[dict get $out strip_bottom] + $pad}]]
-        set source_columns {}
-        set drain_columns {}
-        for {set j 0} {$j < [llength $out_columns]} {incr j} {
-            set column [expr {$x + [lindex $out_columns $j]}]
-            if {$j % 2} {
-                draw::via1 $column $drain_y
-                lappend drain_columns $column
-            } else {
-                draw::via1 $column $source_y
-                lappend source_columns $column
-            }
-        }
-        draw::hwire metal2 [expr {[lindex $source_columns 0] - $pad}] [expr {$lane + $pad}] $source_y $track_width
-        draw::hwire metal2 [expr {[lindex $drain_columns 0] - $pad}] [expr {[lindex $drain_columns end] + $pad}] \
-            $drain_y $track_width
-
-        # drain riser from the middle drain column to the edge
-        set riser [lindex $drain_columns [expr {[llength $drain_columns] / 2}]]
-        set edge  [expr {$tier ? 0.0 : $height}]
-        set inner [expr {$tier ? $pin_length : $height - $pin_length}]
-        draw::vwire metal2 $riser $drain_y $edge $track_width
-        dict set pins $drain [list metal2 [expr {$riser - $half_track}] $inner [expr {$riser + $half_track}] $edge]
-
-        # odrain lane from the channel track to the source bar
-        set y [dict get $track_y $source]
-        set last [lindex [lsort -real [dict get $track_vias $source]] end]
-        draw::vwire metal1 $lane $y $source_y $track_width
-        draw::via1 $lane $y
-        draw::via1 $lane $source_y
-        draw::hwire metal2 [expr {$lane - $pad}] [expr {$last + $pad}] $y $track_width
+    for {set k 0} {$k < $cell(count)} {incr k} {
+        set tier [expr {$k < $cell(upper) ? 0 : 1}]
+        lset reach $tier [route_output $k $tier]
     }
+
+    set out_spine [dict get [dict get $cell(compartments) output] spine]
     foreach tier {0 1} {
         if {[lindex $reach $tier] > 0} {
-            set y [lindex $tiers $tier 0]
+            set y [lindex $cell(tiers) $tier 0]
             draw::hwire metal2 [expr {$out_spine - $pad}] [lindex $reach $tier] $y $track_width
             draw::via1 $out_spine $y
-            dict lappend spine_ends output $y
+            dict lappend cell(spine_ends) output $y
         }
     }
+}
 
-    # spines, each with a riser to a pin on the top edge
+# Output cascode k in its tier: gates to the output line, sources to the
+# source lane, drains out through the ring to a pin on the edge. Returns
+# the right end of its gate vias.
+proc rampsink::route_output {k tier} {
+    variable cell
+    variable clear
+    variable pad
+    variable bar_reach
+    variable pin_length
+    variable half_track
+    variable track_width
+    set out     $cell(out)
+    set height  $cell(height)
+    set columns [dict get $out columns]
+    set fingers [dict get $out fingers]
+    lassign [lindex $cell(branches) $k] name drain source
+    set index [expr {$tier ? $k - $cell(upper) : $k}]
+    lassign [lindex $cell(tiers) $tier] gate_y origin flip
+    set left [expr {$cell(out_left) + $index * $cell(out_pitch)}]
+    set x    [expr {$left - [lindex [dict get $out outline] 0]}]
+    set lane [expr {$left + $cell(out_span) + $clear + $pad}]
+    draw::place $cell(out_cell) $name $x $origin $flip
+    draw::join_gates $out $x $origin $flip
+
+    # gate bar over the contacts, one via to the line for each finger
+    set bar_low  [draw::row_y $origin $flip [dict get $out gate_metal_bottom]]
+    set bar_high [draw::row_y $origin $flip [expr {$cell(out_top) + $bar_reach}]]
+    draw::rect metal1 [expr {$x + [lindex $columns 0] - $pad}] $bar_low \
+        [expr {$x + [lindex $columns end] + $pad}] $bar_high
+    foreach finger $fingers {
+        draw::via1 [expr {$x + $finger}] $gate_y
+    }
+
+    # Source bar near the gates, drain bar near the ring; sources from the
+    # left end
+    set source_y [draw::row_y $origin $flip [expr {[dict get $out strip_top] - $pad}]]
+    set drain_y  [draw::row_y $origin $flip [expr {[dict get $out strip_bottom] + $pad}]]
+    set source_columns {}
+    set drain_columns {}
+    for {set j 0} {$j < [llength $columns]} {incr j} {
+        set column [expr {$x + [lindex $columns $j]}]
+        if {$j % 2} {
+            draw::via1 $column $drain_y
+            lappend drain_columns $column
+        } else {
+            draw::via1 $column $source_y
+            lappend source_columns $column
+        }
+    }
+    draw::hwire metal2 [expr {[lindex $source_columns 0] - $pad}] [expr {$lane + $pad}] $source_y $track_width
+    draw::hwire metal2 [expr {[lindex $drain_columns 0] - $pad}] [expr {[lindex $drain_columns end] + $pad}] \
+        $drain_y $track_width
+
+    # drain riser from the middle drain column to the edge
+    set riser [lindex $drain_columns [expr {[llength $drain_columns] / 2}]]
+    set edge  [expr {$tier ? 0.0 : $height}]
+    set inner [expr {$tier ? $pin_length : $height - $pin_length}]
+    draw::vwire metal2 $riser $drain_y $edge $track_width
+    dict set cell(pins) $drain [list metal2 [expr {$riser - $half_track}] $inner [expr {$riser + $half_track}] $edge]
+
+    # source lane from the channel track to the source bar
+    set y [dict get $cell(track_y) $source]
+    set last [lindex [lsort -real [dict get $cell(track_vias) $source]] end]
+    draw::vwire metal1 $lane $y $source_y $track_width
+    draw::via1 $lane $y
+    draw::via1 $lane $source_y
+    draw::hwire metal2 [expr {$lane - $pad}] [expr {$last + $pad}] $y $track_width
+    return [expr {$x + [lindex $fingers end] + $pad}]
+}
+
+# Spines, each with a riser to a pin on the top edge
+proc rampsink::route_spines {} {
+    variable cell
+    variable pad
+    variable spine_width
+    variable track_width
     set risers [dict create]
     foreach kind {gate output ramp} {
-        set spine  [dict get [dict get $compartments $kind] spine]
-        set ys     [dict get $spine_ends $kind]
+        set spine  [dict get [dict get $cell(compartments) $kind] spine]
+        set ys     [dict get $cell(spine_ends) $kind]
         set bottom [tcl::mathfunc::min {*}$ys]
         set top    [tcl::mathfunc::max {*}$ys]
         draw::vwire metal1 $spine [expr {$bottom - $pad}] [expr {$top + $pad}] $spine_width
         draw::via1 $spine $top
-        draw::vwire metal2 $spine $top $height $track_width
+        draw::vwire metal2 $spine $top $cell(height) $track_width
         dict set risers $kind $spine
     }
+    set cell(risers) $risers
+}
 
-    # ---------------------------------------------------------------------------
-    # Taps
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Taps
+# ---------------------------------------------------------------------------
 
-    # ring, dividers and the channel stripe of the array. The channel stripe
+proc rampsink::taps {} {
+    variable cell
+    variable half_ring
+    set width  $cell(width)
+    set height $cell(height)
+    set plate  $cell(plate)
+    lassign $cell(dividers) divider1 - divider3 divider4
+
+    # Ring, dividers and the channel stripe of the array. The channel stripe
     # has no metal, because the drain stubs cross it on metal1.
-    draw::tap_ring 0 0 $width $height [list $divider1 $divider2 $divider3 $divider4 $divider5]
-    set channel_tap [expr {($channel_floor + $channel_roof) / 2.0}]
+    draw::tap_ring 0 0 $width $height $cell(dividers)
+    set channel_tap [expr {($cell(channel_floor) + $cell(channel_roof)) / 2.0}]
     draw::tap_stripe [expr {$divider3 - $half_ring}] [expr {$channel_tap - $half_ring}] \
         [expr {$divider4 + $half_ring}] [expr {$channel_tap + $half_ring}] $draw::tap_cross 0
 
-    # capacitor stripes between blocks, clear of the spines. Under the gate
+    # Capacitor stripes between blocks, clear of the spines. Under the gate
     # line's track, a metal1 plate shields the output line's capacitor.
-    set stripes [lindex $cap_stack 1]
+    set stripes [lindex $cell(cap_stack) 1]
     foreach kind {gate output ramp} {
-        set place [dict get $compartments $kind]
+        set place [dict get $cell(compartments) $kind]
         switch $kind {
             gate   { set from 0; set to [dict get $place right] }
             output { set from [expr {$divider1 - $half_ring}]; set to [dict get $place right] }
@@ -942,43 +884,34 @@ proc rampsink::draw {cell ground unit rows cascode outputs capacitors ports} {
             draw::rect metal1 $from [lindex $plate 0] $to [lindex $plate 1]
         }
     }
+}
 
-    # ---------------------------------------------------------------------------
-    # Ports
-    # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
 
-    set places $pins
-    dict set risers iramp $iramp_x
-    foreach {kind net} [list gate $line output [dict get $outputs gate] ramp [dict get $cascode gate] \
-                             iramp [dict get $cascode drain]] {
+# Every port of the driver's list at its place: the lines and iramp on the
+# top edge, the outputs at their drain risers, the ground on the ring
+proc rampsink::pins {} {
+    variable cell
+    variable ring
+    variable pin_length
+    variable half_track
+    set height $cell(height)
+    set places $cell(pins)
+    set risers [dict merge $cell(risers) [dict create iramp $cell(iramp_x)]]
+    foreach {kind net} [list gate $cell(line) output [dict get $cell(outputs) gate] \
+                             ramp [dict get $cell(cascode) gate] iramp [dict get $cell(cascode) drain]] {
         set x [dict get $risers $kind]
         dict set places $net [list metal2 [expr {$x - $half_track}] [expr {$height - $pin_length}] \
                                   [expr {$x + $half_track}] $height]
     }
-    dict set places $ground [list metal1 $ring 0 [expr {$ring + $pin_length}] $ring]
+    dict set places $cell(ground) [list metal1 $ring 0 [expr {$ring + $pin_length}] $ring]
     set index 0
-    foreach port $ports {
+    foreach port $cell(ports) {
         if {![dict exists $places $port]} {
             error "port $port has no place in the layout"
         }
         draw::pin $port {*}[dict get $places $port] [incr index]
     }
-
-    puts "OUTLINE [format %.3f $width] x [format %.3f $height] um"
-    return [list $width $height]
-}
-
-# ---------------------------------------------------------------------------
-# Output
-# ---------------------------------------------------------------------------
-
-proc rampsink::write {cell} {
-    load $cell
-    foreach part [cellname list children $cell] {
-        load $part
-        save $part
-    }
-    load $cell
-    save $cell
-    gds write $cell
 }

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from .. import Error, equations, spec
+from .. import Error, equations, kit, spec
 
 SPECTRUM        = "noise_spectrum.raw"
 OPERATING_POINT = "noise_op.raw"
@@ -33,8 +33,6 @@ BAND_SLACK  = 1e-6
 WHITE_HZ    = 10e6
 RAMP_NODE_V = 0.65
 NODE_SLACK  = 1e-3
-
-DEFAULT_POINT = "designs/rampbias.toml"
 
 
 class NoiseError(Error, ValueError):
@@ -143,7 +141,7 @@ def main(argv=None):
                                      description="ramp noise figure of one noise-bench run folder")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--point", default=DEFAULT_POINT, help="spec point (TOML)")
+    parser.add_argument("--point", default=kit.DEFAULT_POINT, help="spec point (TOML)")
     args = parser.parse_args(argv)
     try:
         if not args.folder:

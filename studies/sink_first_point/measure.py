@@ -6,11 +6,8 @@ import math
 import re
 from pathlib import Path
 
-from arorampbias import ngspice
+from arorampbias import kit, ngspice
 from arorampbias.ngspice import FIGURE, LOG_FAULTS, check_log, number, read_figures  # noqa: F401
-
-BOLTZMANN = 1.380649e-23
-ZERO_C    = 273.15
 
 MeasureError = ngspice.NgspiceError
 
@@ -148,13 +145,13 @@ def kt_c_share_mv(gm_id, span_v, temp_c, cap_f):
     """Ramp noise of the gate line's kT/C, (gm/ID span)^2 kT/C, in mV rms."""
     if cap_f <= 0:
         raise MeasureError(f"the gate-line capacitance {cap_f} F must be positive")
-    return 1e3 * gm_id * span_v * math.sqrt(BOLTZMANN * (temp_c + ZERO_C) / cap_f)
+    return 1e3 * gm_id * span_v * math.sqrt(kit.BOLTZMANN * kit.kelvin(temp_c) / cap_f)
 
 
 def cap_for_share_f(gm_id, span_v, temp_c, share_mv):
     if share_mv <= 0:
         raise MeasureError("the noise share must be positive")
-    return (gm_id * span_v) ** 2 * BOLTZMANN * (temp_c + ZERO_C) / (share_mv * 1e-3) ** 2
+    return (gm_id * span_v) ** 2 * kit.BOLTZMANN * kit.kelvin(temp_c) / (share_mv * 1e-3) ** 2
 
 
 def meets(value, limit):

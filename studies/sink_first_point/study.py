@@ -22,28 +22,30 @@ STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(STUDY))
 
-import measure                                  # noqa: E402
-from arorampbias import markdown, netlist, ngspice, spec  # noqa: E402
+import measure                                                 # noqa: E402
+from arorampbias import kit, markdown, netlist, ngspice, spec  # noqa: E402
+from arorampbias.cells import rampsink                         # noqa: E402
 
-POINT   = ROOT / "designs" / "rampbias.toml"
+POINT   = ROOT / kit.DEFAULT_POINT
 CONFIG  = ROOT / "signoff" / "rampbias.toml"
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "benches" / "rampsink"
+STANDIN = ROOT / "benches" / "standin.spice"
 BUILD   = ROOT / "build" / "studies" / "sink_first_point"
 COMMAND = ".venv/bin/python studies/sink_first_point/study.py"
 JOBS    = 2
-INCLUDE = ".include $ROOT/build/netlist/bench_bias.spice"
+
+# Each bench's includes, and the run folder's own file for each
+INCLUDES = {
+    ".include $ROOT/build/netlist/bench_bias.spice": ".include bench_bias.spice",
+    ".include $ROOT/benches/standin.spice":          ".include standin.spice",
+}
 
 # ---------------------------------------------------------------------------
 # Corners and rows
 # ---------------------------------------------------------------------------
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPS     = (-40, 27, 125)
-CORNERS   = {f"{process}_{'m40' if temp < 0 else temp}": (process, temp)
-             for process in PROCESSES for temp in TEMPS}
-NAMES     = {value: name for name, value in CORNERS.items()}
-TELLING   = ("ss_125", "ff_125", "tt_27", "ss_m40", "sf_m40")
-VDD_V     = 1.2
+TELLING = ("ss_125", "ff_125", "tt_27", "ss_m40", "sf_m40")
+VDD_V   = 1.2
 
 ROW_NAMES = ("ramp_flatness", "ramp_slope", "ramp_repeat", "output_share", "output_line",
              "output_to_ramp", "output_to_output")
@@ -109,30 +111,31 @@ COARSE_SHIFTS = tuple(round(0.02 + 0.04 * k, 2) for k in range(8))
 
 @dataclass(frozen=True)
 class Candidate:
-    casc_w:         float
-    casc_l:         float
-    output_casc_w:  float
-    shift:          float
-    casc_fingers:   int
-    output_fingers: int
+    cascode_w:        float
+    cascode_l:        float
+    output_cascode_w: float
+    shift:            float
+    cascode_fingers:  int
+    output_fingers:   int
 
     @property
     def size_tag(self):
-        return (f"c{self.casc_w:g}x{self.casc_l:g}_o{self.output_casc_w:g}"
-                f"_f{self.casc_fingers}x{self.output_fingers}")
+        return (f"c{self.cascode_w:g}x{self.cascode_l:g}_o{self.output_cascode_w:g}"
+                f"_f{self.cascode_fingers}x{self.output_fingers}")
 
     @property
     def tag(self):
         return f"{self.size_tag}_s{self.shift:g}"
 
     def values(self):
-        return {"casc_w": self.casc_w, "casc_l": self.casc_l, "output_casc_w": self.output_casc_w,
-                "vcasc_shift_v": self.shift, "casc_cap_fingers": self.casc_fingers,
-                "output_casc_cap_fingers": self.output_fingers}
+        return {"cascode_w": self.cascode_w, "cascode_l": self.cascode_l,
+                "output_cascode_w": self.output_cascode_w, "cascode_shift_v": self.shift,
+                "cascode_capacitor_fingers": self.cascode_fingers,
+                "output_cascode_capacitor_fingers": self.output_fingers}
 
 
-FIRST_ROUND = Candidate(casc_w=40.0, casc_l=1.0, output_casc_w=20.0, shift=0.04,
-                        casc_fingers=40, output_fingers=60)
+FIRST_ROUND = Candidate(cascode_w=40.0, cascode_l=1.0, output_cascode_w=20.0, shift=0.04,
+                        cascode_fingers=40, output_fingers=60)
 
 
 class StudyError(RuntimeError):
@@ -155,7 +158,7 @@ class Run:
 
     @property
     def corners(self):
-        return [NAMES[(self.process, temp)] for temp in self.temps]
+        return [kit.corner_name(self.process, temp) for temp in self.temps]
 
     @property
     def folder(self):
@@ -169,18 +172,18 @@ class Run:
         return str(self.folder.relative_to(BUILD))
 
 
-def scan_runs(stage, candidate, shifts, corners=tuple(CORNERS), gate=None):
+def scan_runs(stage, candidate, shifts, corners=tuple(kit.CORNERS), gate=None):
     """One run per process, its corners' temperatures and every shift inside."""
     runs = []
-    for process in PROCESSES:
-        temps = tuple(temp for temp in TEMPS if NAMES[(process, temp)] in corners)
+    for process in kit.PROCESSES:
+        temps = tuple(temp for temp in kit.TEMPERATURES if kit.corner_name(process, temp) in corners)
         if temps:
             runs.append(Run(stage, candidate, "scan", process, temps, tuple(shifts), gate))
     return runs
 
 
 def bench_runs(stage, candidate, benches, corners):
-    return [Run(stage, candidate, bench, CORNERS[corner][0], (CORNERS[corner][1],))
+    return [Run(stage, candidate, bench, kit.CORNERS[corner][0], (kit.CORNERS[corner][1],))
             for corner in corners for bench in benches]
 
 
@@ -188,18 +191,20 @@ def design_point(base, candidate, gate_fingers=None):
     point = copy.deepcopy(base)
     point["rampsink"].update(candidate.values())
     if gate_fingers is not None:
-        point["rampsink"]["cap_fingers"] = gate_fingers
-    if point["rampsink"]["cap_fingers"] > 0:
+        point["rampsink"]["gate_capacitor_fingers"] = gate_fingers
+    if point["rampsink"]["gate_capacitor_fingers"] > 0:
         spec.check(point, f"point {candidate.tag}")
     return point
 
 
-def with_local_bias(text, where):
-    """The bench with its bias include pointed at the run folder's own file."""
-    lines = [line for line in text.splitlines() if line.strip() == INCLUDE]
-    if len(lines) != 1:
-        raise StudyError(f"{where}: expected one line `{INCLUDE}`, found {len(lines)}")
-    return text.replace(INCLUDE, ".include bench_bias.spice")
+def with_local_includes(text, where):
+    """The bench with its bias and stand-in includes pointed at the run folder's own files."""
+    for include, local in INCLUDES.items():
+        lines = [line for line in text.splitlines() if line.strip() == include]
+        if len(lines) != 1:
+            raise StudyError(f"{where}: expected one line `{include}`, found {len(lines)}")
+        text = text.replace(include, local)
+    return text
 
 
 def bench_circuit(text, where):
@@ -218,33 +223,35 @@ def bench_circuit(text, where):
 def probes(point):
     """ngspice paths of the first sink unit and of the ramp cascode, and the sink's drain node."""
     sink, cascode = "xsink1", "xcasc"
-    model = "msky130_fd_pr__" + point["rampsink"]["unit_device"]
-    casc  = "msky130_fd_pr__" + point["rampsink"]["casc_device"]
-    return f"m.xdut.{sink}.{model}", f"m.xdut.{cascode}.{casc}", "xdut.sink"
+    sink_model    = "m" + kit.model(point["rampsink"]["unit_device"])
+    cascode_model = "m" + kit.model(point["rampsink"]["cascode_device"])
+    return f"m.xdut.{sink}.{sink_model}", f"m.xdut.{cascode}.{cascode_model}", "xdut.sink"
 
 
 def run_files(run, base, texts, templates):
     point   = design_point(base, run.candidate, run.gate)
-    kit     = ngspice.kit_models()
+    models  = ngspice.kit_models()
     title   = f"sink_first_point {run.deck} : {run.candidate.tag} at {', '.join(run.corners)}"
 
     if run.deck == "scan":
         circuit, sweep = bench_circuit(texts["flatness"], "flatness.sp")
         sink, cascode, node_x = probes(point)
         deck = templates.get_template("scan.sp.j2").render(
-            title=title, library=kit / "sky130.lib.spice", process=run.process, temps=run.temps,
+            title=title, library=models / "sky130.lib.spice", process=run.process, temps=run.temps,
             vdd=VDD_V, corners=run.corners, bench=circuit, sweep=sweep, shifts=run.shifts,
             sink=sink, cascode=cascode, node_x=node_x, vcap_mid=VCAP_MID_V,
             headroom=HEADROOM_V, port=PORT_V, frequency=f"{PORT_HZ:g}", line_frequency=f"{LINE_HZ:g}")
     else:
         deck = templates.get_template("bench.sp.j2").render(
-            title=title, library=kit / "sky130.lib.spice", process=run.process, temp=run.temps[0],
+            title=title, library=models / "sky130.lib.spice", process=run.process, temp=run.temps[0],
             vdd=VDD_V, bench=texts[run.deck])
 
     files = {
-        ".spiceinit":       ngspice.spiceinit(kit),
-        "rampsink.spice":   netlist.rampsink(point, source=f"studies/sink_first_point ({run.candidate.tag})"),
+        ".spiceinit":       ngspice.spiceinit(models),
+        "rampsink.spice":   netlist.cell_netlist(rampsink, point,
+                                                 source=f"studies/sink_first_point ({run.candidate.tag})"),
         "bench_bias.spice": netlist.bench_bias(point, source=f"studies/sink_first_point ({run.candidate.tag})"),
+        "standin.spice":    texts["standin"],
         "run.sp":           deck,
     }
     return files
@@ -352,9 +359,9 @@ def execute_all(runs, base, texts, templates, reuse):
 
 def preflight():
     ngspice.kit_models()
-    for bench in BENCH_FIGURES:
-        if not (BENCHES / f"{bench}.sp").is_file():
-            raise StudyError(f"{BENCHES / bench}.sp is missing")
+    for path in [BENCHES / f"{bench}.sp" for bench in BENCH_FIGURES] + [STANDIN]:
+        if not path.is_file():
+            raise StudyError(f"{path} is missing")
 
 
 # ---------------------------------------------------------------------------
@@ -374,7 +381,7 @@ FINE_STEPS           = (-0.03, -0.02, -0.01, 0.01, 0.02, 0.03)
 BENCH_PICKS          = 3
 
 # finger ladders, and what a smaller count may give away against the best
-CASC_FINGERS         = (4, 10, 20, 40)
+CASCODE_FINGERS      = (4, 10, 20, 40)
 OUTPUT_FINGERS       = (4, 10, 20, 40, 60)
 SLOPE_TOLERANCE_PCT  = 0.05
 REPEAT_TOLERANCE_MV  = 0.05
@@ -437,7 +444,7 @@ def decimal(value, digits=3):
 
 
 def size_text(candidate):
-    return f"{candidate.casc_w:g}/{candidate.casc_l:g}"
+    return f"{candidate.cascode_w:g}/{candidate.cascode_l:g}"
 
 
 def scan_section(points, sizes):
@@ -512,8 +519,8 @@ def main(argv=None):
 
     rows  = load_rows()
     base  = spec.load(POINT)
-    texts = {bench: with_local_bias((BENCHES / f"{bench}.sp").read_text(), f"{bench}.sp")
-             for bench in BENCH_FIGURES}
+    texts = {bench: with_local_includes((BENCHES / f"{bench}.sp").read_text(), f"{bench}.sp")
+             for bench in BENCH_FIGURES} | {"standin": STANDIN.read_text()}
     templates = jinja2.Environment(loader=jinja2.FileSystemLoader(STUDY / "decks"),
                                    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     results = {}
@@ -525,8 +532,9 @@ def main(argv=None):
         if fresh:
             results.update(execute_all(fresh, base, texts, templates, args.reuse))
 
-    def sized(casc_w, casc_l, shift=FIRST_ROUND.shift, **others):
-        return replace(FIRST_ROUND, casc_w=casc_w, casc_l=casc_l, output_casc_w=casc_w / 2, shift=shift, **others)
+    def sized(cascode_w, cascode_l, shift=FIRST_ROUND.shift, **others):
+        return replace(FIRST_ROUND, cascode_w=cascode_w, cascode_l=cascode_l, output_cascode_w=cascode_w / 2,
+                       shift=shift, **others)
 
     # first round's point in the benches
     print("first round's point", flush=True)
@@ -586,18 +594,18 @@ def main(argv=None):
 
     # fingers on the ramp cascode line
     print("ramp cascode line fingers", flush=True)
-    ramp_ladder = {count: replace(chosen, casc_fingers=count) for count in CASC_FINGERS}
+    ramp_ladder = {count: replace(chosen, cascode_fingers=count) for count in CASCODE_FINGERS}
     runner([run for candidate in ramp_ladder.values()
             for run in bench_runs("fingers", candidate, ("ramp",), ("ss_125", "tt_27"))])
     ramp_figures = {count: {"slope":  bench_worst(results, candidate, "ramp", "slope_change_pct", ("ss_125", "tt_27"))[1],
                             "repeat": bench_worst(results, candidate, "ramp", "repeat_err_mv", ("ss_125", "tt_27"))[1]}
                     for count, candidate in ramp_ladder.items()}
-    casc_fingers = fewest_fingers(CASC_FINGERS, ramp_figures,
-                                  {"slope": SLOPE_TOLERANCE_PCT, "repeat": REPEAT_TOLERANCE_MV})
+    cascode_fingers = fewest_fingers(CASCODE_FINGERS, ramp_figures,
+                                     {"slope": SLOPE_TOLERANCE_PCT, "repeat": REPEAT_TOLERANCE_MV})
 
     # fingers on the output cascode line
     print("output cascode line fingers", flush=True)
-    output_ladder = {count: replace(chosen, casc_fingers=casc_fingers, output_fingers=count)
+    output_ladder = {count: replace(chosen, cascode_fingers=cascode_fingers, output_fingers=count)
                      for count in OUTPUT_FINGERS}
     runner([run for candidate in output_ladder.values()
             for run in bench_runs("fingers", candidate, ("coupling",), TELLING)])
@@ -609,16 +617,16 @@ def main(argv=None):
 
     # chosen point and runner-up at every corner
     print("chosen point and runner-up at every corner", flush=True)
-    final = replace(chosen, casc_fingers=casc_fingers, output_fingers=output_fingers)
-    second = replace(runner_up, casc_fingers=casc_fingers, output_fingers=output_fingers) if runner_up else None
+    final = replace(chosen, cascode_fingers=cascode_fingers, output_fingers=output_fingers)
+    second = replace(runner_up, cascode_fingers=cascode_fingers, output_fingers=output_fingers) if runner_up else None
     finalists = [("chosen", final)] + ([("runner-up", second)] if second else [])
-    runner([run for _, candidate in finalists for run in bench_runs("final", candidate, BENCH_FIGURES, CORNERS)])
+    runner([run for _, candidate in finalists for run in bench_runs("final", candidate, BENCH_FIGURES, kit.CORNERS)])
     runner([run for _, candidate in finalists for run in scan_runs("final", candidate, (candidate.shift,))])
     runner(scan_runs("final", final, (final.shift,), gate=0))
 
     # The study's flatness must be the bench's own figure, so a disagreement stops it.
     for label, candidate in finalists:
-        for corner in CORNERS:
+        for corner in kit.CORNERS:
             scanned = results[(candidate, corner, "scan", None)][0]["flatness_pct"]
             benched = results[(candidate, corner, "flatness", None)]["ramp_change_pct"]
             if abs(scanned - benched) > 0.005:
@@ -628,7 +636,7 @@ def main(argv=None):
     # gate line
     span_v = base["ramp"]["span_v"]
     gate   = {}
-    for corner, (_, temp) in CORNERS.items():
+    for corner, (_, temp) in kit.CORNERS.items():
         full = results[(final, corner, "scan", None)][0]
         bare = results[(final, corner, "scan", 0)][0]
         cap  = full["cline"] - bare["cline"]
@@ -636,32 +644,32 @@ def main(argv=None):
                         "share_mv": measure.kt_c_share_mv(full["gm_id"], span_v, temp, cap)}
 
     write_results(rows, results, points, sizes, frontier_rows, picks, slope_only, checked, chosen,
-                  ramp_ladder, ramp_figures, casc_fingers, output_ladder, output_figures, output_fingers,
+                  ramp_ladder, ramp_figures, cascode_fingers, output_ladder, output_figures, output_fingers,
                   finalists, gate)
 
     # summary
     print(f"chosen: {json.dumps(final.values())}")
     for row in rows:
         for label, candidate in finalists:
-            corner, value = bench_worst(results, candidate, row.bench, row.figure, CORNERS)
+            corner, value = bench_worst(results, candidate, row.bench, row.figure, kit.CORNERS)
             verdict = "meets" if measure.meets(value, row.limit) else "misses"
             print(f"  {label:9s} {row.name:17s} {value:8.3f} {row.unit:3s} at {corner:7s} "
                   f"({verdict} {row.limit:g}, {row.kind})")
     design = tomllib.loads(POINT.read_text())["rampsink"]
     same   = all(design.get(key) == value for key, value in final.values().items())
-    print(f"designs/rampbias.toml [rampsink] {'holds' if same else 'differs from'} the chosen point")
+    print(f"{kit.DEFAULT_POINT} [rampsink] {'holds' if same else 'differs from'} the chosen point")
     print(f"wrote {BUILD / 'results.json'} and {BUILD / 'tables.md'}")
     return 0
 
 
 def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only, checked, chosen,
-                  ramp_ladder, ramp_figures, casc_fingers, output_ladder, output_figures, output_fingers,
+                  ramp_ladder, ramp_figures, cascode_fingers, output_ladder, output_figures, output_fingers,
                   finalists, gate):
     final = finalists[0][1]
     labelled = [("first round", FIRST_ROUND)] + [(f"{size_text(c)} at {c.shift:g} V", c) for c in checked]
 
     sections = [f"Tables of `{COMMAND}`. The run folders are under build/studies/sink_first_point/."]
-    sections.append("## Rows at every corner\n\n" + rows_section(results, rows, finalists, CORNERS))
+    sections.append("## Rows at every corner\n\n" + rows_section(results, rows, finalists, kit.CORNERS))
     sections.append("## First round's point at the telling corners\n\n"
                     + bench_section(results, [("first round", FIRST_ROUND)], FIRST_ROUND_BENCHES, TELLING))
     sections.append("## Scan\n\n" + scan_section(points, sizes))
@@ -687,14 +695,14 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
     sections.append("## Ramp cascode line fingers\n\n" + markdown.table(
         ["Fingers", "Worst slope (%)", "Worst repeat (mV)"],
         [[count, decimal(ramp_figures[count]["slope"]), decimal(ramp_figures[count]["repeat"])]
-         for count in CASC_FINGERS]) + f"\n\nPicked: {casc_fingers}.")
+         for count in CASCODE_FINGERS]) + f"\n\nPicked: {cascode_fingers}.")
     sections.append("## Output cascode line fingers\n\n" + markdown.table(
         ["Fingers", "Worst output_to_ramp (mV)", "Worst output_to_output (%)"],
         [[count, decimal(output_figures[count]["ramp_err_mv"]), decimal(output_figures[count]["output_dev_pct"])]
          for count in OUTPUT_FINGERS]) + f"\n\nPicked: {output_fingers}.")
     for label, candidate in finalists:
         sections.append(f"## {label} at every corner\n\n"
-                        + bench_section(results, [(label, candidate)], BENCH_FIGURES, CORNERS))
+                        + bench_section(results, [(label, candidate)], BENCH_FIGURES, kit.CORNERS))
     final_points = scan_points({key: value for key, value in results.items()
                                 if key[0] in [c for _, c in finalists] and key[2] == "scan"})
     sections.append("## Headroom of the chosen point at every corner\n\n" + markdown.table(
@@ -707,7 +715,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
           decimal(row["port_f"][PORT_V.index(0.35)] * 1e15, 1), decimal(row["port_f"][PORT_V.index(0.65)] * 1e15, 1),
           decimal(row["port_f"][PORT_V.index(0.95)] * 1e15, 1), decimal(row["low_end_pct"]),
           decimal(row["upper_pct"]), decimal(row["flatness_pct"]), decimal(row["slope_pct"], 2)]
-         for corner in CORNERS for row in [final_points[(final.size_tag, final.shift)][corner]]]))
+         for corner in kit.CORNERS for row in [final_points[(final.size_tag, final.shift)][corner]]]))
     sections.append("## Gate line of the chosen point\n\n" + markdown.table(
         ["Corner", "gm/ID", "C_cap (pF)", "kT/C share (mV)"],
         [[corner, decimal(value["gm_id"], 2), decimal(value["cap_f"] * 1e12, 2), decimal(value["share_mv"])]
@@ -723,7 +731,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
         "runner_up": finalists[1][1].values() if len(finalists) > 1 else None,
         "rules": {"flatness_ceiling_pct": FLATNESS_CEILING_PCT, "scan_corners": SCAN_CORNERS,
                   "telling_corners": TELLING, "port_hz": PORT_HZ, "coarse_shifts": COARSE_SHIFTS,
-                  "fine_steps": FINE_STEPS, "casc_fingers": CASC_FINGERS, "output_fingers": OUTPUT_FINGERS,
+                  "fine_steps": FINE_STEPS, "cascode_fingers": CASCODE_FINGERS, "output_fingers": OUTPUT_FINGERS,
                   "slope_tolerance_pct": SLOPE_TOLERANCE_PCT, "repeat_tolerance_mv": REPEAT_TOLERANCE_MV,
                   "deviation_tolerance_pct": DEVIATION_TOLERANCE, "coupling_tolerance_mv": COUPLING_TOLERANCE},
         "rows":    [asdict(row) for row in rows],
@@ -734,7 +742,7 @@ def write_results(rows, results, points, sizes, frontier_rows, picks, slope_only
         "telling": {candidate.tag: figures_of(candidate, TELLING, ("ramp", "flatness")) for candidate in checked},
         "ramp_fingers": {str(count): value for count, value in ramp_figures.items()},
         "output_fingers": {str(count): value for count, value in output_figures.items()},
-        "final": {candidate.tag: figures_of(candidate, CORNERS, BENCH_FIGURES) for _, candidate in finalists},
+        "final": {candidate.tag: figures_of(candidate, kit.CORNERS, BENCH_FIGURES) for _, candidate in finalists},
         "gate_line": gate,
     }
     (BUILD / "results.json").write_text(json.dumps(record, indent=1) + "\n")

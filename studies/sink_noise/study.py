@@ -15,27 +15,30 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from arorampbias import markdown, netlist, ngspice, spec   # noqa: E402
-from arorampbias.post import noise as post       # noqa: E402
+from arorampbias import kit, markdown, netlist, ngspice, spec   # noqa: E402
+from arorampbias.cells import rampsink                          # noqa: E402
+from arorampbias.post import noise as post                      # noqa: E402
 
-POINT   = ROOT / "designs" / "rampbias.toml"
-BENCHES = ROOT / "benches"
+POINT   = ROOT / kit.DEFAULT_POINT
+BENCHES = ROOT / "benches" / "rampsink"
+STANDIN = ROOT / "benches" / "standin.spice"
 BUILD   = ROOT / "build" / "studies" / "sink_noise"
 POINTS  = Path(__file__).resolve().parent / "points.md"
 COMMAND = ".venv/bin/python studies/sink_noise/study.py"
-INCLUDE = ".include $ROOT/build/netlist/bench_bias.spice"
 JOBS    = 7
 VDD_V   = 1.2
+
+# Each bench's includes, and the run folder's own file for each
+INCLUDES = {
+    ".include $ROOT/build/netlist/bench_bias.spice": ".include bench_bias.spice",
+    ".include $ROOT/benches/standin.spice":          ".include standin.spice",
+}
 
 # ---------------------------------------------------------------------------
 # Corners, rows and benches
 # ---------------------------------------------------------------------------
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPS     = (-40, 27, 125)
-CORNERS   = {f"{process}_{'m40' if temp < 0 else temp}": (process, temp)
-             for process in PROCESSES for temp in TEMPS}
-HOT       = tuple(name for name, (_, temp) in CORNERS.items() if temp == 125)
+HOT = tuple(name for name, (_, temp) in kit.CORNERS.items() if temp == 125)
 
 
 class StudyError(RuntimeError):
@@ -103,7 +106,7 @@ def unit_size(length, ratio):
 def design_point(base, point):
     design = copy.deepcopy(base)
     design["rampsink"].update(unit_w=point.unit_w, unit_l=point.unit_l,
-                              vcasc_shift_v=point.shift, cap_fingers=point.fingers)
+                              cascode_shift_v=point.shift, gate_capacitor_fingers=point.fingers)
     design["rampsink"]["source"] = "studies/sink_noise"
     if point.fingers > 0:
         spec.check(design, f"point {point.tag}")
@@ -115,24 +118,28 @@ def design_point(base, point):
 # ---------------------------------------------------------------------------
 
 def bench_text(bench):
+    """The bench with its includes pointed at the run folder's own files."""
     text = (BENCHES / f"{bench}.sp").read_text()
-    if sum(line.strip() == INCLUDE for line in text.splitlines()) != 1:
-        raise StudyError(f"benches/{bench}.sp: expected one line `{INCLUDE}`")
-    return text.replace(INCLUDE, ".include bench_bias.spice")
+    for include, local in INCLUDES.items():
+        if sum(line.strip() == include for line in text.splitlines()) != 1:
+            raise StudyError(f"benches/rampsink/{bench}.sp: expected one line `{include}`")
+        text = text.replace(include, local)
+    return text
 
 
 def run_files(base, point, bench, corner, texts):
-    """The deck, cell, bias and .spiceinit of one run: the bench unchanged behind a corner header."""
-    process, temp = CORNERS[corner]
-    kit    = ngspice.kit_models()
+    """The deck, cell, bias, stand-in and .spiceinit of one run: the bench unchanged behind a corner header."""
+    process, temp = kit.CORNERS[corner]
+    models = ngspice.kit_models()
     design = design_point(base, point)
     title  = f"* sink_noise {bench} : {point.tag} at {corner}"
-    header = (f".lib {kit / 'sky130.lib.spice'} {process}\n.temp {temp}\n"
+    header = (f".lib {models / 'sky130.lib.spice'} {process}\n.temp {temp}\n"
               f".param vdd = {VDD_V}\n.include rampsink.spice\n")
     return {
-        ".spiceinit":       ngspice.spiceinit(kit),
-        "rampsink.spice":   netlist.rampsink(design, source=f"studies/sink_noise ({point.tag})"),
+        ".spiceinit":       ngspice.spiceinit(models),
+        "rampsink.spice":   netlist.cell_netlist(rampsink, design, source=f"studies/sink_noise ({point.tag})"),
         "bench_bias.spice": netlist.bench_bias(design, source=f"studies/sink_noise ({point.tag})"),
+        "standin.spice":    texts["standin"],
         "run.sp":           f"{title}\n{header}\n{texts[bench]}",
     }, design
 
@@ -243,7 +250,7 @@ def points_text(results, grid, ladders, slope_points, check_points, chosen):
         rows = [[corner, f"{results[(point, 'noise', corner)]['ramp_noise_mv']:.4f}",
                  f"{results[(point, 'noise', corner)]['white_noise_mv']:.4f}",
                  f"{results[(point, 'flatness', corner)]['ramp_change_pct']:.3f}",
-                 f"{results[(point, 'noise', corner)]['iramp_ua']:.4f}"] for corner in CORNERS]
+                 f"{results[(point, 'noise', corner)]['iramp_ua']:.4f}"] for corner in kit.CORNERS]
         header = ("Corner", "Noise (mV)", "White-only (mV)", "Flatness (%)", "I_ramp (µA)")
         sections.append(f"### {point.tag}\n\n" + markdown.table(header, rows) + "\n")
     return "\n".join(sections)
@@ -262,7 +269,7 @@ def main(argv=None):
         shutil.rmtree(BUILD)
     BUILD.mkdir(parents=True)
     base    = spec.load(POINT)
-    texts   = {bench: bench_text(bench) for bench in BENCH_FIGURES}
+    texts   = {bench: bench_text(bench) for bench in BENCH_FIGURES} | {"standin": STANDIN.read_text()}
     results = {}
     start   = Point(1.56, 13.5, 0.08, GRID_FINGERS)
 
@@ -296,21 +303,21 @@ def main(argv=None):
     print("every corner", flush=True)
     check_points = list(dict.fromkeys([chosen, start]))
     execute_all(base, [(point, bench, corner) for point in check_points for bench in ("flatness", "noise")
-                       for corner in CORNERS], texts, results)
+                       for corner in kit.CORNERS], texts, results)
 
     POINTS.write_text(points_text(results, grid, ladders, slope_points, check_points, chosen))
     (BUILD / "results.json").write_text(json.dumps(
         [{"point": point.tag, "bench": bench, "corner": corner, **figures}
          for (point, bench, corner), figures in results.items()], indent=1) + "\n")
 
-    noise_mv, noise_corner = worst(results, chosen, "noise", "ramp_noise_mv", CORNERS)
-    flat_pct, flat_corner  = worst(results, chosen, "flatness", "ramp_change_pct", CORNERS)
+    noise_mv, noise_corner = worst(results, chosen, "noise", "ramp_noise_mv", kit.CORNERS)
+    flat_pct, flat_corner  = worst(results, chosen, "flatness", "ramp_change_pct", kit.CORNERS)
     print(f"chosen {chosen.tag}: unit {chosen.unit} um, shift {chosen.shift:g} V, {chosen.fingers} fingers")
     print(f"  worst noise {noise_mv:.4f} mV at {noise_corner}, worst flatness {flat_pct:.3f} % at {flat_corner}")
     sink = base["rampsink"]
-    held = (sink["unit_w"], sink["unit_l"], sink["vcasc_shift_v"], sink["cap_fingers"]) == \
+    held = (sink["unit_w"], sink["unit_l"], sink["cascode_shift_v"], sink["gate_capacitor_fingers"]) == \
            (chosen.unit_w, chosen.unit_l, chosen.shift, chosen.fingers)
-    print(f"designs/rampbias.toml {'holds' if held else 'does not hold'} the chosen point")
+    print(f"{kit.DEFAULT_POINT} {'holds' if held else 'does not hold'} the chosen point")
     print(f"wrote {POINTS.relative_to(ROOT)} and {(BUILD / 'results.json').relative_to(ROOT)}")
     return 0
 

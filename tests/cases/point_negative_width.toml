@@ -29,21 +29,21 @@ ref_ua    = 1.0
 # Sizes of the cell rampsink. Source: studies/sink_first_point (its report
 # gives the runs). Provisional until the sizer exists.
 [rampsink]
-source        = "studies/sink_first_point"
-unit_device   = "nfet_01v8_lvt"
-unit_w        = -1.5
-unit_l        = 13.5
-casc_device   = "nfet_01v8_lvt"
-casc_w        = 40.0
-casc_l        = 1.0
-output_casc_w = 20.0
-cap_device    = "nfet_01v8_lvt"
-cap_w         = 5.0
-cap_l         = 5.0
-cap_fingers   = 140
-casc_cap_fingers        = 40
-output_casc_cap_fingers = 60
-vcasc_shift_v = 0.04
+source                           = "studies/sink_first_point"
+unit_device                      = "nfet_01v8_lvt"
+unit_w                           = -1.5
+unit_l                           = 13.5
+cascode_device                   = "nfet_01v8_lvt"
+cascode_w                        = 40.0
+cascode_l                        = 1.0
+output_cascode_w                 = 20.0
+capacitor_device                 = "nfet_01v8_lvt"
+capacitor_w                      = 5.0
+capacitor_l                      = 5.0
+gate_capacitor_fingers           = 140
+cascode_capacitor_fingers        = 40
+output_cascode_capacitor_fingers = 60
+cascode_shift_v                  = 0.04
 
 # Bench conditions that stand in for the reference until it exists. The
 # cascode lines are driven through the output resistance of a diode-connected

@@ -9,6 +9,9 @@
 .include rampsink.spice
 
 {{ bench }}
+* gate-line AC probe, of no DC current, outside the stand-in
+Iline 0 iref dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,11 +36,11 @@ echo "{{ tag }}.vgs = $&vgs"
 echo "{{ tag }}.vcasc = $&vcasc"
 
 * gate line
-alter iref acmag = 1
+alter iline acmag = 1
 ac lin 1 {{ line_frequency }} {{ line_frequency }}
 let yline = imag(1 / v(iref))
 echo "{{ tag }}.yline = $&yline"
-alter iref acmag = 0
+alter iline acmag = 0
 
 * headroom at the bottom of the ramp
 {% for vcap in headroom %}{% set at = tag ~ '.h' ~ loop.index0 %}

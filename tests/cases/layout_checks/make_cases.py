@@ -13,10 +13,11 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from arorampbias import spec
-from arorampbias.layout import plan, gds
+from arorampbias import kit, spec
+from arorampbias.cells import rampsink
+from arorampbias.layout import gds
 
-POINT = ROOT / "designs" / "rampbias.toml"
+POINT = ROOT / kit.DEFAULT_POINT
 
 # Sizes in nm, after the real cell
 DBU         = 0.001
@@ -26,12 +27,13 @@ DIFF        = db.Box(-7040, -745, 7040, 745)
 POLY        = db.Box(-6750, -1185, 6750, 1185)
 WIDE_DIFF   = db.Box(-7040, -1490, 7040, 1490)
 WIDE_POLY   = db.Box(-6750, -1930, 6750, 1930)
-WIDE_CELL   = f"{gds.UNIT_CELL}_w2p98_l13p5"
+UNIT_CELL   = "rampsink_unit"
+WIDE_CELL   = f"{UNIT_CELL}_w2p98_l13p5"
 RING_WIDTH  = 410
 RING_MARGIN = 1000
 ENCLOSURE   = 125
 
-# Moves of the group odrain1, just over and just under 0.1 pitch
+# Moves of the group output_drain1, just over and just under 0.1 pitch
 OVER_X      = 270
 UNDER_X     = 265
 OVER_Y      = 1765
@@ -94,7 +96,7 @@ def write(path, points, ring="closed", gap=0, wide=()):
 
     # unit gates, of the common width and of twice it
     cells = {}
-    for name, diff, poly in ((gds.UNIT_CELL, DIFF, POLY), (WIDE_CELL, WIDE_DIFF, WIDE_POLY)):
+    for name, diff, poly in ((UNIT_CELL, DIFF, POLY), (WIDE_CELL, WIDE_DIFF, WIDE_POLY)):
         if name == WIDE_CELL and not wide:
             continue
         cells[name] = (layout.create_cell(name), diff, poly)
@@ -105,7 +107,7 @@ def write(path, points, ring="closed", gap=0, wide=()):
     array = db.Box()
     for name in sorted(points):
         x, y, row = points[name]
-        unit, diff, poly = cells[WIDE_CELL if name in wide else gds.UNIT_CELL]
+        unit, diff, poly = cells[WIDE_CELL if name in wide else UNIT_CELL]
         place = db.Trans(db.Trans.R90 if row == 0 else db.Trans.R270, x, y)
         properties = layout.properties_id([[gds.NAME_PROPERTY, name]])
         top.insert(db.CellInstArray(unit.cell_index(), place), properties)
@@ -130,9 +132,9 @@ def write(path, points, ring="closed", gap=0, wide=()):
 
 def cases():
     """File name and drawing of every case."""
-    rows = plan(spec.load(POINT))["rows"]
+    rows = rampsink.layout_plan(spec.load(POINT))["rows"]
     units = placement(rows)
-    output = group(rows, "odrain1")
+    output = group(rows, "output_drain1")
     moved = lambda dx, dy: centres(units, {name: (dx, dy) for name in output})
 
     # row 1 with its last dummy and its neighbour swapped
@@ -164,7 +166,7 @@ def cases():
         "row_copied.gds":         (centres(copied),     {}),
         "unit_missing.gds":       (centres(missing),    {}),
         "unit_extra.gds":         (centres(extra),      {}),
-        "unit_wide.gds":          (centres(units),      {"wide": group(rows, "odrain2")}),
+        "unit_wide.gds":          (centres(units),      {"wide": group(rows, "output_drain2")}),
     }
 
 

@@ -6,6 +6,7 @@
 * follows 10 us with the node left at 0 V, which the ports table forbids;
 * its error is printed for the record and judged by no row.
 .include $ROOT/build/netlist/bench_bias.spice
+.include $ROOT/benches/standin.spice
 .param cramp       = 100f
 .param vsample     = 1.0
 .param t_track     = 60n
@@ -22,12 +23,8 @@
 
 Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 ramp 0 rampsink
 
-* reference and cascode bias, each line through the bias branch's resistance
-Iref   0      iref   {iref_ua*1e-6}
-Eline  vline  0      iref 0 1
-Vshift vbias  vline  {vcasc_shift}
-Rcasc  vbias  vcasc  {r_bias}
-Rcasco vbias  vcasco {r_bias}
+* reference and cascode bias
+Xbias  iref vcasc vcasco bias_standin
 
 * outputs at mid-range
 Vout1  iout1 0 0.5

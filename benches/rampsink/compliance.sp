@@ -6,13 +6,10 @@
 * output to a load supply swept over 1.1 V to 1.4 V, as the blocks that it
 * biases do.
 .include $ROOT/build/netlist/bench_bias.spice
+.include $ROOT/benches/standin.spice
 
 * share: reference and cascode bias, outputs on one ideal source
-Isref   0       sref    {iref_ua*1e-6}
-Esline  sline   0       sref 0 1
-Vsshift sbias   sline   {vcasc_shift}
-Rscasc  sbias   scasc   {r_bias}
-Rscasco sbias   scasco  {r_bias}
+Xsbias  sref scasc scasco bias_standin
 Xshare  sref scasc scasco s1 s2 s3 s4 sramp 0 rampsink
 Vs1    s1    vout 0
 Vs2    s2    vout 0
@@ -22,11 +19,7 @@ Vout   vout  0    0.5
 Vsramp sramp 0    0.65
 
 * line: reference and cascode bias of its own, outputs on diode loads
-Ilref   0       lref    {iref_ua*1e-6}
-Elline  lline   0       lref 0 1
-Vlshift lbias   lline   {vcasc_shift}
-Rlcasc  lbias   lcasc   {r_bias}
-Rlcasco lbias   lcasco  {r_bias}
+Xlbias  lref lcasc lcasco bias_standin
 Xline   lref lcasc lcasco d1 d2 d3 d4 lramp 0 rampsink
 Vlramp lramp 0 0.65
 Vload  vload 0 {vdd}

@@ -1,18 +1,15 @@
 * supply : branch currents of rampsink, outputs at 0.5 V, ramp node at 0.65 V
 
-* Until the reference exists, the reference current and the cascode bias are
-* ideal sources, so the bench prints the branch currents and their ratio,
-* and no supply total: the reference's own current is not in the circuit.
+* The bench stand-in feeds the reference current and the cascode bias from
+* ideal sources, so the bench prints the branch currents and their ratio and
+* no supply total: the reference's own current is not in the circuit.
 .include $ROOT/build/netlist/bench_bias.spice
+.include $ROOT/benches/standin.spice
 
 Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 iramp 0 rampsink
 
-* reference and cascode bias, each line through the bias branch's resistance
-Iref   0      iref   {iref_ua*1e-6}
-Eline  vline  0      iref 0 1
-Vshift vbias  vline  {vcasc_shift}
-Rcasc  vbias  vcasc  {r_bias}
-Rcasco vbias  vcasco {r_bias}
+* reference and cascode bias
+Xbias  iref vcasc vcasco bias_standin
 
 * outputs at mid-range, ramp node at its mid-ramp level
 Vout1  iout1 0 0.5

@@ -5,15 +5,12 @@
 * a sample without mismatch prints zero. bound_pct is the largest magnitude
 * of the five, for the own row that holds every sample.
 .include $ROOT/build/netlist/bench_bias.spice
+.include $ROOT/benches/standin.spice
 
 Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 iramp 0 rampsink
 
-* reference and cascode bias, each line through the bias branch's resistance
-Iref   0      iref   {iref_ua*1e-6}
-Eline  vline  0      iref 0 1
-Vshift vbias  vline  {vcasc_shift}
-Rcasc  vbias  vcasc  {r_bias}
-Rcasco vbias  vcasco {r_bias}
+* reference and cascode bias
+Xbias  iref vcasc vcasco bias_standin
 
 * outputs at mid-range, ramp node at its mid-ramp level
 Vout1  iout1 0 0.5

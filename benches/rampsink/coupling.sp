@@ -9,6 +9,7 @@
 * window is the output figure. The change of output 2 during ramp A alone
 * is printed for the record.
 .include $ROOT/build/netlist/bench_bias.spice
+.include $ROOT/benches/standin.spice
 .param cramp   = 100f
 .param vsample = 1.0
 .param t_edge  = 100p
@@ -25,12 +26,8 @@
 
 Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 ramp 0 rampsink
 
-* reference and cascode bias, each line through the bias branch's resistance
-Iref   0      iref   {iref_ua*1e-6}
-Eline  vline  0      iref 0 1
-Vshift vbias  vline  {vcasc_shift}
-Rcasc  vbias  vcasc  {r_bias}
-Rcasco vbias  vcasco {r_bias}
+* reference and cascode bias
+Xbias  iref vcasc vcasco bias_standin
 
 * output 1 steps during ramps B and C, then in track; the others stay at 0.3 V
 Vout1  iout1 0 PWL(0 0.3 {t_b + t_delay} 0.3 {t_b + t_delay + t_step} 1.2

@@ -1,18 +1,13 @@
 * flatness : ramp current over the ramp node range, 0.3 V to 1.0 V
 
-* Until the reference exists, the reference current and the cascode bias are
-* ideal sources. The cascode lines follow the gate line by a fixed shift, as
-* the low-voltage bias branches of the reference will.
+* The reference current and the cascode bias come from the bench stand-in.
 .include $ROOT/build/netlist/bench_bias.spice
+.include $ROOT/benches/standin.spice
 
 Xdut iref vcasc vcasco iout1 iout2 iout3 iout4 iramp 0 rampsink
 
-* reference and cascode bias, each line through the bias branch's resistance
-Iref   0      iref   {iref_ua*1e-6}
-Eline  vline  0      iref 0 1
-Vshift vbias  vline  {vcasc_shift}
-Rcasc  vbias  vcasc  {r_bias}
-Rcasco vbias  vcasco {r_bias}
+* reference and cascode bias
+Xbias  iref vcasc vcasco bias_standin
 
 * outputs held at mid-range, ramp node swept
 Vout1  iout1 0 0.5

@@ -2,7 +2,7 @@
 
 arorampbias is a Python sizing tool and the analog block that it sizes. The block, `rampbias`, is the bias generator that feeds the ramp of a time-based ADC on SKY130 at a 1.2 V supply: a beta-multiplier reference on `res_xhigh_po` with a start-up leg, four mirrored 1 µA outputs and a cascoded 2 µA ramp sink. The tool writes the netlists from Jinja2 templates and the layout as Magic Tcl, and the machine's sign-off command judges the result on the extracted netlist at every corner.
 
-The first cell built is `rampsink`, the distribution array with the cascoded ramp sink, the output cascodes and the capacitors of its bias lines (`doc/rampsink.md`). The reference, the start-up leg and the top cell `rampbias` are not built yet, so the benches feed `rampsink` from ideal sources. `signoff/pending` lists every row, cell, view and fault that is still open.
+The first cell built is `rampsink`, the distribution array with the cascoded ramp sink, the output cascodes and the capacitors of its bias lines (`doc/rampsink.md`). The reference, the start-up leg and the top cell `rampbias` are not built yet, so the benches feed `rampsink` from one subcircuit of ideal sources, `benches/standin.spice`. `signoff/pending` lists every row, cell, view and fault that is still open.
 
 ## 1. Set-up
 
@@ -29,29 +29,31 @@ The table below lists the make targets.
 
 | Target | Result |
 |---|---|
-| `make netlist` | `build/netlist/*.spice` from `designs/rampbias.toml` |
-| `make layout` | `build/layout/rampsink.tcl`, `.mag` and `.gds` |
+| `make netlist` | `build/netlist/CELL.spice` of every cell and the bench conditions `build/netlist/bench_bias.spice`, from `designs/rampbias.toml` |
+| `make layout` | `build/layout/CELL.tcl`, `.mag` and `.gds` of every cell |
 | `make lut` | the device tables `lut/*.npz` and their datasheet `lut/README.md`, from the sweeps of the three devices at every corner and temperature and the Pelgrom pairs; its run time is in `lut/README.md` |
-| `make check-layout` | the project's guard-ring and common-centroid checks on `build/layout/rampsink.gds`, with KLayout's module in `$PYTHON_EXE` |
+| `make check-layout` | the project's layout checks of every cell on `build/layout/CELL.gds` (guard ring and common centroid for `rampsink`), with KLayout's module in `$PYTHON_EXE` |
 | `make mc` | 300 mismatch samples of the extracted cell at tt, 27 °C through `signoff sim`, outside CI |
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
 | `make study` | reruns `studies/sink_first_point/` |
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
 | `make test` | pytest |
 
-`python -m arorampbias netlist --point FILE` and `python -m arorampbias layout --point FILE` take another spec point. A missing or garbled spec point, a size that is zero or negative, or an unknown kit stops the command with a message, and nothing is written.
+The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. `python -m arorampbias netlist --point FILE` and `python -m arorampbias layout --point FILE` take another spec point, and `layout --cell NAME` draws one cell. A missing or garbled spec point, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written.
 
 ## 3. Layout of the repository
 
 | Path | Content |
 |---|---|
-| `arorampbias/` | the package: spec point, equations, ngspice runner, device plan, netlist and layout writers |
+| `arorampbias/` | the shared modules: spec point, kit facts (`kit.py`), equations, ngspice runner, netlist writer |
+| `arorampbias/cells/` | the cell list and one module per cell (`rampsink.py`): its spec keys and checks, ports, device plan, array order, layout plan and Magic values |
 | `arorampbias/tables.py`, `arorampbias/gmid.py` | the device tables' generator and their look-up |
+| `arorampbias/layout/` | the Magic runner, the shared Tcl library `draw.tcl`, one Tcl file per cell and the layout checks |
 | `arorampbias/post/` | scripts that `signoff` runs after a bench (the ramp noise figure of the noise bench) |
-| `arorampbias/templates/` | Jinja2 netlist templates |
+| `arorampbias/templates/` | one Jinja2 netlist template per cell, and the bench conditions |
 | `lut/` | sweep decks, the committed device tables and their datasheet |
 | `designs/` | spec points |
-| `benches/` | ngspice decks that `signoff` runs |
+| `benches/` | ngspice decks that `signoff` runs, one folder per cell, and `standin.spice`, the one subcircuit that stands in for the reference and the cascode-line bias |
 | `signoff/` | configuration, the locked copy of the specification's limits, `pending` |
 | `studies/` | scripted studies and their reports |
 | `doc/` | cell description of `rampsink`, design review table |
@@ -69,7 +71,7 @@ The table below lists the make targets.
 | `arorampbias/layout/check_guard_ring.py` | no p-tap ring (tap under p-select) encloses every gate of the array, or the ring closes only over a wider gap | a gap up to 0.41 µm, the ring's own width |
 | `arorampbias/layout/check_centroid.py` | a group's centroid lies off the array's centre, or a row does not end in a dummy | 0.1 of the unit pitch on each axis |
 
-Both checks read the array units from the GDS by instance name, in the cell `rampsink_unit` and in the cells `rampsink_unit_w<W>_l<L>` that the writer draws for a unit of another width. Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
+Each check takes the cell as an argument (`--cell rampsink`) and reads the array units from the GDS by instance name, in the cell `CELL_unit` and in the cells `CELL_unit_w<W>_l<L>` that the writer draws for a unit of another width. Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
 
 ## 5. Device tables
 
