@@ -32,7 +32,7 @@ def main(argv=None):
         elif args.command == "layout":
             from . import layout
             for name in args.cell or listed:
-                for path in layout.write(cells.cell(name), point, args.out, run_magic=not args.tcl_only):
+                for path in layout.write(cells.cell(name), point, args.out, draw=not args.tcl_only):
                     print(f"wrote {path}")
     except Error as error:
         print(f"error: {error}", file=sys.stderr)

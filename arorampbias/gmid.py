@@ -147,7 +147,7 @@ class Table:
         values = self.axes[axis]
         if not values[0] - 1e-12 <= value <= values[-1] + 1e-12:
             unit = {"L": "um"}.get(name, "V")
-            raise TableError(f"{self.device}: {name} = {value:g} {unit} is outside the {grid} grid's "
+            raise TableError(f"{self.device}: {name} = {value:.15g} {unit} is outside the {grid} grid's "
                              f"{values[0]:g} to {values[-1]:g} {unit}")
         return float(np.clip(value, values[0], values[-1]))
 
@@ -187,8 +187,8 @@ class Table:
         ids = self._base(current, corner, temp, length, vds, gates)
         if GM_ID is not None:
             target, curve = GM_ID, self._base(gm, corner, temp, length, vds, gates) / ids
-            # gm/ID falls with V_GS above its peak; below the peak leakage
-            # bends it over, so only the falling side is used
+            # Only the falling side, from the peak up, is used. In every
+            # committed table the peak is the first gate point.
             peak = int(np.argmax(curve))
             gates, curve = gates[peak:][::-1], curve[peak:][::-1]
             name = "GM_ID"

@@ -96,17 +96,27 @@ def spiceinit(folder):
 COMMAND = ["ngspice", "-b", "-D", "num_threads=1"]
 LOG     = "ngspice.log"
 
+# A run still going after this many seconds is stopped as hung. The
+# longest runs of the project (a sweep of the device tables, a bench of a
+# study) take about a minute on a loaded machine.
+GUARD_S = 600
 
-def simulate(deck, folder, where, log_name=LOG):
+
+def simulate(deck, folder, where, log_name=LOG, guard_s=None):
     """Runs one deck in batch in folder, keeps its log, and returns the checked log text."""
     if shutil.which("ngspice") is None:
         raise NgspiceError(f"{where}: ngspice is not on the PATH")
+    guard_s = GUARD_S if guard_s is None else guard_s
     folder = Path(folder)
     log = folder / log_name
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with log.open("w") as stream:
-        result = subprocess.run([*COMMAND, str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=environment, check=False)
+        try:
+            result = subprocess.run([*COMMAND, str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, env=environment, check=False, timeout=guard_s)
+        except subprocess.TimeoutExpired:
+            raise NgspiceError(f"{where}: ngspice was still running after {guard_s:g} s and was stopped "
+                               f"as hung (see {log})") from None
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise NgspiceError(f"{where}: ngspice returned {result.returncode} (see {log})")

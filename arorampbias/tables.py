@@ -134,7 +134,11 @@ def kit_record():
 
 
 def ngspice_version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False,
+                                stdin=subprocess.DEVNULL, timeout=ngspice.GUARD_S)
+    except subprocess.TimeoutExpired:
+        raise TableError(f"ngspice -v was still running after {ngspice.GUARD_S:g} s and was stopped as hung") from None
     match = re.search(r"ngspice-\S+", result.stdout)
     if not match:
         raise TableError("ngspice -v printed no version")
@@ -266,7 +270,7 @@ def on_grid(sweep, values, what):
     indices = [int(np.argmin(abs(sweep - v))) for v in values]
     for index, value in zip(indices, values):
         if abs(sweep[index] - value) > 1e-9:
-            raise TableError(f"{what} {value:g} V is not on the {STEP_V:g} V sweep")
+            raise TableError(f"{what} {value:.15g} V is not on the {STEP_V:g} V sweep")
     return indices
 
 

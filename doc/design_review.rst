@@ -5,7 +5,7 @@ Design review findings of rampbias
 1. Findings of the first review
 ===============================
 
-The first review of the plan worked concrete cases with small ngspice decks on the kit's combined models. Its ten findings are listed below with the fix that the plan adopted and the status in this project. A finding whose covering test or run belongs to a part that does not exist yet reads "not built yet" and has a row in ``signoff/pending``. Figures said to be on the extracted cell were printed by ``signoff run signoff/rampbias.toml`` at all 15 corners, in the run of ``.ci/run`` on a clean clone of commit 43199fe unless the entry names another.
+The first review of the plan worked concrete cases with small ngspice decks on the kit's combined models. Its ten findings are listed below with the fix that the plan adopted and the status in this project. A finding whose covering test or run belongs to a part that does not exist yet reads "not built yet" and has a row in ``signoff/pending``. The tables of this document name the row or run that covers each finding and the document that holds its figures. The figures that ``signoff run`` prints are kept in one place only, section 3 of ``doc/rampsink.md``, under the run that printed them.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +20,17 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - The lecture's S_I = (2/3)·4kT·gm underestimates the kit's drain noise 2.4 to 3.1 times. A sink at gm/ID 15 to 18 gives 1.39 mV to 1.54 mV against the specification's 1.2 mV.
      - high
      - The sink is sized from simulated noise densities. The units of ``rampsink`` aim at gm/ID near 8 at 125 °C.
-     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script: 1.154 mV worst (ff, 125 °C), 1.126 mV white-only at the same corner. The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The device tables give the kit's excess noise factor, S_th/((2/3)·4kT·gm) at 10 MHz: 2.83 for ``nfet_01v8_lvt`` at gm/ID 8, 125 °C, L = 13.5 µm and V_DS = 0.2 V, and 2.82 to 2.83 over the five corners (``lut/README.md``, section 4, from the ``make lut`` run that built the committed tables). The sizer's noise prediction from those tables is not built yet (``plan:sizer_noise_check``).
+     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script (figures in ``doc/rampsink.md``, section 3). The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The device tables give the kit's excess noise factor over the corners (``lut/README.md``, section 4). The sizer's noise prediction from those tables is not built yet (``plan:sizer_noise_check``).
    * - R2
      - The gate line's kT/C noise lies below 1/T and is not removed by a filter. A 2.5 pF array gave 1.455 mV against 1.304 mV white-only.
      - high
      - An explicit gate-line capacitor, budgeted as (gm/ID_eff·ΔV)²·kT/C.
-     - The noise runs without the gate-line capacitor in ``studies/sink_noise`` (section 2 of its report). At the chosen unit the worst figure at 125 °C is 1.249 mV without the capacitor against 1.154 mV with its 140 fingers, while the white-only figure moves only from 1.123 mV to 1.126 mV.
+     - The noise runs without the gate-line capacitor in ``studies/sink_noise``, which compare the weighted and the white-only figure at the chosen unit with and without its 140 fingers (section 2 of its report).
    * - R3
      - Noise and flatness barely overlap at 125 °C. The headroom rule would pick a native cascode, which gives 1.09 % to 1.11 %.
      - high
      - The cascode is chosen by simulated flatness at the worst corner. A topology study of three candidates records every attempt.
-     - The grid of ``studies/sink_noise``, where no point keeps more than 3.8 % of either limit as margin: W/L of 0.10 and below misses flatness and 0.13 misses noise. The flatness and noise rows on the extracted ``rampsink`` at all 15 corners (0.920 % at ss, 125 °C, and 1.154 mV at ff, 125 °C). The topology study is not built yet (``plan:study:sink_topology``).
+     - The grid of ``studies/sink_noise``, which gives the margin of both rows at each unit (its report, section 1). The rows ``ramp_flatness`` and ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners (``doc/rampsink.md``, section 3). The topology study is not built yet (``plan:study:sink_topology``).
    * - R4
      - The uncascoded core moves 19.3 %/V at tt, 27 °C over 1.1 V to 1.4 V.
      - high
@@ -45,12 +45,12 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - A doubled output mirror is invisible to a σ taken about the mean.
      - high
      - The branch current ratio row holds each output to its share of the ramp current.
-     - The row ``branch_ratio`` of the bench ``supply`` (worst 0.677 % at fs, 125 °C, against 5 %) and the own row ``mismatch_bound``, which holds every sample of the five mismatch figures within 4.5 % (worst sample 3.08 % at −40 °C), on the extracted ``rampsink`` in the run of ``.ci/run`` on a clean clone of commit fc4b30f. The fault entries ``mirror_doubled_ratio`` and ``mirror_doubled_bound`` plant one output drawn at twice the unit's W, in the schematic and in the layout alike, and must fail each row. The five σ rows cannot see that fault, because a doubled output shifts the mean of its figures by −50 % or +100 % and leaves their spread about that mean near its own.
+     - The row ``branch_ratio`` of the bench ``supply`` and the own row ``mismatch_bound``, which holds every sample of the five mismatch figures within 4.5 %, on the extracted ``rampsink`` (``doc/rampsink.md``, section 3). The fault entries ``mirror_doubled_ratio`` and ``mirror_doubled_bound`` plant one output drawn at twice the unit's W, in the schematic and in the layout alike, and must fail each row. The five σ rows cannot see that fault, because a doubled output shifts the mean of its figures by −50 % or +100 % and leaves their spread about that mean near its own.
    * - R7
      - Mismatch is about 24 % worse at −40 °C, and a 40-sample σ moves about 20 %.
      - medium
      - Mismatch is sampled at three temperatures, and units are sized at the −40 °C gm/ID.
-     - The Pelgrom fits of the device tables, 200 pairs at three sizes a device at tt_mm: A_VT of an ``nfet_01v8_lvt`` pair is 8.07 mV·µm at 27 °C and 7.70 mV·µm at −40 °C, against 7.72 mV·µm from the kit's matching constant, and ``pfet_01v8_lvt`` reads 15.32 and 16.09 mV·µm (``lut/README.md``, section 6). The kit draws only the threshold and draws it alike at every temperature, so the larger mismatch at −40 °C comes from the higher gm/ID there. The mismatch rows on the extracted ``rampsink``, 40 fixed seeds at tt and three temperatures, read σ up to 1.294 % at −40 °C, 1.089 % at 27 °C and 0.921 % at 125 °C (output 1 against output 2, the worst pair at each), in the run of ``.ci/run`` on a clean clone of commit fc4b30f. The rise from 27 °C to −40 °C, 19 %, follows the unit's gm/ID in the device table (9.09 to 11.26 V⁻¹, 24 %). ``make mc`` on the same commit ran 300 samples at tt, 27 °C, where the worst pair reads 1.165 %, within the 40-sample error of 1.089 %.
+     - The Pelgrom fits of the device tables, 200 pairs at three sizes a device at tt_mm, against the kit's matching constant (``lut/README.md``, section 6). The kit draws only the threshold and draws it alike at every temperature, so the larger mismatch at −40 °C comes from the higher gm/ID there. The five mismatch rows on the extracted ``rampsink``, 40 fixed seeds at tt and three temperatures, and ``make mc`` with 300 samples at tt, 27 °C (both in ``doc/rampsink.md``, section 3, with the Pelgrom estimate beside them).
    * - R8
      - The variant ``fastramp`` exceeds 20 µA at the worst corner with a PTAT reference.
      - high
@@ -70,7 +70,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
 2. Cases of the second review
 =============================
 
-A second review of the plan raised three cases by reading the plan and the specification. Each was run as the shortest simulation that shows it, in ``studies/review_cases`` (``.venv/bin/python studies/review_cases/run.py``, schematic of ``rampsink`` at the sizes of that time, ideal reference). The table below gives each case that held, with the fix and the row that now covers it.
+A second review of the plan raised three cases by reading the plan and the specification. Each was run as the shortest simulation that shows it, in ``studies/review_cases`` (schematic of ``rampsink`` at the sizes of that time, ideal reference; its report gives the commits and commands that repeat the runs). The table below gives each case that held, with the fix and the row that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ A second review of the plan raised three cases by reading the plan and the speci
      - The ramp node falls to 0 V after the comparator trips, the sink enters triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the gate line rose 2.05 mV to 2.76 mV, the outputs jumped 2.2 % to 2.3 %, and the next ramp read 13.4 mV to 14.8 mV low. The case held.
      - high
      - The ports table of ``rampsink`` requires ``iramp`` to stay at or above 0.3 V between ramps, so the sampling switch returns to track when the comparator trips.
-     - Row ``ramp_repeat`` of the bench ``ramp`` (first ramp after 10 µs in track against repeated ramps, 100 fF). The same bench prints the error of a ramp after 10 µs at 0 V as ``zero_err_mv``, which no row judges.
+     - Row ``ramp_repeat`` of the bench ``ramp`` (first ramp after 10 µs in track against repeated ramps, 100 fF). The same bench prints the error of a ramp after 10 µs at 0 V as ``zero_err_mv``, which no row judges (``doc/rampsink.md``, section 2).
    * - S2
      - The outputs had no cascode. On a ``pfet_01v8_lvt`` diode load to a supply swept from 1.1 V to 1.4 V an output moved 5.7 %/V to 7.7 %/V at −40 °C and 27 °C, and its share of the ramp current was 5.4 % to 6.9 % off with the output at 1.2 V. The case held.
      - high
@@ -100,7 +100,7 @@ A second review of the plan raised three cases by reading the plan and the speci
 3. Review of the output cascodes
 ================================
 
-The output cascodes of S2 change the plan, which cascoded only the ramp sink. The change was first worked through by a reviewer who saw only the specification and the change, with the runs in ``studies/output_cascode_review`` (``.venv/bin/python studies/output_cascode_review/run.py``, schematic, the cascode lines driven through 50 kΩ to 100 kΩ as the future bias branch will drive them). In the proposal all five cascodes shared one line. The table below gives the findings, the fix and the test that covers each.
+The output cascodes of S2 change the plan, which cascoded only the ramp sink. The change was first worked through by a reviewer who saw only the specification and the change, with the runs in ``studies/output_cascode_review`` (schematic, the cascode lines driven through 50 kΩ to 100 kΩ as the future bias branch will drive them; its report gives the commits and commands that repeat the runs). In the proposal all five cascodes shared one line. The table below gives the findings, the fix and the test that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -120,17 +120,17 @@ The output cascodes of S2 change the plan, which cascoded only the ramp sink. Th
      - The same step moved the other outputs by 7.5 % to 13.6 % for about 80 ns, and still by 10 % to 20 % with split lines and no capacitor.
      - medium
      - A MOS capacitor on ``vcasco`` (40 fingers of 5/5 µm, chosen in the second round of ``studies/sink_first_point``).
-     - Stretch row ``output_to_output`` of the bench ``coupling``, with the ramp node in track (0.40 % to 0.65 % on the extracted cell).
+     - Own row ``output_to_output`` of the bench ``coupling``, with the ramp node in track (``doc/rampsink.md``, section 3). It was a stretch row until the capacitor was cut in a random draw of design changes and no binding row moved (D3), and the fault ``vcasco_capacitor_cut`` now holds it.
    * - C3
      - A 50 mV supply step, with every output on a diode load, moved the ramp by 2.2 mV to 3.0 mV through the shared line.
      - medium
      - The split lines, which gave 0.07 mV to 0.15 mV in the review's run.
-     - No bench of the project steps the supply yet. The path is the one of C1, which ``output_to_ramp`` covers.
+     - In part only. The row ``output_to_ramp`` steps an output, not the supply, so it covers the path of C1 through the output cascode line and not a step that reaches every output at once through its load. No bench of the project steps the supply yet (``plan:bench:supply_step``).
    * - C4
      - Each ramp's falling drain moved the shared line 18 mV to 36 mV and every output by 2.2 % to 3.4 %.
      - low
      - The split lines.
-     - The bench ``coupling`` prints the change of an output during a ramp as ``ramp_to_output_pct`` (0.19 % to 1.71 % with split lines, extracted), and no row judges it yet.
+     - The bench ``coupling`` prints the change of an output during a ramp as ``ramp_to_output_pct`` (``doc/rampsink.md``, section 3), and no row judges it yet (``plan:bench:outputs_in_ramp``).
    * - C5
      - Wiring capacitance from an output track to the cascode line adds to C1 (5 fF raised the ramp error from 13.5 mV to 24.7 mV).
      - medium
@@ -157,7 +157,7 @@ The runs of sections 2 and 3 and the sizing study found two more faults of the p
      - The DC flatness row cannot see the cell's own capacitance at ``iramp``. On a 100 fF ramp the current that the capacitor sees fell 10 % to 29 % from 0.9 V to 0.4 V, and the cascode chosen by DC flatness alone (40/1 µm) made it worse (7 % to 19 % change along the ramp).
      - high
      - The cascode is sized for both rows in the second round of ``studies/sink_first_point``. No plain lvt cascode meets both, and the point with the least slope error that keeps flatness under 0.9 % was taken.
-     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit). Not met, 1.98 % to 5.05 % on the extracted cell, and listed in ``signoff/pending``.
+     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit). Not met on the extracted cell (``doc/rampsink.md``, section 3), and listed in ``signoff/pending``.
    * - P2
      - Without output cascodes the ramp sink sat near its V_dsat while the outputs sat at 0.5 V, so the sink copied up to 4.01 % less than an output at fs, −40 °C (first round of ``studies/sink_first_point``).
      - medium
@@ -182,9 +182,9 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The units close the mismatch row with no margin at −40 °C. Forty samples at tt, −40 °C gave σ = 1.51 % for output 3 against output 4, and the Pelgrom estimate for the 21 µm² units is 1.36 %.
      - high
      - Units sized for a Pelgrom σ of at most 1.15 % for an output pair at −40 °C, about 30 µm² each.
-     - The five mismatch rows on the extracted ``rampsink`` at the present 1.49/13.5 µm units (20.1 µm²), in the run of ``.ci/run`` on a clean clone of commit fc4b30f: 1.294 % at −40 °C for output 1 against output 2, met with 14 % of margin, which is about the 11 % error of a 40-sample σ. The Pelgrom estimate from the kit's matching constant and the table's gm/ID is 1.370 % there. The 30 µm² units wait for the sizer (``plan:unit_area``).
+     - The five mismatch rows on the extracted ``rampsink`` at the present 1.49/13.5 µm units (20.1 µm²), whose margin at −40 °C is about the 11 % error of a 40-sample σ (``doc/rampsink.md``, section 3). The 30 µm² units wait for the sizer (``plan:unit_area``).
    * - R12
-     - The reference diode sits at V_DS = V_GS (0.57 V to 0.67 V) while its copies sit near 0.2 V, so every branch copies 3 % to 6 % low. The project's own run confirms it: with 1 µA into ``iref`` the flatness bench prints ``iramp_ua`` of 1.888 µA (fs, −40 °C) to 1.936 µA (sf, 125 °C) against 2 µA on the extracted cell (``signoff run signoff/rampbias.toml`` on a clean clone of commit 4d40073).
+     - The reference diode sits at V_DS = V_GS (0.57 V to 0.67 V) while its copies sit near 0.2 V, so every branch copies 3 % to 6 % low. The project's own run confirms it: with 1 µA into ``iref`` the ramp sink carries less than its 2 µA on the extracted cell (stretch row ``ramp_current``, ``doc/rampsink.md``, section 3).
      - medium
      - The diode is cascoded as in a wide-swing mirror, with the unit gates taken from the top of its cascode.
      - Not built yet. Listed as ``plan:wide_swing_diode`` and ``plan:row:branch_copy`` (each branch within 2 % of its nominal multiple of ``iref`` at every corner).
@@ -192,7 +192,7 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The reference's own noise reaches the ramp through the gate line at full weight, because the line's pole (about 54 kHz) lies far below 1/T. A simple beta multiplier on the line raised the ramp noise from 1.152 mV to 1.207 mV at 125 °C.
      - high
      - The line's share is budgeted from the reference's simulated noise density, and a series resistor much larger than 1/gm filters it. The start-up precharge bypasses that resistor.
-     - Not built yet (reference, resistor). Listed as ``plan:gate_line_resistor`` and ``plan:cell:startup``. The noise row is met only with the benches' noiseless reference, at 1.154 mV. Adding 0.37 mV in quadrature, as the simple beta multiplier did, gives about 1.21 mV.
+     - Not built yet (reference, resistor). Listed as ``plan:gate_line_resistor`` and ``plan:cell:startup``. The noise row is met only with the benches' noiseless reference (``doc/rampsink.md``, section 3), and 0.37 mV more in quadrature, as the simple beta multiplier added, would take it over 1.2 mV.
    * - R14
      - A short precharge switch leaks into the diode node once off. A 0.42/0.35 µm ``pfet_01v8_lvt`` leaks 320 nA to 408 nA at ff, 125 °C, so every branch is 32 % to 41 % high.
      - high
@@ -204,12 +204,12 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The topology study varies the cascode's channel area and its V_DS at 0.3 V, and keeps a booster only if it meets the row with real settling and current.
      - Not built yet. Listed as ``plan:study:sink_topology``, and the row ``ramp_slope`` stays pending.
 
-The same runs on the extracted cell agreed with the project on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference. The project's noise bench read 0.990 mV (ss, −40 °C) to 1.167 mV (ff, 125 °C) on the extracted cell at the sizes of that time (``signoff sim signoff/rampbias.toml noise`` in a clean clone of commit 8c71aa4).
+The same runs on the extracted cell of that time agreed with the project's benches on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference, close to the project's own noise bench on the same cell.
 
-6. Survivor of a random draw of design changes
+6. Survivors of random draws of design changes
 ==============================================
 
-A random draw of design changes was applied to the project and run through every check of the sign-off of its day. Two changes survived. The table below gives each with the check that now covers it, or its pending row. The same placement, planted by the fault ``centroid_broken``, passes DRC and LVS in ``signoff run signoff/rampbias.toml --only lvs,drc`` on a copy of the project with the fault's patch applied.
+Random draws of design changes were applied to the project and run through every check of the sign-off of their day. Three changes survived. The table below gives each with the check that now covers it, or its pending row. The placement of D1, planted by the fault ``centroid_broken``, passes DRC and LVS in ``signoff run signoff/rampbias.toml --only lvs,drc`` on a copy of the project with the fault's patch applied.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +230,8 @@ A random draw of design changes was applied to the project and run through every
      - low
      - None yet. The line is held by the benches' ideal 100 kΩ source, so whether the real low-voltage bias branch needs the capacitor can be judged only once that branch exists. The capacitor stays as the plan draws it.
      - Listed as ``plan:vcasc_cap``, behind ``plan:bias_branches``.
+   * - D3
+     - The ``vcasco`` capacitor cut from 40 fingers to 2 (seed 20261222, one of six changes on the spec point or the device plan). No binding row moved in substance. The stretch row ``output_to_output`` rose to 2.070 % at its worst corner, against its 1 % and about three times the figure of the cell as drawn, and two mismatch σ rows failed only because the changed device count drew every sample again. Halving the gate-line capacitor in the same draw raised the worst noise figure by 0.006 mV and redrew the samples in the same way.
+     - medium
+     - ``output_to_output`` is now a binding own row, because it measures the one thing that capacitor is for (C2). An output of the block that steps while another block's bias is being drawn must not move that bias by more than 1 %, and a comparator biased from an output turns a bias step into a delay step on the ramp.
+     - The own row ``output_to_output`` and the fault ``vcasco_capacitor_cut``, which cuts the capacitor to 2 fingers in the spec point and must fail that row. The σ rows are judged from ``make mc`` and the Pelgrom estimate, not from one 40-sample draw (``plan:unit_area``).

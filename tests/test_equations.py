@@ -32,12 +32,12 @@ def test_ideal_eight_bit():
 
 def test_discharge_variance_by_hand():
     # 2 uA into 100 fF over 0.8 V: T = 40 ns. gm = 16 uS at 300.15 K gives
-    # S_I = (2/3) 4 k 300.15 16e-6 = 1.7677e-25 A^2/Hz and
-    # sigma^2 = 0.5 S_I T / C^2 = 3.5354e-7 V^2, so sigma = 0.5946 mV.
+    # S_I = (2/3) 4 k 300.15 16e-6 = 1.7681e-25 A^2/Hz and
+    # sigma^2 = 0.5 S_I T / C^2 = 3.5362e-7 V^2, so sigma = 0.5947 mV.
     time = eq.ramp_time(100e-15, 0.8, 2e-6)
-    assert time == pytest.approx(40e-9)
+    assert time == pytest.approx(40e-9, rel=1e-6, abs=0)
     density = eq.current_noise_density(16e-6, temp_c=27.0)
-    assert density == pytest.approx(1.7677e-25, rel=1e-4)
+    assert density == pytest.approx(1.7681e-25, rel=1e-4, abs=0)
     sigma = math.sqrt(eq.discharge_variance(density, time, 100e-15))
     assert sigma == pytest.approx(0.5946e-3, rel=1e-3)
 

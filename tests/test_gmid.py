@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -83,38 +84,38 @@ def at(**query):
 
 def test_grid_point_returns_table_value(table):
     expected = square_law(0, 27, 2.0, 0.2, 0.5)
-    assert table.lookup("ID", **at(VGS=0.5)) == pytest.approx(expected["ID"], rel=1e-6)
-    assert table.lookup("CGG", **at(VGS=0.5)) == pytest.approx(expected["CGG"], rel=1e-6)
-    assert table.lookup("ID_W", **at(VGS=0.5)) == pytest.approx(expected["ID"] / 2.0, rel=1e-6)
-    assert table.lookup("GM_ID", **at(VGS=0.5)) == pytest.approx(4.0, rel=1e-6)
+    assert table.lookup("ID", **at(VGS=0.5)) == pytest.approx(expected["ID"], rel=1e-6, abs=0)
+    assert table.lookup("CGG", **at(VGS=0.5)) == pytest.approx(expected["CGG"], rel=1e-6, abs=0)
+    assert table.lookup("ID_W", **at(VGS=0.5)) == pytest.approx(expected["ID"] / 2.0, rel=1e-6, abs=0)
+    assert table.lookup("GM_ID", **at(VGS=0.5)) == pytest.approx(4.0, rel=1e-6, abs=0)
 
 
 def test_other_corner_and_temperature_are_their_own_slices(table):
     assert table.lookup("ID", **at(VGS=0.5, corner="ss", temp=125)) == pytest.approx(
-        1.5 * table.lookup("ID", **at(VGS=0.5)), rel=1e-6)
+        1.5 * table.lookup("ID", **at(VGS=0.5)), rel=1e-6, abs=0)
 
 
 def test_between_gate_points_current_is_geometric_and_capacitance_arithmetic(table):
     low, high = square_law(0, 27, 2.0, 0.2, 0.5), square_law(0, 27, 2.0, 0.2, 0.55)
-    assert table.lookup("ID", **at(VGS=0.525)) == pytest.approx(math.sqrt(low["ID"] * high["ID"]), rel=1e-6)
-    assert table.lookup("CGG", **at(VGS=0.525)) == pytest.approx((low["CGG"] + high["CGG"]) / 2, rel=1e-6)
+    assert table.lookup("ID", **at(VGS=0.525)) == pytest.approx(math.sqrt(low["ID"] * high["ID"]), rel=1e-6, abs=0)
+    assert table.lookup("CGG", **at(VGS=0.525)) == pytest.approx((low["CGG"] + high["CGG"]) / 2, rel=1e-6, abs=0)
 
 
 def test_between_lengths_interpolates_on_log_length(table):
     # I_D goes as 1/L, which ln I_D against ln L follows exactly
     assert table.lookup("ID", **at(L=math.sqrt(2.0), VGS=0.5)) == pytest.approx(
-        square_law(0, 27, math.sqrt(2.0), 0.2, 0.5)["ID"], rel=1e-5)
+        square_law(0, 27, math.sqrt(2.0), 0.2, 0.5)["ID"], rel=1e-5, abs=0)
 
 
 def test_between_drain_points_is_linear(table):
     low, high = square_law(0, 27, 2.0, 0.2, 0.5), square_law(0, 27, 2.0, 0.4, 0.5)
-    assert table.lookup("CDD", **at(VDS=0.3, VGS=0.5)) == pytest.approx((low["CDD"] + high["CDD"]) / 2, rel=1e-6)
+    assert table.lookup("CDD", **at(VDS=0.3, VGS=0.5)) == pytest.approx((low["CDD"] + high["CDD"]) / 2, rel=1e-6, abs=0)
 
 
 def test_gm_id_query_finds_the_gate_voltage(table):
     # gm/ID = 2/V_GS, so 8 is V_GS = 0.25 V and 5 is 0.4 V
     assert table.gate_voltage(L=2.0, VDS=0.2, GM_ID=8.0) == pytest.approx(0.25, abs=1e-6)
-    assert table.lookup("ID", **at(GM_ID=5.0)) == pytest.approx(square_law(0, 27, 2.0, 0.2, 0.4)["ID"], rel=1e-5)
+    assert table.lookup("ID", **at(GM_ID=5.0)) == pytest.approx(square_law(0, 27, 2.0, 0.2, 0.4)["ID"], rel=1e-5, abs=0)
 
 
 def test_id_w_query_finds_the_gate_voltage(table):
@@ -124,16 +125,73 @@ def test_id_w_query_finds_the_gate_voltage(table):
 
 def test_noise_names_use_the_noise_grid(table):
     # S_th was built as 2 x 4kT gm, which is 3 times (2/3) 4kT gm
-    assert table.lookup("GAMMA", **at(VGS=0.5)) == pytest.approx(3.0, rel=1e-5)
-    assert table.lookup("GAMMA", **at(VGS=0.5, temp=125)) == pytest.approx(3.0, rel=1e-5)
-    assert table.lookup("SFL", **at(VGS=0.5)) == pytest.approx(0.5e-20, rel=1e-5)
+    assert table.lookup("GAMMA", **at(VGS=0.5)) == pytest.approx(3.0, rel=1e-5, abs=0)
+    assert table.lookup("GAMMA", **at(VGS=0.5, temp=125)) == pytest.approx(3.0, rel=1e-5, abs=0)
+    assert table.lookup("SFL", **at(VGS=0.5)) == pytest.approx(0.5e-20, rel=1e-5, abs=0)
     assert table.lookup("STH_W", **at(GM_ID=5.0)) == pytest.approx(
-        2 * 4 * K * 300.15 * square_law(0, 27, 2.0, 0.2, 0.4)["GM"] / 2.0, rel=1e-4)
+        2 * 4 * K * 300.15 * square_law(0, 27, 2.0, 0.2, 0.4)["GM"] / 2.0, rel=1e-4, abs=0)
 
 
 def test_transit_frequency(table):
     point = square_law(0, 27, 2.0, 0.2, 0.5)
-    assert table.lookup("FT", **at(VGS=0.5)) == pytest.approx(point["GM"] / (2 * math.pi * point["CGG"]), rel=1e-6)
+    assert table.lookup("FT", **at(VGS=0.5)) == pytest.approx(point["GM"] / (2 * math.pi * point["CGG"]), rel=1e-6, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Falling side and monotonic curves
+# ---------------------------------------------------------------------------
+
+def curve_table(folder, gm_id=None, current=None):
+    """The square-law table with gm/I_D, or I_D, against V_GS replaced at every L, V_DS, corner and temperature."""
+    data = arrays()
+    if current is not None:
+        data["ID"] = np.broadcast_to(np.asarray(current, dtype=np.float32), data["ID"].shape).copy()
+    if gm_id is not None:
+        data["GM"] = (data["ID"] * np.asarray(gm_id, dtype=np.float32)).astype(np.float32)
+    np.savez_compressed(folder / "nfet_01v8_lvt.npz", **data)
+    return gmid.load("nfet_01v8_lvt", folder=folder)
+
+
+def rise_and_fall(peak):
+    """gm/I_D rising from 2 at 0.1 V to 30 at peak, then falling to 10 at 1 V, straight between."""
+    return np.interp(AXES["VGS"], [0.1, peak, 1.0], [2.0, 30.0, 10.0])
+
+
+# gm/I_D = 20 lies on both halves: at 0.2286 and 0.65 V for a peak at 0.3 V,
+# and at 0.55 and 0.9 V for a peak at 0.8 V; 12 lies at 0.93 and 0.98 V
+@pytest.mark.parametrize("peak, target, falling", [
+    (0.3, 20.0, 0.65),
+    (0.8, 20.0, 0.9),
+    (0.3, 12.0, 0.93),
+    (0.8, 12.0, 0.98),
+])
+def test_gm_id_query_takes_the_falling_side(tmp_path, peak, target, falling):
+    table = curve_table(tmp_path, gm_id=rise_and_fall(peak))
+    assert table.gate_voltage(L=2.0, VDS=0.2, GM_ID=target) == pytest.approx(falling, abs=1e-5)
+
+
+@pytest.mark.parametrize("peak", [0.3, 0.8])
+def test_gm_id_reached_on_the_rising_side_alone_is_refused(tmp_path, peak):
+    table = curve_table(tmp_path, gm_id=rise_and_fall(peak))
+    with pytest.raises(gmid.TableError, match=r"GM_ID = 5 is outside the 10 to 30"):
+        table.gate_voltage(L=2.0, VDS=0.2, GM_ID=5.0)
+
+
+def bumped(values, factor):
+    """values with the point at 0.6 V set to factor times the point at 0.55 V."""
+    values = np.array(values, dtype=float)
+    values[10] = factor * values[9]
+    return values
+
+
+@pytest.mark.parametrize("curve, query, message", [
+    ({"gm_id": bumped(2 / AXES["VGS"], 1.1)}, {"GM_ID": 3.0}, "GM_ID is not monotonic"),
+    ({"current": bumped(1e-6 * AXES["VGS"] ** 2, 0.9)}, {"ID_W": 1e-7}, "ID_W is not monotonic"),
+])
+def test_curve_that_is_not_monotonic_is_refused(tmp_path, curve, query, message):
+    table = curve_table(tmp_path, **curve)
+    with pytest.raises(gmid.TableError, match=rf"{message} in V_GS at L = 2 um, VDS = 0.2 V, tt, 27 C"):
+        table.gate_voltage(L=2.0, VDS=0.2, **query)
 
 
 # ---------------------------------------------------------------------------
@@ -194,6 +252,28 @@ def test_least_length_that_nothing_meets_names_the_best(tmp_path):
 def test_query_outside_the_grid_stops(table, query, message):
     with pytest.raises(gmid.TableError, match=message):
         table.lookup("ID", **query)
+
+
+# Each axis's two ends, and a query 0.9e-12 and 1.1e-12 past it against the
+# look-up's 1e-12
+EDGES = [("L", 1.0, -1), ("L", 4.0, +1), ("VDS", 0.1, -1), ("VDS", 0.4, +1), ("VGS", 0.1, -1), ("VGS", 1.0, +1)]
+
+
+def edge_query(axis, value):
+    return at(**dict({"VGS": 0.5}, **{axis: value}))
+
+
+@pytest.mark.parametrize("axis, edge, side", EDGES)
+def test_query_just_inside_the_grid_tolerance_reads_the_edge(table, axis, edge, side):
+    assert table.lookup("ID", **edge_query(axis, edge + side * 0.9e-12)) == pytest.approx(
+        table.lookup("ID", **edge_query(axis, edge)), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("axis, edge, side", EDGES)
+def test_query_just_past_the_grid_tolerance_stops(table, axis, edge, side):
+    value = edge + side * 1.1e-12
+    with pytest.raises(gmid.TableError, match=rf"{axis} = {re.escape(f'{value:.15g}')} \S+ is outside the dc grid"):
+        table.lookup("ID", **edge_query(axis, value))
 
 
 def test_noise_query_outside_the_noise_grid_stops(table):

@@ -5,7 +5,6 @@
 import copy
 import dataclasses
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -104,8 +103,7 @@ def extract(out):
     """Ports of the cell that Magic extracts from out, and its transistors as (drain, gate, source, w, l)."""
     script = out / "extract.tcl"
     script.write_text(EXTRACT)
-    command = layout.magic_command(script.name)
-    done = subprocess.run(command, cwd=out, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    done = layout.run_magic(script.name, out)
     assert done.returncode == 0, done.stdout + done.stderr
     ports = re.search(r"^\.subckt rampsink (.*)$", (out / "rampsink_ports.spice").read_text(), re.M)[1].split()
     devices = []
@@ -277,7 +275,7 @@ def test_command_stops_on_a_missing_point(tmp_path):
 def test_source_tree_is_refused(point):
     target = layout.PROCS / "out"
     with pytest.raises(layout.LayoutError, match="source tree"):
-        layout.write(rampsink, point, target, run_magic=False)
+        layout.write(rampsink, point, target, draw=False)
     assert not target.exists()
 
 
@@ -358,4 +356,21 @@ def test_cell_that_does_not_fit_raises(point, tmp_path):
 def test_missing_gds_raises(point, tmp_path, monkeypatch):
     monkeypatch.setattr(layout, "driver", lambda cell, point: f'puts "{layout.DONE}"\nquit -noprompt\n')
     with pytest.raises(layout.LayoutError, match="wrote no"):
+        layout.write(rampsink, point, tmp_path / "layout")
+
+
+# ---------------------------------------------------------------------------
+# Hung runs
+# ---------------------------------------------------------------------------
+
+def test_hung_magic_is_stopped_by_its_guard(tmp_path):
+    (tmp_path / "hang.tcl").write_text("while {1} {}\n")
+    with pytest.raises(layout.LayoutError, match=r"magic was still running hang\.tcl after 2 s and was stopped"):
+        layout.run_magic("hang.tcl", tmp_path, guard_s=2)
+
+
+def test_writer_refuses_a_hung_magic(point, tmp_path, monkeypatch):
+    monkeypatch.setattr(layout, "GUARD_S", 2)
+    monkeypatch.setattr(layout, "driver", lambda cell, point: "while {1} {}\n")
+    with pytest.raises(layout.LayoutError, match="stopped as hung"):
         layout.write(rampsink, point, tmp_path / "layout")

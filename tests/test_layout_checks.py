@@ -6,6 +6,7 @@ import os
 import random
 import re
 import shutil
+import struct
 import subprocess
 import sys
 import tempfile
@@ -26,21 +27,32 @@ CENTROID = "common centroid"
 CHECKS   = {RING:     "arorampbias.layout.check_guard_ring",
             CENTROID: "arorampbias.layout.check_centroid"}
 
+# Units of each row of the array
+TOP_ROW    = "XDUM1, XDUM2, XOUT1_1, XOUT2_1, XOUT3_1, XOUT4_1, XREF1, XSINK1, XSINK2"
+BOTTOM_ROW = "XDUM3, XDUM4, XOUT1_2, XOUT2_2, XOUT3_2, XOUT4_2, XREF2, XSINK3, XSINK4"
+
 # Last line of each check on each case
 ODRAIN1_OFF = "FAIL common centroid: centroid off the centre by over 0.1 pitch for output_drain1"
+NO_RING     = "FAIL guard ring: no p-tap ring around the array"
 VERDICTS = {
     "ring_closed":        ("PASS guard ring", "PASS common centroid"),
     "ring_gap_wide":      ("FAIL guard ring: a gap of 0.420 um, over the 0.41 um tolerance",
                            "PASS common centroid"),
     "ring_gap_narrow":    ("PASS guard ring", "PASS common centroid"),
-    "ring_nsdm":          ("FAIL guard ring: no p-tap ring around the array", "PASS common centroid"),
-    "ring_missing":       ("FAIL guard ring: no p-tap ring around the array", "PASS common centroid"),
+    "ring_nsdm":          (NO_RING, "PASS common centroid"),
+    "ring_missing":       (NO_RING, "PASS common centroid"),
+    "ring_sheet":         (NO_RING, "PASS common centroid"),
+    "ring_one_row":       (f"FAIL guard ring: units outside the ring: {BOTTOM_ROW}", "PASS common centroid"),
+    "ring_two_top":       (f"FAIL guard ring: units outside the ring: {BOTTOM_ROW}", "PASS common centroid"),
+    "ring_two_bottom":    (f"FAIL guard ring: units outside the ring: {TOP_ROW}", "PASS common centroid"),
     "output_right_over":  ("PASS guard ring", ODRAIN1_OFF),
     "output_left_over":   ("PASS guard ring", ODRAIN1_OFF),
     "output_right_under": ("PASS guard ring", "PASS common centroid"),
     "output_left_under":  ("PASS guard ring", "PASS common centroid"),
     "output_up_over":     ("PASS guard ring", ODRAIN1_OFF),
     "output_up_under":    ("PASS guard ring", "PASS common centroid"),
+    "output_down_over":   ("PASS guard ring", ODRAIN1_OFF),
+    "output_down_under":  ("PASS guard ring", "PASS common centroid"),
     "row_end_open":       ("PASS guard ring",
                            "FAIL common centroid: centroid off the centre by over 0.1 pitch for output_drain4; "
                            "a row does not end in a dummy"),
@@ -50,7 +62,15 @@ VERDICTS = {
     "unit_missing":       ("units missing from the GDS: XOUT1_2; units not in the plan: none",) * 2,
     "unit_extra":         ("units missing from the GDS: none; units not in the plan: XOUT5_1",) * 2,
     "unit_wide":          ("PASS guard ring", "PASS common centroid"),
+    "unit_unnamed":       ("an instance of rampsink_unit at 18.690, 0.000 um carries no name",) * 2,
+    "unit_named_twice":   ("two array units are named XOUT1_1",) * 2,
+    "unit_arrayed":       ("XDUM1 is an array instance, which the checks do not read",) * 2,
 }
+
+# GDS library name of every case, and the GDS records that hold it and start a cell
+LIBRARY = "make_cases.py"
+LIBNAME = 0x02
+BGNSTR  = 0x05
 
 # Gap line of the guard-ring report
 GAPS = {
@@ -61,6 +81,25 @@ GAPS = {
                        "(tolerance 0.41 um)",
     "ring_nsdm":       "ring: none encloses the array, even grown by 20 um",
     "ring_missing":    "ring: none encloses the array, even grown by 20 um",
+    "ring_sheet":      "ring: none; the p-tap, grown by 0.205 um, covers the gates",
+}
+
+# Ring line of the guard-ring report: the drawn ring, not the ring grown over its gap
+RING_BOXES = {
+    "ring_closed":     "-2.155, -8.160 to 23.515, 25.640 um",
+    "ring_gap_narrow": "-2.155, -8.160 to 23.515, 25.640 um",
+    "ring_gap_wide":   "-2.155, -8.160 to 23.515, 25.640 um",
+    "ring_one_row":    "-2.155, 9.320 to 23.515, 25.640 um",
+    "ring_two_top":    "-2.155, 9.320 to 23.515, 25.640 um",
+    "ring_two_bottom": "-2.155, -8.160 to 23.515, 8.160 um",
+}
+
+# Units outside the ring that holds the most units; the check reads the
+# fuller of the two rings last in ring_two_top and first in ring_two_bottom
+OUTSIDE = {
+    "ring_one_row":    BOTTOM_ROW,
+    "ring_two_top":    BOTTOM_ROW,
+    "ring_two_bottom": TOP_ROW,
 }
 
 # Offsets of the groups that are off the centre: um in x and y, pitch in x and y
@@ -72,6 +111,8 @@ OFFSETS = {
     "output_left_under":  {"output_drain1": ("-0.265", "+0.000", "-0.099", "+0.000")},
     "output_up_over":     {"output_drain1": ("+0.000", "+1.765", "+0.000", "+0.101")},
     "output_up_under":    {"output_drain1": ("+0.000", "+1.730", "+0.000", "+0.099")},
+    "output_down_over":   {"output_drain1": ("+0.000", "-1.765", "+0.000", "-0.101")},
+    "output_down_under":  {"output_drain1": ("+0.000", "-1.730", "+0.000", "-0.099")},
     "row_end_open":       {"output_drain4": ("+1.335", "+0.000", "+0.500", "+0.000")},
     "row_copied":         {"output_drain1": ("-8.010", "+0.000", "-3.000", "+0.000"),
                            "output_drain2": ("-5.340", "+0.000", "-2.000", "+0.000"),
@@ -120,6 +161,20 @@ def assert_verdict(done, title, expected):
     assert done.stderr == ""
 
 
+def library_name(path):
+    """LIBNAME record of a GDS file, read without KLayout; None if it has none before its first cell."""
+    data = path.read_bytes()
+    at = 0
+    while at + 4 <= len(data):
+        length, kind = struct.unpack(">HB", data[at:at + 3])
+        if length < 4 or kind == BGNSTR:
+            return None
+        if kind == LIBNAME:
+            return data[at + 4:at + length].rstrip(b"\0").decode("ascii", "replace")
+        at += length
+    return None
+
+
 def assert_fails_on(python_exe, gds, cause):
     for title in CHECKS:
         done = check(python_exe, title, gds)
@@ -152,8 +207,20 @@ def test_guard_ring_reports_the_gap(python_exe, case):
     assert "  array: 18 units, gates over -0.745, -6.750 to 22.105, 24.230 um" in lines
 
 
+@pytest.mark.parametrize("case", sorted(RING_BOXES))
+def test_guard_ring_reports_the_drawn_ring(python_exe, case):
+    done = check(python_exe, RING, CASES / f"{case}.gds")
+    assert f"  ring: {RING_BOXES[case]}" in done.stdout.splitlines(), done.stdout
+
+
+@pytest.mark.parametrize("case", sorted(OUTSIDE))
+def test_guard_ring_names_the_units_outside(python_exe, case):
+    done = check(python_exe, RING, CASES / f"{case}.gds")
+    assert f"  outside the ring: 9 of 18 units, {OUTSIDE[case]}" in done.stdout.splitlines(), done.stdout
+
+
 @pytest.mark.parametrize("case, shapes", [("ring_closed", 1), ("ring_gap_wide", 1), ("ring_nsdm", 0),
-                                          ("ring_missing", 0)])
+                                          ("ring_missing", 0), ("ring_sheet", 1), ("ring_two_top", 2)])
 def test_guard_ring_counts_p_tap_shapes(python_exe, case, shapes):
     done = check(python_exe, RING, CASES / f"{case}.gds")
     assert f"  p-tap: {shapes} merged shapes" in done.stdout.splitlines(), done.stdout
@@ -179,6 +246,11 @@ def test_centroid_keeps_the_array_pitch_and_centre(python_exe, case):
 def test_centroid_names_the_open_row_end(python_exe):
     done = check(python_exe, CENTROID, CASES / "row_end_open.gds")
     assert "  row ends without a dummy: XOUT4_1" in done.stdout.splitlines(), done.stdout
+
+
+@pytest.mark.parametrize("case", sorted(VERDICTS))
+def test_each_case_names_its_generator(case):
+    assert library_name(CASES / f"{case}.gds") == LIBRARY
 
 
 def test_generator_rewrites_each_case_byte_for_byte(python_exe, tmp_path):

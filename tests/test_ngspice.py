@@ -2,6 +2,8 @@
 # test_ngspice.py : batch runs and their printed figures
 # ---------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from arorampbias import ngspice
@@ -108,3 +110,99 @@ def test_run_all_raises_the_first_failure():
     tasks = {"good": (abs, (-1,)), "bad": (int, ("not a number",))}
     with pytest.raises(ValueError, match="not a number"):
         ngspice.run_all(tasks, 2)
+
+
+# ---------------------------------------------------------------------------
+# Log check
+# ---------------------------------------------------------------------------
+
+# One message of ngspice 45 for each pattern of the log check, as its
+# binary holds the text. Each deck echoes its message after a good figure,
+# so ngspice ends with exit code 0 and only the log check can refuse it.
+MESSAGES = {
+    "error":                     "Error: measure t1 when(WHEN) : out of interval",
+    "fatal":                     "Fatal: Pclm = -1 is not positive.",
+    "aborted":                   "tran simulation(s) aborted",
+    "timestep too small":        "doAnalyses: TRAN: Timestep too small; trouble with node b",
+    "singular matrix":           "Warning: singular matrix: check node b",
+    "failed!":                   "meas tran t1 when v(a)=5 failed!",
+    "undefined parameter":       "Undefined parameter [nosuch]",
+    "cannot compute substitute": "Cannot compute substitute",
+    "unable to open":            "Unable to open file missing.raw: No such file or directory.",
+}
+
+
+def test_each_message_meets_one_pattern_only():
+    for pattern, message in MESSAGES.items():
+        hits = [other for other in MESSAGES if other.rstrip("!") in message.lower()]
+        assert hits == [pattern], message
+        assert ngspice.LOG_FAULTS.search(message)
+    assert len(MESSAGES) == ngspice.LOG_FAULTS.pattern.count("|") + 1
+
+
+@pytest.mark.parametrize("pattern", sorted(MESSAGES))
+def test_run_refuses_each_logged_fault_after_a_good_figure(tmp_path, pattern):
+    deck = _deck(tmp_path, more=f"echo \"{MESSAGES[pattern]}\"")
+    with pytest.raises(ngspice.NgspiceError, match=r"ngspice reports a fault: " + re.escape(MESSAGES[pattern])):
+        ngspice.run(deck, tmp_path, ["current_ma"], "case")
+    assert "current_ma = 2" in (tmp_path / "ngspice.log").read_text()
+
+
+# Decks that make ngspice print the fault itself, each ending with exit 0
+# and a printed figure
+FLOATING_NODE = """* floating node
+V1 a 0 1
+R1 a 0 1k
+C1 b c 1p
+R2 c 0 1k
+.control
+op
+let amps = -i(v1) * 1e3
+echo "current_ma = $&amps"
+.endc
+.end
+"""
+
+FAILED_MEASURE = """* measure out of its interval
+V1 a 0 1
+R1 a 0 1k
+.control
+tran 1n 10n
+let amps = -i(v1)[0] * 1e3
+echo "current_ma = $&amps"
+meas tran t1 when v(a)=5
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("deck, fault", [(FLOATING_NODE, "Warning: singular matrix:  check node b"),
+                                         (FAILED_MEASURE, "Error: measure  t1  when(WHEN) : out of interval")])
+def test_run_refuses_a_fault_that_ngspice_prints_with_exit_zero(tmp_path, deck, fault):
+    (tmp_path / "deck.sp").write_text(deck)
+    with pytest.raises(ngspice.NgspiceError, match=re.escape(fault)):
+        ngspice.run("deck.sp", tmp_path, ["current_ma"], "case")
+    assert "current_ma = 1" in (tmp_path / "ngspice.log").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Hung runs
+# ---------------------------------------------------------------------------
+
+ENDLESS = """* endless control loop
+V1 a 0 1
+R1 a 0 1k
+.control
+let k = 0
+while 1
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def test_hung_run_is_stopped_by_its_guard(tmp_path):
+    (tmp_path / "deck.sp").write_text(ENDLESS)
+    with pytest.raises(ngspice.NgspiceError, match=r"case: ngspice was still running after 2 s and was stopped"):
+        ngspice.simulate("deck.sp", tmp_path, "case", guard_s=2)

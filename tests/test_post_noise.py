@@ -33,14 +33,15 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 # Runs and hand values
 # ---------------------------------------------------------------------------
 
-def _synthetic(folder, s_white, f_corner=0.0, i_ramp=2e-6, old=None, new=None):
-    """Raw files of the bench's form in folder, with the deck edited old to new."""
+def _synthetic(folder, s_white, f_corner=0.0, i_ramp=2e-6, old=None, new=None, low_shift=0.0, high_shift=0.0):
+    """Raw files of the bench's form in folder, with the deck edited old to new and the band edges moved."""
     folder.mkdir(parents=True, exist_ok=True)
     title, rest = SYNTHETIC.read_text().split("\n", 1)
     if old is not None:
         assert old in rest
         rest = rest.replace(old, new)
-    values = f".param s_white={s_white:.12g} f_corner={f_corner:.12g} i_ramp={i_ramp:.12g}\n"
+    values = (f".param s_white={s_white:.12g} f_corner={f_corner:.12g} i_ramp={i_ramp:.12g} "
+              f"low_shift={low_shift:.12g} high_shift={high_shift:.12g}\n")
     (folder / "deck.sp").write_text(title + "\n" + values + rest)
     ngspice.simulate("deck.sp", folder, f"noise synthetic in {folder}")
     return folder
@@ -218,6 +219,31 @@ def test_broken_file_gives_no_figure(capsys, tmp_path, good_run, name, edit, cau
 def test_run_off_the_bench_gives_no_figure(capsys, tmp_path, old, new, i_ramp, cause):
     folder = _synthetic(tmp_path, 5e-25, i_ramp=i_ramp, old=old, new=new)
     _assert_refused(*_post(capsys, folder), cause)
+
+
+# The post allows each band edge a relative slack and the node an absolute
+# one; half and twice each slack, on each side
+@pytest.mark.parametrize("edge", ["low_shift", "high_shift"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("shift, passes", [(0.5e-6, True), (2e-6, False)])
+def test_band_edge_just_inside_and_just_past_its_slack(capsys, tmp_path, edge, sign, shift, passes):
+    assert shift / noise.BAND_SLACK == pytest.approx(0.5 if passes else 2.0)
+    folder = _synthetic(tmp_path, 5e-25, **{edge: sign * shift})
+    if passes:
+        assert _figures(capsys, folder)["ramp_noise_mv"] == pytest.approx(1.0, rel=1e-3)
+    else:
+        _assert_refused(*_post(capsys, folder), r"spans .* not the bench's")
+
+
+@pytest.mark.parametrize("offset_v, passes", [(0.0009, True), (-0.0009, True), (0.0011, False), (-0.0011, False)])
+def test_node_just_inside_and_just_past_its_slack(capsys, tmp_path, offset_v, passes):
+    assert abs(offset_v) / noise.NODE_SLACK == pytest.approx(0.9 if passes else 1.1)
+    node = f"{noise.RAMP_NODE_V + offset_v:.4f}"
+    folder = _synthetic(tmp_path, 5e-25, old="Vramp  iramp 0 0.65", new=f"Vramp  iramp 0 {node}")
+    if passes:
+        assert _figures(capsys, folder)["ramp_noise_mv"] == pytest.approx(1.0, rel=1e-3)
+    else:
+        _assert_refused(*_post(capsys, folder), rf"ramp node at {node} V")
 
 
 def test_zero_spectrum_gives_no_figure(capsys, tmp_path):

@@ -80,14 +80,14 @@ def test_kt_c_share_by_hand():
     # 2.7486e-10 V^2, or 16.579 uV rms; times gm/ID x span = 8 x 0.8 = 6.4
     # it gives 0.10611 mV. Holding 0.1 mV takes 20 pF x 1.0611^2 = 22.52 pF.
     assert measure.kt_c_share_mv(8.0, 0.8, 125, 20e-12) == pytest.approx(0.10611, rel=1e-4)
-    assert measure.cap_for_share_f(8.0, 0.8, 125, 0.1) == pytest.approx(22.52e-12, rel=1e-3)
+    assert measure.cap_for_share_f(8.0, 0.8, 125, 0.1) == pytest.approx(22.52e-12, rel=1e-3, abs=0)
 
 
 def test_gm_over_id_and_capacitance():
     assert measure.gm_over_id(4e-6, 0.5e-6) == pytest.approx(8.0)
     with pytest.raises(measure.MeasureError):
         measure.gm_over_id(4e-6, 0.0)
-    assert measure.capacitance_f(2 * math.pi * 1e5 * 20e-12, 1e5) == pytest.approx(20e-12)
+    assert measure.capacitance_f(2 * math.pi * 1e5 * 20e-12, 1e5) == pytest.approx(20e-12, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.kt_c_share_mv(8.0, 0.8, 125, 0.0)
 
@@ -298,8 +298,8 @@ def test_rows_and_limits_come_from_the_signoff_files():
     assert (rows["ramp_flatness"].limit, rows["ramp_flatness"].kind) == (1.0, "specification")
     assert (rows["ramp_slope"].bench, rows["ramp_slope"].figure) == ("ramp", "slope_change_pct")
     assert rows["ramp_repeat"].limit == 1.56
-    assert rows["output_to_output"].kind == "stretch"
-    assert {row.kind for row in rows.values()} == {"specification", "project", "stretch"}
+    assert rows["output_to_output"].kind == "project"
+    assert {row.kind for row in rows.values()} == {"specification", "project"}
 
 
 @pytest.mark.parametrize("ladder", [(4, 10, 20, 40), (40, 20, 10, 4)])
@@ -335,8 +335,8 @@ def test_bench_figures_are_read_from_a_ramp_log():
 
 def test_a_measure_is_read_with_its_trigger_and_target():
     log = "s_start             =  4.360500e-07\ns_time              =  3.056429e-08 targ=  4.695906e-07 trig=  4.390263e-07\n"
-    assert measure.read_measure(log, "s_time", "case") == pytest.approx(3.056429e-08)
-    assert measure.read_measure(log, "s_start", "case") == pytest.approx(4.3605e-07)
+    assert measure.read_measure(log, "s_time", "case") == pytest.approx(3.056429e-08, rel=1e-6, abs=0)
+    assert measure.read_measure(log, "s_start", "case") == pytest.approx(4.3605e-07, rel=1e-6, abs=0)
     for text in ("", log.replace("3.056429e-08", "failed"), log + log):
         with pytest.raises(measure.MeasureError):
             measure.read_measure(text, "s_time", "case")

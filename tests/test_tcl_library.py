@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import re
-import subprocess
 
 import pytest
 
@@ -65,8 +64,7 @@ def measured(tmp_path_factory):
         f"set l {L}",
         f"set nf {NF}",
     ]) + MEASURE)
-    done = subprocess.run(layout.magic_command(script.name), cwd=folder, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True)
+    done = layout.run_magic(script.name, folder)
     assert done.returncode == 0 and DONE in done.stdout, done.stdout + done.stderr
 
     shapes, refusals = {}, {}

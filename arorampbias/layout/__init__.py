@@ -15,6 +15,10 @@ LIBRARY  = "draw.tcl"
 CHECKOUT = PROCS.parents[1]
 DONE     = "LAYOUT WRITTEN"
 
+# A Magic run still going after this many seconds is stopped as hung. The
+# largest cell of the tests draws in about ten seconds.
+GUARD_S  = 600
+
 
 class LayoutError(Error):
     """A layout that can't be drawn."""
@@ -72,6 +76,17 @@ def magic_command(script):
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
 
 
+def run_magic(script, folder, guard_s=None):
+    """Runs one Tcl script in Magic's batch mode in folder; a hung run is stopped and refused."""
+    command = magic_command(script)
+    guard_s = GUARD_S if guard_s is None else guard_s
+    try:
+        return subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=guard_s)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"magic was still running {script} after {guard_s:g} s and was stopped as hung") from None
+
+
 def outputs(name, folder):
     """The top cell, every subcell that it uses, and the GDS."""
     top = folder / f"{name}.mag"
@@ -79,25 +94,26 @@ def outputs(name, folder):
     return [top, *(folder / f"{part}.mag" for part in sorted(set(used))), folder / f"{name}.gds"]
 
 
-def write(cell, point, out, run_magic=True):
-    """Writes the driver of one cell and, with run_magic, draws it. Returns the paths written."""
+def write(cell, point, out, draw=True):
+    """Writes the driver of one cell and, with draw, runs Magic on it. Returns the paths written."""
     text = driver(cell, point)
     folder = Path(out)
     place = folder.resolve()
     if place.is_relative_to(CHECKOUT) and not place.is_relative_to(CHECKOUT / "build"):
         raise LayoutError(f"{folder} lies in the source tree; give a folder under build/")
     script = folder / f"{cell.NAME}.tcl"
-    command = magic_command(script.name) if run_magic else None
+    if draw:
+        magic_command(script.name)
 
     folder.mkdir(parents=True, exist_ok=True)
     for path in [*outputs(cell.NAME, folder), *folder.glob(f"{cell.NAME}_*.mag")]:
         path.unlink(missing_ok=True)
     script.write_text(text)
-    if not run_magic:
+    if not draw:
         return [script]
 
     log = folder / f"{cell.NAME}.magic.log"
-    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    result = run_magic(script.name, folder)
     log.write_text(result.stdout + result.stderr)
     failure = next((line for line in result.stdout.splitlines() if line.startswith("LAYOUT FAILED")), None)
     if failure or result.returncode != 0 or DONE not in result.stdout:

@@ -95,7 +95,9 @@ def unit_gates(layout, top, where):
                 raise CheckError(f"{where}: cell {cell.name} has no gate (poly over diff)")
         name = instance.property(NAME_PROPERTY)
         if not name:
-            raise CheckError(f"{where}: an instance of {cell.name} at {instance.trans} carries no name")
+            place = instance.dcplx_trans.disp
+            raise CheckError(f"{where}: an instance of {cell.name} at {place.x:.3f}, {place.y:.3f} um "
+                             f"carries no name")
         if name in gates:
             raise CheckError(f"{where}: two array units are named {name}")
         if instance.is_regular_array():

@@ -19,6 +19,9 @@ from arorampbias.layout import gds
 
 POINT = ROOT / kit.DEFAULT_POINT
 
+# GDS library name of every case, the mark that this script wrote it
+LIBRARY = "make_cases.py"
+
 # Sizes in nm, after the real cell
 DBU         = 0.001
 PITCH       = 2670
@@ -31,6 +34,7 @@ UNIT_CELL   = "rampsink_unit"
 WIDE_CELL   = f"{UNIT_CELL}_w2p98_l13p5"
 RING_WIDTH  = 410
 RING_MARGIN = 1000
+UNIT_MARGIN = 300
 ENCLOSURE   = 125
 
 # Moves of the group output_drain1, just over and just under 0.1 pitch
@@ -87,8 +91,14 @@ def ring_pieces(inner, gap):
             db.Box(high, top.bottom, top.right, top.top)]
 
 
-def write(path, points, ring="closed", gap=0, wide=()):
-    """One case: the array at points, the units named in wide at twice the W, and a p-tap ring drawn as ring says."""
+def write(path, points, ring="closed", gap=0, wide=(), rings=None, names=None, arrayed=None):
+    """One case: the array at points, the units named in wide at twice the W, and p-tap drawn as ring says.
+
+    rings: units and margin of each ring, if not one ring around the array
+    names: name property of a unit, or None for none, if not its own name
+    arrayed: a unit placed as one array instance with the unit it names"""
+    names = names or {}
+    arrayed = arrayed or {}
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell("rampsink")
@@ -104,25 +114,50 @@ def write(path, points, ring="closed", gap=0, wide=()):
         cells[name][0].shapes(layer["poly"]).insert(poly)
 
     # array, each row turned as in the real cell
-    array = db.Box()
+    boxes = {}
+    repeated = set(arrayed.values())
     for name in sorted(points):
         x, y, row = points[name]
         unit, diff, poly = cells[WIDE_CELL if name in wide else UNIT_CELL]
         place = db.Trans(db.Trans.R90 if row == 0 else db.Trans.R270, x, y)
-        properties = layout.properties_id([[gds.NAME_PROPERTY, name]])
-        top.insert(db.CellInstArray(unit.cell_index(), place), properties)
-        array += diff.transformed(place) & poly.transformed(place)
+        boxes[name] = diff.transformed(place) & poly.transformed(place)
+        if name in repeated:
+            continue
+        if name in arrayed:
+            other_x, other_y, _ = points[arrayed[name]]
+            step = db.Vector(other_x - x, other_y - y)
+            instance = db.CellInstArray(unit.cell_index(), place, step, db.Vector(0, 0), 2, 1)
+        else:
+            instance = db.CellInstArray(unit.cell_index(), place)
+        label = names.get(name, name)
+        if label is None:
+            top.insert(instance)
+        else:
+            top.insert(instance, layout.properties_id([[gds.NAME_PROPERTY, label]]))
+    array = db.Box()
+    for box in boxes.values():
+        array += box
 
-    # p-tap ring on tap and select
+    # p-tap on tap and select: rings, or one sheet over the array
     if ring != "missing":
         select = layer["nsdm"] if ring == "nsdm" else layer["psdm"]
-        for piece in ring_pieces(array.enlarged(RING_MARGIN, RING_MARGIN), gap):
+        if ring == "sheet":
+            pieces = [array.enlarged(RING_MARGIN, RING_MARGIN)]
+        else:
+            pieces = []
+            for units, margin in rings or [(points, RING_MARGIN)]:
+                inner = db.Box()
+                for name in units:
+                    inner += boxes[name]
+                pieces += ring_pieces(inner.enlarged(margin, margin), gap)
+        for piece in pieces:
             top.shapes(layer["tap"]).insert(piece)
             top.shapes(select).insert(piece.enlarged(ENCLOSURE, ENCLOSURE))
 
     options = db.SaveLayoutOptions()
-    options.format = "GDS2"
+    options.format                = "GDS2"
     options.gds2_write_timestamps = False
+    options.gds2_libname          = LIBRARY
     layout.write(str(path), options)
 
 
@@ -150,23 +185,43 @@ def cases():
     missing = [entry for entry in units if entry[0] != output[-1]]
     extra = units + [("XOUT5_1", last + 1, 0)]
 
+    # a ring around one row; and that with a ring around the first unit of the other row
+    top, bottom = ([device.name for device in devices] for devices in rows)
+    one_row    = {"rings": [(top, RING_MARGIN)]}
+    two_top    = {"rings": [(top, RING_MARGIN), (bottom[:1], UNIT_MARGIN)]}
+    two_bottom = {"rings": [(bottom, RING_MARGIN), (top[:1], UNIT_MARGIN)]}
+
+    # a unit without a name, a name given twice, and both dummies of row 1 as one array instance
+    unnamed = {"names": {output[-1]: None}}
+    twice   = {"names": {output[-1]: output[0]}}
+    arrayed = {"arrayed": {top[0]: top[-1]}}
+
     return {
         "ring_closed.gds":        (centres(units),      {}),
         "ring_gap_wide.gds":      (centres(units),      {"gap": 420}),
         "ring_gap_narrow.gds":    (centres(units),      {"gap": 400}),
         "ring_nsdm.gds":          (centres(units),      {"ring": "nsdm"}),
         "ring_missing.gds":       (centres(units),      {"ring": "missing"}),
+        "ring_sheet.gds":         (centres(units),      {"ring": "sheet"}),
+        "ring_one_row.gds":       (centres(units),      one_row),
+        "ring_two_top.gds":       (centres(units),      two_top),
+        "ring_two_bottom.gds":    (centres(units),      two_bottom),
         "output_right_over.gds":  (moved(OVER_X, 0),    {}),
         "output_left_over.gds":   (moved(-OVER_X, 0),   {}),
         "output_right_under.gds": (moved(UNDER_X, 0),   {}),
         "output_left_under.gds":  (moved(-UNDER_X, 0),  {}),
         "output_up_over.gds":     (moved(0, OVER_Y),    {}),
         "output_up_under.gds":    (moved(0, UNDER_Y),   {}),
+        "output_down_over.gds":   (moved(0, -OVER_Y),   {}),
+        "output_down_under.gds":  (moved(0, -UNDER_Y),  {}),
         "row_end_open.gds":       (centres(open_end),   {}),
         "row_copied.gds":         (centres(copied),     {}),
         "unit_missing.gds":       (centres(missing),    {}),
         "unit_extra.gds":         (centres(extra),      {}),
         "unit_wide.gds":          (centres(units),      {"wide": group(rows, "output_drain2")}),
+        "unit_unnamed.gds":       (centres(units),      unnamed),
+        "unit_named_twice.gds":   (centres(units),      twice),
+        "unit_arrayed.gds":       (centres(units),      arrayed),
     }
 
 

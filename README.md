@@ -57,7 +57,7 @@ The cells are listed in build order in `arorampbias/cells/__init__.py`. `make ne
 | `signoff/` | configuration, the locked copy of the specification's limits, `pending` |
 | `studies/` | scripted studies and their reports |
 | `doc/` | cell description of `rampsink`, design review table |
-| `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted patches |
+| `tests/` | pytest; `tests/cases/` for inputs written here and `tests/faults/` for the planted patches. Files from elsewhere would go in `tests/fixtures/`, which the project does not need yet. |
 | `build/` | everything generated, ignored by git |
 
 `.ci/run` is the CI job. It runs the tests, builds every netlist and the layout from source, runs the layout checks and `signoff run` whole, prints `signoff/pending` and the time of each step, and fails when a layout check fails or on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -68,7 +68,7 @@ The cells are listed in build order in `arorampbias/cells/__init__.py`. `make ne
 
 | Check | Fails when | Tolerance |
 |---|---|---|
-| `arorampbias/layout/check_guard_ring.py` | no p-tap ring (tap under p-select) encloses every gate of the array, or the ring closes only over a wider gap | a gap up to 0.41 µm, the ring's own width |
+| `arorampbias/layout/check_guard_ring.py` | no p-tap ring (tap under p-select) holds every gate of the array inside it, or the ring closes only over a wider gap. A tap drawn over the gates is no ring, and the units left outside a ring are named. | a gap up to 0.41 µm, the ring's own width |
 | `arorampbias/layout/check_centroid.py` | a group's centroid lies off the array's centre, or a row does not end in a dummy | 0.1 of the unit pitch on each axis |
 
 Each check takes the cell as an argument (`--cell rampsink`) and reads the array units from the GDS by instance name, in the cell `CELL_unit` and in the cells `CELL_unit_w<W>_l<L>` that the writer draws for a unit of another width. Each check prints what it measured and ends in a PASS or FAIL line. The faults `guard_ring_missing` and `centroid_broken` of `signoff/rampbias.toml` plant each fault in the layout writer and must make `make check-layout` fail.
@@ -77,4 +77,23 @@ Each check takes the cell as an argument (`--cell rampsink`) and reads the array
 
 The sizer reads the kit's behaviour from three committed tables, one per device (`nfet_01v8_lvt`, `pfet_01v8_lvt`, `nfet_03v3_nvt`). Each holds I_D, gm, gds, gmb, V_th, V_dsat, C_gg, C_gd and C_dd over V_GS, V_DS, L, the five corners and −40, 27 and 125 °C, the drain noise density at 1 kHz and 10 MHz on a coarser grid, and in its header the Pelgrom fits of 200 mismatch pairs at three sizes. `lut/README.md` is their datasheet. The sweeps write ngspice raw files, which spicelib reads.
 
-`arorampbias/gmid.py` looks the tables up by name in the manner of pygmid, for example gm/I_D, I_D/W or the excess noise factor at a given L, V_DS and gm/I_D or V_GS. A query outside the swept grid stops with a message that names the quantity and its range. The tests rebuild two slices and compare them with the committed tables, and check one point of each device against a separate ngspice run (`.op` by a central difference, `.ac` and `.noise`) to 1 %.
+`arorampbias/gmid.py` looks the tables up by name in the manner of pygmid, for example gm/I_D, I_D/W or the excess noise factor at a given L, V_DS and gm/I_D or V_GS. It interpolates linearly between grid points, in ln L along the length and on the logarithm of the currents, transconductances and noise densities. A gm/I_D or I_D/W query is solved for V_GS on the swept gate points, and a curve that is not monotonic in V_GS is refused. A gm/I_D query uses only the falling side of gm/I_D, from its peak up. In every committed table the peak is the first gate point, so the whole curve is the falling side. A query more than 1e-12 outside the swept grid stops with a message that names the quantity and its range. The generator takes a drain or gate point of the sweep only within 1 nV of a swept value.
+
+The tables refer gm, gds and gmb to the device's terminals, outside the diffusion resistances, while the model reports them at the channel's own nodes. The width runs and the pair runs in the header keep the model's own values. The tests compare the tables with separate ngspice runs and with the kit as the table below lists. Each separate run is a deck of `tests/cases/` whose netlist the test writes itself, at tt and 27 °C unless stated. Every tolerance is relative, with no absolute floor.
+
+| Quantity | Compared with | Where | Tolerance |
+|---|---|---|---|
+| I_D/W, gm/I_D, gds and gmb | central differences over ±1 mV of gate, drain and body, at the terminals | one grid point of each device | 1 % |
+| V_th and V_dsat | the model's operating-point values | the same points | 1 % |
+| C_gg, C_gd and C_dd | the imaginary part of the gate and drain admittances at 1 kHz, with the gate or the drain driven | the same points | 1 % |
+| S_th and S_fl | `.noise` at 10 MHz and 1 kHz | the same points | 1 % |
+| excess noise factor | S_th / ((2/3)·4kT·gm) from the separate run | the `nfet_01v8_lvt` point | 1 % |
+| I_D/W and gm/I_D of a gm/I_D query and of an I_D/W query | a run at the looked-up V_GS | `nfet_01v8_lvt` at L = 14.7 µm and V_DS = 0.35 V, between grid points in L, V_DS and V_GS | 1 %, which the nearest grid point misses by 2.5 % to 17 % |
+| the width runs' I_D/W and gm/I_D | a run at the same width, length and bias, with the model's own gm | W = 0.5 µm of each device | 1 % |
+| the kit's A_VT in the header | √2 times the kit's per-device constant in `models_global.spice`, with the model's width factor for `nfet_03v3_nvt`, by hand | the table's width and every pair size of each device | 1e-9 |
+| σ(ΔV_T) and σ(ΔI/I) of the pairs | a second run of the pairs with the seed that the header records | `nfet_01v8_lvt` 1/1 µm at 27 °C | 1e-4 |
+| fitted A_VT | the kit's A_VT by hand | every device at −40 and 27 °C | 12 % for the mean, 20 % for each size |
+| fitted A_β | zero, because the kit draws only the threshold | every device at −40 and 27 °C | below 0.1 %·µm |
+| every base and noise array | a rebuilt slice | `nfet_01v8_lvt` at tt, 27 °C, L = 13.5 µm and `pfet_01v8_lvt` at ss, 125 °C, L = 2 µm | 1e-4 |
+
+The look-up itself is tested on synthetic tables with a closed form, including a gm/I_D curve that rises and then falls, curves that are not monotonic, and queries 0.9e-12 and 1.1e-12 past each end of each axis.

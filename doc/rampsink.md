@@ -30,13 +30,13 @@ The cell has the ports below. The outputs and the ramp sink sink current from th
 | `iramp` | output | 2 µA cascoded ramp sink, compliance 0.3 V to 1.0 V |
 | `vss` | ground | ground and substrate |
 
-`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 6.9 mV to 7.5 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
+`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 6.9 mV to 7.4 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
 
 In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at the top edge on met2, `iout3` and `iout4` at the bottom edge, and `vss` on the guard ring.
 
 ## 3. Results
 
-The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit fc4b30f, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
+The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit 38f5977, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below were printed by `signoff run signoff/rampbias.toml`, in the ru
 | Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.22 % | fs_125 | met |
 | Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.83 %/V | ss_m40 | met |
 | Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.112 mV | ss_125 | met |
-| Output change while another output steps 0.9 V, ramp node in track (own, stretch) | ≤ 1 % | 0.714 % | sf_125 | met |
+| Output change while another output steps 0.9 V, ramp node in track (own) | ≤ 1 % | 0.714 % | sf_125 | met |
 | Branch ratio, worst output against half the ramp sink | ≤ 5 % | 0.677 % | fs_125 | met |
 | Mismatch σ, output 1 against output 2 | ≤ 1.5 % | 1.294 % | tt_m40 | met |
 | Mismatch σ, output 2 against output 3 | ≤ 1.5 % | 1.090 % | tt_m40 | met |

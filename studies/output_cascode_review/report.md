@@ -20,13 +20,16 @@ Every bench feeds `iref` with an ideal 1 µA, as the project's flatness bench do
 
 ## 2. Runs
 
-The runs were made on the cell of commit e6b50b8, which had no output cascodes, and the script derives the proposed and split cells from that cell's netlist. In a later checkout the cell already has its output cascodes, so the script must be run in a checkout of that commit. All figures come from one command, run in the checkout.
+The runs need the cell of commit e6b50b8, which had no output cascodes, and the study's script and decks of commit 0f0fe14. The script derives the proposed and split cells from that cell's netlist, so it runs on no later cell, and the script and decks are no longer kept in the tree. All figures come from the commands below, run in a clone of the project.
 
 ```
+git checkout e6b50b8
+git checkout 0f0fe14 -- studies/output_cascode_review
+make venv
 .venv/bin/python studies/output_cascode_review/run.py
 ```
 
-As it stands the command runs 463 decks. The figures were made in two invocations on the same spec point, first with every case but `line` (453 decks), then as `.venv/bin/python studies/output_cascode_review/run.py line` (10 decks) for the capacitances of section 4. The script runs two decks at a time, each ngspice 45 with one thread, on the kit's combined library. Each run has its own folder under `build/studies/output_cascode_review/`, named by case, cell, corner and variant, which holds the deck as run, the cell netlist, the `.spiceinit` and the log. The tables are written to `summary_all.md` and `summary_line.md` in that folder, and every figure to `results_all.json` and `results_line.json`. A run fails, and no table is written, when ngspice returns an error, when its log reports an error or a failed measurement, or when a figure is missing or not a number. The mismatch runs use the kit's `tt_mm` section with fixed seeds 1 to 40. The transient decks use Gear integration, because the trapezoidal rule rang at the 0.1 % level on the currents of the ideal sources.
+The command runs 463 decks. The commands were run again so when the script and decks left the tree, and every figure of the tables below came out the same but one: the least worst-case ratio error of today's cell with the ramp node at 0.3 V is 7.69 % (sf, 125 °C), which the earlier runs had given as 7.70 %. The table carries the figure of the later run. The script runs two decks at a time, each ngspice 45 with one thread, on the kit's combined library. Each run has its own folder under `build/studies/output_cascode_review/`, named by case, cell, corner and variant, which holds the deck as run, the cell netlist, the `.spiceinit` and the log. The tables are written to `summary_all.md` in that folder, and every figure to `results_all.json`. A single case named on the command line, for example `line`, writes `summary_line.md` and `results_line.json` instead. A run fails, and no table is written, when ngspice returns an error, when its log reports an error or a failed measurement, or when a figure is missing or not a number. The mismatch runs use the kit's `tt_mm` section with fixed seeds 1 to 40. The transient decks use Gear integration, because the trapezoidal rule rang at the 0.1 % level on the currents of the ideal sources.
 
 The decks are listed in the next table.
 
@@ -57,7 +60,7 @@ The next table gives the ranges over the 15 corners.
 | Ratio error, output at 1.1 V (%) | 5.68 to 8.67 | 0.15 to 0.18 | 5 |
 | Ratio error, output at 1.2 V (%) | 6.16 to 9.44 | 0.18 to 0.22 | 5 |
 | Ratio error, output at 1.4 V (%) | 7.13 to 10.98 | 0.24 to 0.28 | 5 |
-| Ratio error, ramp at 0.3 V, output 0.3 V to 1.4 V, worst (%) | 7.70 to 11.21 | 0.47 to 0.79 | 5 |
+| Ratio error, ramp at 0.3 V, output 0.3 V to 1.4 V, worst (%) | 7.69 to 11.21 | 0.47 to 0.79 | 5 |
 | Output unit V_DS with the output at 0.3 V (V) | 0.300 | 0.183 to 0.250 | |
 | Ramp unit V_DS with the ramp node at 0.3 V (V) | 0.183 to 0.250 | 0.183 to 0.250 | |
 | Output floor for 5 % error (V) | 0.133 to 0.197 | 0.139 to 0.209 | 0.3 |

@@ -12,13 +12,16 @@ The cell `rampsink` was rendered by `arorampbias.netlist.rampsink` from `designs
 
 Every deck feeds the cell as the flatness bench does. An ideal 1 µA source drives `iref`, and the cascode gate `vcasc` is held 0.23 V above the gate line by ideal sources. The schematic netlist was simulated with ngspice 45 and the kit's combined library, with nominal resistors and capacitors. Extraction, mismatch, the reference core and the cascode-bias branch were not part of any run.
 
-The runs were made on the cell of commit 5662256, before the output cascodes were added. The decks instantiate that cell's ports, so the command below runs only in a checkout of that commit; in later checkouts every run fails with an ngspice error, and no table is written. All figures below come from one command, run from the checkout:
+The runs need the cell of commit 5662256, before the output cascodes were added, and the study's script and decks of commit 0f0fe14. The decks instantiate that cell's ports, so the script and decks are no longer kept in the tree. All figures below come from the commands below, run in a clone of the project:
 
 ```
+git checkout 5662256
+git checkout 0f0fe14 -- studies/review_cases
+make venv
 .venv/bin/python studies/review_cases/run.py
 ```
 
-The script runs 44 decks, two at a time with one thread each. Each run has its own folder under `build/studies/review_cases/` (named case, corner, temperature and sequence), which holds the deck as run, the cell netlist, the `.spiceinit` and the log. The tables are written to `build/studies/review_cases/summary.md`. A run fails when ngspice returns an error, when its log reports an error or a failed measurement, or when a figure is missing or not a number. A single case can be run by naming it (`kick`, `drain` or `charge`).
+The commands were run again so when the script and decks left the tree, and every figure of the tables below came out the same. The script runs 44 decks, two at a time with one thread each. Each run has its own folder under `build/studies/review_cases/` (named case, corner, temperature and sequence), which holds the deck as run, the cell netlist, the `.spiceinit` and the log. The tables are written to `build/studies/review_cases/summary.md`. A run fails when ngspice returns an error, when its log reports an error or a failed measurement, or when a figure is missing or not a number. A single case can be run by naming it (`kick`, `drain` or `charge`).
 
 ## 2. Case 1: ramp node at 0 V between ramps
 
