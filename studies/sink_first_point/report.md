@@ -72,13 +72,15 @@ The figures thus point away from the cascode sizes and towards the sink. A lower
 
 ### 3.1 Runs
 
-Every figure in sections 1 to 5 comes from one command, run in the checkout:
+Every figure in sections 1 to 5 comes from one command, at commit 4d40073, when the spec point still held the unit 1.56/13.5 µm that the study starts from:
 
     .venv/bin/python studies/sink_first_point/study.py
 
-Run without options, the command deletes build/studies/sink_first_point/ and runs ngspice 45 on the kit's combined model library, two runs at a time and one thread per run. Each run has its own folder with its deck, the rendered cell (`arorampbias.netlist.cell_netlist`), its own bench bias file (`arorampbias.netlist.bench_bias`, from the candidate point), a `.spiceinit` with the kit's start-up lines, `set num_threads=1` and `set norefvalue`, and the log. A run stops the study when ngspice exits with an error, when its log reports an error, a failed measure or an undefined parameter, or when a figure is missing or not a number. The tables are written to tables.md and every figure to results.json in that folder. The study takes 331 runs. The option `--reuse` keeps every finished run whose input files (deck, cell, bias file and `.spiceinit`) are unchanged and reads its log again. The runs of this report were made over several invocations with `--reuse` while the study was written. The tables and figures of this report are from the last invocation, `.venv/bin/python studies/sink_first_point/study.py --reuse`, made after the ramp and coupling benches had changed (sections 4.1 and 4.6). Its 331 runs hold 186 that were made again, because their inputs had changed, and 145 that were reused. The 186 are every run of the ramp and coupling benches, and every run of the chosen point and the runner-up, whose cell now carries 40 fingers on `vcasco`. The 145 are the scan deck's runs of the coarse and fine scans, the flatness runs of sections 4.1 and 4.4 and the compliance runs of section 4.1. That invocation ended by reporting that designs/rampbias.toml differed from the chosen point, because the file still held 4 fingers on `vcasco`. The file was set to 40 fingers after the run. The command was later run twice without options, which repeats every run, on an 8-core machine with both invocations going at once: once at commit 4d40073, and once after the study's runs were moved to the package's ngspice runner (`arorampbias.ngspice.simulate`). Each made the 331 runs in 37 minutes and ended by reporting that designs/rampbias.toml holds the chosen point. The two gave the same printed figures in every run and the same results.json, and every table row of their tables.md stands unchanged in this report.
+Run without options, the command deletes build/studies/sink_first_point/ and runs ngspice 45 on the kit's combined model library, two runs at a time and one thread per run. Each run has its own folder with its deck, the rendered cell (`arorampbias.netlist.cell_netlist`), its own bench bias file (`arorampbias.netlist.bench_bias`, from the candidate point), a `.spiceinit` with the kit's start-up lines, `set num_threads=1` and `set norefvalue`, and the log. A run stops the study when ngspice exits with an error, when its log reports an error, a failed measure or an undefined parameter, or when a figure is missing or not a number. The tables are written to tables.md and every figure to results.json in that folder. The study takes 331 runs. The option `--reuse` keeps every finished run whose input files (deck, cell, bias file and `.spiceinit`) are unchanged and reads its log again.
 
-The four project benches run unchanged. The study puts the kit's `.lib` for the process, `.temp`, `.param vdd = 1.2` and `.include rampsink.spice` ahead of each bench and points its bias include at the run folder's own file. The scan deck takes the flatness bench's circuit and its `dc Vramp` sweep and adds operating points and AC runs in its own control block.
+Since commit 43199fe the spec point holds the unit of `studies/sink_noise`, so the same command starts from that unit and no longer gives these tables. Run on a clean clone of commit 38f5977, it made 321 runs in 42 minutes, chose a 16/0.5 µm ramp cascode, 8 µm output cascodes, a shift of 0.07 V and 4 and 40 line fingers, with `ramp_slope` at 6.50 % (sf_125, schematic), and ended by reporting that `designs/rampbias.toml` differs from the chosen point. The same command on a clean clone of commit 7fd1b1a wrote the same tables. To repeat the figures of this report, check out commit 4d40073 and run the command there.
+
+The four project benches run unchanged. The study puts the kit's `.lib` for the process, `.temp`, `.param vdd = 1.2` and `.include rampsink.spice` ahead of each bench and points its bias and stand-in includes at the run folder's own copies. The scan deck takes the flatness bench's circuit and its `dc Vramp` sweep and adds operating points and AC runs in its own control block.
 
 ### 3.2 Stages
 

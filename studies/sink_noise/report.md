@@ -69,11 +69,11 @@ The ramp bench was run for the four leading points and the starting point. The l
 
 ### 3.1 Runs
 
-Every figure of sections 1 and 2 that is marked as the study's comes from one command, run in the checkout:
+Every figure of sections 1 and 2 that is marked as the study's comes from one command, run on a clean clone of commit 38f5977:
 
     .venv/bin/python studies/sink_noise/study.py
 
-The command deletes build/studies/sink_noise/, runs ngspice 45 on the kit's combined model library, seven runs at a time with one thread each, and writes `points.md` (generated, committed with the study) and build/studies/sink_noise/results.json. It makes 1,705 runs. The command was run twice, each time on an 8-core machine that was running other jobs at the same time. The first invocation took 26 minutes. It was started before `designs/rampbias.toml` held the chosen unit, so it ended by reporting that the file did not hold the chosen point. The second, at commit c2af21f, took 25 minutes, ended by reporting that the file holds the chosen point, and wrote the same `points.md`. Each run has its own folder with the project's bench unchanged behind a header with the kit's `.lib` for the process, `.temp` and `.param vdd = 1.2`, the rendered cell (`arorampbias.netlist.cell_netlist` for the candidate point), its own bench bias file and the kit's spinit on one thread (`arorampbias.ngspice.spiceinit`). Each run goes through the package's runner, `arorampbias.ngspice.simulate`, which stops the study on an ngspice error or a faulting log. The noise runs are read by the bench's own post-script, `arorampbias.post.noise`, as `signoff` reads them.
+The command deletes build/studies/sink_noise/, runs ngspice 45 on the kit's combined model library, seven runs at a time with one thread each, and writes `points.md` (generated, committed with the study) and build/studies/sink_noise/results.json. It makes 1,705 runs. At commit 38f5977 it took 27 minutes on an 8-core machine that ran other jobs at the same time, wrote the committed `points.md` unchanged, and ended by reporting that `designs/rampbias.toml` holds the chosen point. Each run has its own folder with the project's bench unchanged behind a header with the kit's `.lib` for the process, `.temp` and `.param vdd = 1.2`, the rendered cell (`arorampbias.netlist.cell_netlist` for the candidate point), its own bench bias file, a copy of the bench stand-in and the kit's spinit on one thread (`arorampbias.ngspice.spiceinit`). Each run goes through the package's runner, `arorampbias.ngspice.simulate`, which stops the study on an ngspice error or a faulting log. The noise runs are read by the bench's own post-script, `arorampbias.post.noise`, as `signoff` reads them.
 
 ### 3.2 Stages
 
