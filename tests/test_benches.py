@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arorampbias import kit, netlist, ngspice, spec
+from arorampbias import equations, kit, netlist, ngspice, spec
 from arorampbias.post import noise
+from test_post_resistors import kit_resistance
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCHES  = ROOT / "benches" / "rampsink"
@@ -67,8 +68,8 @@ def _bench(name, stand_in, tmp_path, models=False):
         combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
         shutil.copy(combined / "spinit", tmp_path / ".spiceinit")
         header += f".lib {combined / 'sky130.lib.spice'} tt\n"
-    (tmp_path / "deck.sp").write_text(title + "\n" + header + stand_in + rest)
-    return ngspice.run("deck.sp", tmp_path, FIGURES[name], name)
+    (tmp_path / "run.sp").write_text(title + "\n" + header + stand_in + rest)
+    return ngspice.run("run.sp", tmp_path, FIGURES[name], name)
 
 
 def _flatness(tmp_path, i0, r):
@@ -279,6 +280,89 @@ def test_noise_of_a_resistor_against_hand_value(tmp_path):
     assert post["ramp_noise_mv"] == pytest.approx(hand, rel=2e-3)
     assert post["white_noise_mv"] == pytest.approx(hand, rel=1e-4)
     assert post["ramp_time_ns"] == pytest.approx(40.0, rel=1e-6)
+    assert post["resistor_body_mv"] == 0.0
+
+
+# The same port on the kit's res_xhigh_po, whose body ngspice leaves
+# noiseless. Its resistance comes from a second run with 1 V across it.
+KIT_NOISE_STAND_IN = """
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
+Rref   iref   vss  100k
+Rcasc  vcasc  vss  1g
+Rcasco vcasco vss  1g
+Isink  iramp  vss  2e-6
+Xnoise iramp  hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=300
+Vhold  hold   vss  0.65
+.ends rampsink
+"""
+
+def test_noise_of_a_kit_resistor_against_hand_value(tmp_path):
+    figures = _bench("noise", KIT_NOISE_STAND_IN, tmp_path / "bench", models=True)
+    assert figures["iramp_ua"] == pytest.approx(2.0, rel=1e-6)
+    r = kit_resistance(tmp_path / "resistance", 0.35, 300, 27)
+    assert 2.0e6 < r < 2.5e6
+
+    density = 4 * 1.380649e-23 * (27 + 273.15) / r
+    hand = 1e3 * math.sqrt(0.5 * density * 40e-9) / 100e-15
+    post = noise.figures(tmp_path / "bench", spec.load(POINT))
+    assert post["ramp_noise_mv"] == pytest.approx(hand, rel=0.05)
+    assert post["resistor_body_mv"] == pytest.approx(hand, rel=0.05)
+
+    # without the body, only the two ends of about 112 ohm make noise
+    freq, density, _ = noise.read_spectrum(tmp_path / "bench" / noise.SPECTRUM)
+    bare = 1e3 * math.sqrt(equations.weighted_variance(freq, density, 40e-9, 100e-15))
+    assert hand / bare > 50
+
+
+# A sink of one nfet_01v8_lvt over a kit resistor of about 50 kohm, and
+# the same sink over a plain resistor of the kit resistor's value at the
+# operating point, which a first run prints
+DEGENERATED_STAND_IN = """
+.subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss
+Rref   iref   vss  100k
+Rcasc  vcasc  vss  1g
+Rcasco vcasco vss  1g
+Vgate  gate   vss  0.75
+Xsink  iramp  gate source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+{degeneration}
+.ends rampsink
+"""
+KIT_DEGENERATION   = "Xdeg   source vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7"
+PLAIN_DEGENERATION = "Rdeg   source vss {r}"
+
+SOURCE_RESISTANCE = """* source resistance of the degenerated sink at its operating point
+.lib {library} tt
+.param vdd = 1.2
+{stand_in}
+Xdut 0 0 0 0 0 0 0 ramp 0 rampsink
+Vramp ramp 0 0.65
+.control
+op
+let r = v(xdut.source) / -i(vramp)
+echo "r_ohm = $&r"
+.endc
+.end
+"""
+
+
+def test_degenerated_sink_on_a_kit_resistor_against_a_plain_one(tmp_path):
+    kit_stand_in = DEGENERATED_STAND_IN.format(degeneration=KIT_DEGENERATION)
+    folder = tmp_path / "resistance"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.spiceinit(ngspice.kit_models()))
+    (folder / "deck.sp").write_text(SOURCE_RESISTANCE.format(library=ngspice.kit_models() / "sky130.lib.spice",
+                                                             stand_in=kit_stand_in))
+    r = ngspice.run("deck.sp", folder, ["r_ohm"], "source resistance")["r_ohm"]
+    assert 40e3 < r < 60e3
+
+    _bench("noise", kit_stand_in, tmp_path / "kit", models=True)
+    plain_stand_in = DEGENERATED_STAND_IN.format(degeneration=PLAIN_DEGENERATION.format(r=f"{r:.6g}"))
+    _bench("noise", plain_stand_in, tmp_path / "plain", models=True)
+    kit = noise.figures(tmp_path / "kit", spec.load(POINT))
+    plain = noise.figures(tmp_path / "plain", spec.load(POINT))
+    assert kit["ramp_time_ns"] == pytest.approx(plain["ramp_time_ns"], rel=1e-3)
+    assert kit["ramp_noise_mv"] == pytest.approx(plain["ramp_noise_mv"], rel=0.05)
+    assert kit["resistor_body_mv"] > 0 and plain["resistor_body_mv"] == 0.0
 
 
 # ---------------------------------------------------------------------------

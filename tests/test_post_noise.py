@@ -23,7 +23,7 @@ RAMP  = spec.load(POINT)["ramp"]
 CAP   = RAMP["cap_ff"] * 1e-15
 SPAN  = RAMP["span_v"]
 LIMIT = RAMP["noise_max_mv"]
-NAMES = ("ramp_noise_mv", "white_noise_mv", "ramp_time_ns")
+NAMES = ("ramp_noise_mv", "white_noise_mv", "resistor_body_mv", "ramp_time_ns")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -42,8 +42,8 @@ def _synthetic(folder, s_white, f_corner=0.0, i_ramp=2e-6, old=None, new=None, l
         rest = rest.replace(old, new)
     values = (f".param s_white={s_white:.12g} f_corner={f_corner:.12g} i_ramp={i_ramp:.12g} "
               f"low_shift={low_shift:.12g} high_shift={high_shift:.12g}\n")
-    (folder / "deck.sp").write_text(title + "\n" + values + rest)
-    ngspice.simulate("deck.sp", folder, f"noise synthetic in {folder}")
+    (folder / "run.sp").write_text(title + "\n" + values + rest)
+    ngspice.simulate("run.sp", folder, f"noise synthetic in {folder}")
     return folder
 
 
@@ -72,10 +72,11 @@ def _density_for(sigma_mv, current):
 
 
 def _weighted_by_quad(density, time):
-    """(1/C^2) int S(f) T^2 sinc^2(pi f T) df over 1 kHz to 10 GHz, in V^2."""
+    """(1/C^2) int S(f) T^2 sinc^2(pi f T) df over the bench's band, 1 Hz to 10 GHz, in V^2."""
     # log pieces up to 1/T, then one piece per lobe of sinc^2
+    low, high = noise.BAND_HZ
     lobe  = 1 / time
-    edges = np.union1d(np.geomspace(1e3, lobe, 41), np.append(np.arange(lobe, 10e9, lobe), 10e9))
+    edges = np.union1d(np.geomspace(low, lobe, 81), np.append(np.arange(lobe, high, lobe), high))
     integrand = lambda f: density(f) * time**2 * np.sinc(f * time) ** 2
     total = sum(quad(integrand, low, high, limit=200)[0] for low, high in zip(edges, edges[1:]))
     return total / CAP**2
@@ -208,13 +209,13 @@ def test_broken_file_gives_no_figure(capsys, tmp_path, good_run, name, edit, cau
 
 
 @pytest.mark.parametrize("old, new, i_ramp, cause", [
-    ("dec 40 1k 10g",       "dec 40 1k 1g",       2e-6,  r"spans .* not the bench's"),
-    ("dec 40 1k 10g",       "dec 40 10k 10g",     2e-6,  r"spans .* not the bench's"),
+    ("dec 40 1 10g 1",      "dec 40 1 1g 1",      2e-6,  r"spans .* not the bench's"),
+    ("dec 40 1 10g 1",      "dec 40 1k 10g 1",    2e-6,  r"spans .* not the bench's"),
     ("Vramp  iramp 0 0.65", "Vramp  iramp 0 0.6", 2e-6,  r"ramp node at 0\.6 V"),
-    ("dec 40 1k 10g",       "dec 40 100 10g",     2e-6,  r"spans .* not the bench's"),
-    ("dec 40 1k 10g",       "dec 40 1k 100g",     2e-6,  r"spans .* not the bench's"),
+    ("dec 40 1 10g 1",      "dec 40 0.1 10g 1",   2e-6,  r"spans .* not the bench's"),
+    ("dec 40 1 10g 1",      "dec 40 1 100g 1",    2e-6,  r"spans .* not the bench's"),
     (None,                  None,                 -2e-6, r"does not sink"),
-], ids=["band short of 10 GHz", "band short of 1 kHz", "node off 0.65 V", "band from 100 Hz",
+], ids=["band short of 10 GHz", "band from 1 kHz", "node off 0.65 V", "band from 0.1 Hz",
         "band to 100 GHz", "current reversed"])
 def test_run_off_the_bench_gives_no_figure(capsys, tmp_path, old, new, i_ramp, cause):
     folder = _synthetic(tmp_path, 5e-25, i_ramp=i_ramp, old=old, new=new)
@@ -264,7 +265,7 @@ def test_no_folder_gives_no_figure(capsys, monkeypatch):
 
 def test_bench_deck_and_post_agree():
     deck = BENCH.read_text()
-    sweeps = re.findall(r"^\s*noise\s+v\(sense\)\s+vramp\s+dec\s+\d+\s+(\S+)\s+(\S+)\s*$", deck, re.M | re.I)
+    sweeps = re.findall(r"^\s*noise\s+v\(sense\)\s+vramp\s+dec\s+\d+\s+(\S+)\s+(\S+)\s+1\s*$", deck, re.M | re.I)
     assert len(sweeps) == 1
     band = tuple(_spice_number(text) for text in sweeps[0])
     assert band == pytest.approx(noise.BAND_HZ, rel=1e-12)
@@ -275,7 +276,7 @@ def test_bench_deck_and_post_agree():
     assert _spice_number(holds[0]) == pytest.approx(noise.RAMP_NODE_V, abs=1e-12)
 
     # raw file names and the density trace
-    assert re.search(rf"^\s*write\s+{re.escape(noise.SPECTRUM)}\s+{noise.DENSITY_TRACE}\s*$", deck, re.M)
+    assert re.search(rf"^\s*write\s+{re.escape(noise.SPECTRUM)}\s*$", deck, re.M)
     assert re.search(rf"^\s*write\s+{re.escape(noise.OPERATING_POINT)}\s", deck, re.M)
 
     # synthetic deck of the bench's form

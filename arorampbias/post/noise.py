@@ -2,11 +2,12 @@
 # noise.py : ramp noise figure of the noise bench
 # ---------------------------------------------------------------------------
 #
-# Run by signoff after each run of benches/noise.sp, in the project's root,
-# on the two raw files that the deck wrote in $SIGNOFF_DIR. C and the span
-# come from the spec point, T from the ramp current at that corner.
-# A file that can't be read stops it with exit 1 and nothing on stdout,
-# because signoff takes every `name = value` line of its output as a figure.
+# Run by signoff after each run of the noise bench, in the project's root,
+# on the two raw files that the deck wrote in $SIGNOFF_DIR and on the deck
+# itself. C and the span come from the spec point, T from the ramp current
+# at that corner. A file that can't be read stops it with exit 1 and
+# nothing on stdout, because signoff takes every `name = value` line of its
+# output as a figure.
 
 import argparse
 import math
@@ -18,17 +19,20 @@ import numpy as np
 from spicelib import RawRead
 
 from .. import Error, equations, kit, spec
+from . import resistors
 
 SPECTRUM        = "noise_spectrum.raw"
 OPERATING_POINT = "noise_op.raw"
+DECK            = "run.sp"
 SPECTRUM_PLOT   = "Noise Spectral Density Curves"
 OP_PLOT         = "Operating Point"
 DENSITY_TRACE   = "onoise_spectrum"
+SHARE_PREFIX    = "onoise_"
 CURRENT_TRACE   = "i(iramp_a)"
 NODE_TRACE      = "v(iramp)"
 
 # The bench's band and node (benches/noise.sp), and the white point
-BAND_HZ     = (1e3, 10e9)
+BAND_HZ     = (1.0, 10e9)
 BAND_SLACK  = 1e-6
 WHITE_HZ    = 10e6
 RAMP_NODE_V = 0.65
@@ -43,8 +47,8 @@ class NoiseError(Error, ValueError):
 # Raw files
 # ---------------------------------------------------------------------------
 
-def _read(path, plot, traces):
-    """The named traces of a one-plot ngspice raw file, as real arrays."""
+def _read(path, plot, traces, more=None):
+    """The named traces of a one-plot ngspice raw file as real arrays, and those more() picks as a dict."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: file not found")
@@ -59,7 +63,8 @@ def _read(path, plot, traces):
         if name != plot or missing:
             raise NoiseError(f"{path}: not the bench's {plot!r} plot with {', '.join(traces)} "
                              f"(read plot {name!r} with {', '.join(found)})")
-        waves = [np.asarray(raw.get_trace(trace).get_wave()) for trace in traces]
+        extra = [trace for trace in found if more and more(trace) and trace not in traces]
+        waves = [np.asarray(raw.get_trace(trace).get_wave()) for trace in (*traces, *extra)]
     except NoiseError:
         raise
     except Exception as error:          # spicelib raises several kinds on a bad file
@@ -67,7 +72,7 @@ def _read(path, plot, traces):
 
     if points < 1:
         raise NoiseError(f"{path}: the plot holds no points")
-    for trace, wave in zip(traces, waves):
+    for trace, wave in zip((*traces, *extra), waves):
         if wave.shape != (points,):
             raise NoiseError(f"{path}: trace {trace} holds {wave.size} of the {points} points in its header")
         if np.iscomplexobj(wave):
@@ -75,12 +80,19 @@ def _read(path, plot, traces):
                 raise NoiseError(f"{path}: trace {trace} is complex")
         if not np.all(np.isfinite(wave.real)):
             raise NoiseError(f"{path}: trace {trace} holds a value that is not finite")
-    return [wave.real.astype(float) for wave in waves]
+    waves = [wave.real.astype(float) for wave in waves]
+    if more is None:
+        return waves
+    return waves[:len(traces)], dict(zip(extra, waves[len(traces):]))
+
+
+def _is_share(trace):
+    return trace.startswith(SHARE_PREFIX) and trace != DENSITY_TRACE
 
 
 def read_spectrum(path):
-    """Frequencies in Hz and the current noise density in A^2/Hz."""
-    freq, amplitude = _read(path, SPECTRUM_PLOT, ("frequency", DENSITY_TRACE))
+    """Frequencies in Hz, the current noise density in A^2/Hz, and each device's share in A/sqrt(Hz)."""
+    (freq, amplitude), shares = _read(path, SPECTRUM_PLOT, ("frequency", DENSITY_TRACE), more=_is_share)
     if freq.size < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise NoiseError(f"{path}: frequencies must be positive and rising")
     low, high = BAND_HZ
@@ -89,7 +101,7 @@ def read_spectrum(path):
                          f"not the bench's {low:.4g} Hz to {high:.4g} Hz")
     if np.any(amplitude <= 0):
         raise NoiseError(f"{path}: a noise density is zero or negative, which no transistor gives")
-    return freq, amplitude**2
+    return freq, amplitude**2, shares
 
 
 def read_ramp_current(path):
@@ -116,19 +128,35 @@ def white_density(freq, density, at_hz=WHITE_HZ):
     return float(np.exp(np.interp(math.log(at_hz), np.log(freq), np.log(np.maximum(density, floor)))))
 
 
-def figures(folder, point):
-    """ramp_noise_mv, white_noise_mv and ramp_time_ns of one run folder."""
+def figures(folder, point, deck=DECK):
+    """ramp_noise_mv, white_noise_mv, resistor_body_mv and ramp_time_ns of one run folder.
+
+    The density holds the thermal noise of every kit resistor body that
+    ngspice leaves noiseless, and resistor_body_mv is that part alone.
+    """
     folder = Path(folder)
-    freq, density = read_spectrum(folder / SPECTRUM)
+    freq, density, shares = read_spectrum(folder / SPECTRUM)
     current = read_ramp_current(folder / OPERATING_POINT)
+    try:
+        found = resistors.kit_resistors(folder / deck)
+        bodies = resistors.body_density(shares, found, resistors.resistances(folder, folder / deck, found))
+    except resistors.ResistorError as error:
+        raise NoiseError(str(error)) from None
+
     cap = point["ramp"]["cap_ff"] * 1e-15
     time = equations.ramp_time(cap, point["ramp"]["span_v"], current)
+    if bodies is None:
+        body_mv = 0.0
+    else:
+        density = density + bodies
+        body_mv = 1e3 * math.sqrt(equations.weighted_variance(freq, np.maximum(bodies, 0.0), time, cap))
     weighted = equations.weighted_variance(freq, density, time, cap)
     white = equations.discharge_variance(white_density(freq, density), time, cap)
     return {
-        "ramp_noise_mv":  1e3 * math.sqrt(weighted),
-        "white_noise_mv": 1e3 * math.sqrt(white),
-        "ramp_time_ns":   1e9 * time,
+        "ramp_noise_mv":    1e3 * math.sqrt(weighted),
+        "white_noise_mv":   1e3 * math.sqrt(white),
+        "resistor_body_mv": body_mv,
+        "ramp_time_ns":     1e9 * time,
     }
 
 
@@ -142,11 +170,12 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--point", default=kit.DEFAULT_POINT, help="spec point (TOML)")
+    parser.add_argument("--deck", default=DECK, help="the run's deck in the folder, read for its kit resistors")
     args = parser.parse_args(argv)
     try:
         if not args.folder:
             raise NoiseError("no run folder: give --folder or set SIGNOFF_DIR")
-        values = figures(args.folder, spec.load(args.point))
+        values = figures(args.folder, spec.load(args.point), args.deck)
     except (Error, ValueError) as error:
         print(f"noise post: {error}", file=sys.stderr)
         return 1

@@ -3,9 +3,13 @@
 * The sink's drain current flows through Vramp. Hsense turns it into a
 * voltage of 1 V per A, so the output spectrum of .noise is the drain
 * current's noise density in A/sqrt(Hz). Hsense itself is noiseless.
-* The spectrum and the operating point are written to raw files in the run
-* folder. The post-script (arorampbias.post.noise) weights the spectrum by
-* sinc^2 over the ramp time and prints ramp_noise_mv and white_noise_mv.
+* The spectrum, with each device's share of it, and the operating point are
+* written to raw files in the run folder. The post-script
+* (arorampbias.post.noise) adds the thermal noise of every kit resistor
+* body that ngspice leaves noiseless, weights the spectrum by sinc^2 over
+* the ramp time, and prints ramp_noise_mv, white_noise_mv and
+* resistor_body_mv. The band starts at 1 Hz, so that flicker noise from
+* upstream of the gate line is in the figure.
 .include $ROOT/build/netlist/bench_bias.spice
 .include $ROOT/benches/standin.spice
 
@@ -31,9 +35,10 @@ setscale point
 let iramp_ua = iramp_a * 1e6
 write noise_op.raw v(iramp) iramp_a
 echo "iramp_ua = $&iramp_ua"
-noise v(sense) Vramp dec 40 1k 10g
+* the last argument writes each device's share at every frequency
+noise v(sense) Vramp dec 40 1 10g 1
 setplot noise1
-write noise_spectrum.raw onoise_spectrum
+write noise_spectrum.raw
 .endc
 
 .end

@@ -23,7 +23,7 @@ let iramp_a = -i(vramp)
 let point = 0
 setscale point
 write noise_op.raw v(iramp) iramp_a
-noise v(sense) Vramp dec 40 1k 10g
+noise v(sense) Vramp dec 40 1 10g 1
 setplot noise1
 let onoise_spectrum = sqrt(s_white * (1 + f_corner / frequency))
 

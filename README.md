@@ -49,7 +49,7 @@ The cells are listed in build order in `arorampbias/cells/__init__.py`. `make ne
 | `arorampbias/cells/` | the cell list and one module per cell (`rampsink.py`): its spec keys and checks, ports, device plan, array order, layout plan and Magic values |
 | `arorampbias/tables.py`, `arorampbias/gmid.py` | the device tables' generator and their look-up |
 | `arorampbias/layout/` | the Magic runner, the shared Tcl library `draw.tcl`, one Tcl file per cell and the layout checks |
-| `arorampbias/post/` | scripts that `signoff` runs after a bench (the ramp noise figure of the noise bench) |
+| `arorampbias/post/` | scripts that `signoff` runs after a bench: the ramp noise figure of the noise bench, which adds the thermal noise of the kit resistor bodies that ngspice leaves noiseless |
 | `arorampbias/templates/` | one Jinja2 netlist template per cell, and the bench conditions |
 | `lut/` | sweep decks, the committed device tables and their datasheet |
 | `designs/` | spec points |
