@@ -36,12 +36,12 @@ In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at t
 
 ## 3. Results
 
-The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit 38f5977, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
+The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit feb3c85, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.920 % | ss_125 | met |
-| Input-referred ramp noise, 100 fF, 0.8 V | ≤ 1.2 mV | 1.154 mV | ff_125 | met |
+| Input-referred ramp noise, 100 fF, 0.8 V | ≤ 1.2 mV | 1.157 mV | ff_125 | met |
 | Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 5.45 % | sf_125 | not met, pending |
 | First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.019 mV | fs_m40 | met |
 | Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.22 % | fs_125 | met |
@@ -59,7 +59,7 @@ The figures below were printed by `signoff run signoff/rampbias.toml`, in the ru
 
 The cell measures 8,621 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.77 %), which no row judges yet. With 1 µA into `iref` the ramp sink carries 1.891 µA (fs_m40) to 1.937 µA (sf_125) at 0.65 V (`flatness.iramp_ua`), because the plain reference diode sits at a higher drain voltage than its copies.
 
-The noise figure is the weighted integral of the bench `noise`, from its post-script. It runs from 0.980 mV (ss_m40) to 1.154 mV (ff_125). The white-only figure, from the density at 10 MHz alone, is 1.126 mV at ff_125. The difference, 0.25 mV in quadrature, comes from the part of the spectrum that lies above its 10 MHz level, which rises towards low frequencies. Without the gate-line capacitor the weighted figure rises by about 0.1 mV while the white-only figure barely moves (`studies/sink_noise`, schematic). The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
+The noise figure is the weighted integral of the bench `noise` from 1 Hz to 10 GHz, from its post-script. It runs from 0.985 mV (ss_m40) to 1.157 mV (ff_125), against 0.980 mV to 1.154 mV when the band started at 1 kHz (the same run at commit 451d44f). The white-only figure, from the density at 10 MHz alone, is 1.126 mV at ff_125. The difference, 0.27 mV in quadrature, comes from the part of the spectrum that lies above its 10 MHz level, which rises towards low frequencies. Without the gate-line capacitor the weighted figure rises by about 0.1 mV while the white-only figure barely moves (`studies/sink_noise`, schematic). The post-script adds the thermal noise of every kit resistor body that ngspice leaves noiseless, and prints that part as `resistor_body_mv`. The cell holds no kit resistor, so the part is 0 at every corner. The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
 
 The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID near 8, which the noise row asks for, the sink needs about 0.22 V across it. A 0.3 V ramp node then leaves under 0.1 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node with up to 16 fF, against 5 fF at 0.95 V, and each femtofarad of change is about 1 % of slope on 100 fF. The sizing study records the attempts and the best figure.
 
