@@ -90,9 +90,9 @@ The tables refer gm, gds and gmb to the device's terminals, outside the diffusio
 | excess noise factor | S_th / ((2/3)·4kT·gm) from the separate run | the `nfet_01v8_lvt` point | 1 % |
 | I_D/W and gm/I_D of a gm/I_D query and of an I_D/W query | a run at the looked-up V_GS | `nfet_01v8_lvt` at L = 14.7 µm and V_DS = 0.35 V, between grid points in L, V_DS and V_GS | 1 %, which the nearest grid point misses by 2.5 % to 17 % |
 | the width runs' I_D/W and gm/I_D | a run at the same width, length and bias, with the model's own gm | W = 0.5 µm of each device | 1 % |
-| the kit's A_VT in the header | √2 times the kit's per-device constant in `models_global.spice`, with the model's width factor for `nfet_03v3_nvt`, by hand | the table's width and every pair size of each device | 1e-9 |
+| the kit's A_VT in the header | √2 times the kit's per-device constant in `models_global.spice`, with the model's width factor for `nfet_03v3_nvt`, calculated in the test | the table's width and every pair size of each device | 1e-9 |
 | σ(ΔV_T) and σ(ΔI/I) of the pairs | a second run of the pairs with the seed that the header records | `nfet_01v8_lvt` 1/1 µm at 27 °C | 1e-4 |
-| fitted A_VT | the kit's A_VT by hand | every device at −40 and 27 °C | 12 % for the mean, 20 % for each size |
+| fitted A_VT | the kit's A_VT, calculated in the test | every device at −40 and 27 °C | 12 % for the mean, 20 % for each size |
 | fitted A_β | zero, because the kit draws only the threshold | every device at −40 and 27 °C | below 0.1 %·µm |
 | every base and noise array | a rebuilt slice | `nfet_01v8_lvt` at tt, 27 °C, L = 13.5 µm and `pfet_01v8_lvt` at ss, 125 °C, L = 2 µm | 1e-4 |
 
