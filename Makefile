@@ -11,7 +11,7 @@ CONFIG := signoff/rampbias.toml
 POINT        ?=
 POINT_OPTION := $(if $(POINT),--point $(POINT))
 
-.PHONY: all venv netlist layout check-layout lut signoff mc test study study-noise clean
+.PHONY: all venv netlist layout check-layout lut signoff mc test study study-noise study-reference-noise clean
 
 all: signoff
 
@@ -81,6 +81,9 @@ study: venv
 
 study-noise: venv
 	$(PY) studies/sink_noise/study.py
+
+study-reference-noise: venv
+	$(PY) studies/reference_noise/study.py
 
 clean:
 	rm -rf build

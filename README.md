@@ -37,6 +37,7 @@ The table below lists the make targets.
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
 | `make study` | reruns `studies/sink_first_point/` |
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
+| `make study-reference-noise` | reruns `studies/reference_noise/`, the output current noise of a simple beta multiplier, which the sizer takes as S_I,ref until the reference is built |
 | `make test` | pytest |
 
 The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. `python -m arorampbias netlist --point FILE` and `python -m arorampbias layout --point FILE` take another spec point, and `layout --cell NAME` draws one cell. A missing or garbled spec point, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written.
