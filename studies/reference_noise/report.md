@@ -23,7 +23,7 @@ R1 reads 150.2 kΩ at tt, 27 °C, its ends and body together, and drops 75.0 mV.
 
 ## 2. S_I,ref
 
-The table below gives S_I,ref at four frequencies at every corner of the run at 2c9d991 with changes not yet committed, with the core and copy currents at the same corner. The densities hold the thermal noise of the resistor's body, which ngspice leaves out (Design review of the architecture, section R17). The flicker corner is the frequency at which the flicker part of S_I,ref equals the rest. Every corner's spectrum, ten points a decade from 1 Hz to 100 MHz, is in `density.json`.
+The table below gives S_I,ref at four frequencies at every corner of the run at 511d732, with the core and copy currents at the same corner. The densities hold the thermal noise of the resistor's body, which ngspice leaves out (Design review of the architecture, section R17). The flicker corner is the frequency at which the flicker part of S_I,ref equals the rest. Every corner's spectrum, ten points a decade from 1 Hz to 100 MHz, is in `density.json`.
 
 | Corner | Core (µA) | Copy (µA) | 1 Hz (A²/Hz) | 1 kHz (A²/Hz) | 100 kHz (A²/Hz) | 10 MHz (A²/Hz) | Flicker corner (Hz) |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Every figure of this report and of `density.json` comes from one command, run in
 
     .venv/bin/python studies/reference_noise/study.py
 
-The run at 2c9d991 with changes not yet committed took 22 s. It renders `decks/reference.sp.j2` at each of the six corners into build/studies/reference_noise/, runs each deck through `arorampbias.ngspice.simulate` (3 runs at a time, one thread each) with ngspice-45 on the kit's combined models (sky130A, open_pdks 1.0.493), and checks at .op that MN1 runs within 2 % of 0.5 µA at tt, 27 °C, that every branch lies within 0.8 to 1.4 times 0.5 µA at every corner, and that the copy carries twice MP2's current. The kit resistor's body noise is added by `arorampbias.post.resistors` from the end resistors' shares and one probe run at the same corner, as the noise bench's post-script adds it.
+The run at 511d732 took 17 s. It renders `decks/reference.sp.j2` at each of the six corners into build/studies/reference_noise/, runs each deck through `arorampbias.ngspice.simulate` (3 runs at a time, one thread each) with ngspice-45 on the kit's combined models (sky130A, open_pdks 1.0.493), and checks at .op that MN1 runs within 2 % of 0.5 µA at tt, 27 °C, that every branch lies within 0.8 to 1.4 times 0.5 µA at every corner, and that the copy carries twice MP2's current. The kit resistor's body noise is added by `arorampbias.post.resistors` from the end resistors' shares and one probe run at the same corner, as the noise bench's post-script adds it.
 
 ## 6. Not covered
 
