@@ -61,14 +61,15 @@ def plans(log):
                   for match in re.finditer(r"^PLAN capacitor (\S+) \d+ fingers of w (\S+) l (\S+) in rows of (.*)$",
                                            text, re.M)}
     outputs = re.search(r"^PLAN output cascodes (\d+) x (\d+) fingers of w (\S+) l (\S+)$", text, re.M)
+    reference = re.search(r"^PLAN reference cascode (\d+) fingers of w (\S+) l (\S+)$", text, re.M)
     cascode = re.search(r"^PLAN cascode (\d+) fingers of w (\S+) l (\S+)$", text, re.M)
-    return capacitors, outputs, cascode
+    return capacitors, outputs, reference, cascode
 
 
 def assert_drawn_as_planned(point, out):
     sizes = point["rampsink"]
     assert sorted(port_labels(out / "rampsink.mag")) == sorted(rampsink.ports(point))
-    capacitors, outputs, cascode = plans(out / "rampsink.magic.log")
+    capacitors, outputs, reference, cascode = plans(out / "rampsink.magic.log")
 
     # capacitor fingers at the schematic's own size, as many as it has
     for line, key in (("iref", "gate_capacitor_fingers"), ("vcasc", "cascode_capacitor_fingers"),
@@ -81,6 +82,8 @@ def assert_drawn_as_planned(point, out):
     assert int(outputs[1]) == point["array"]["branches"]
     assert int(outputs[2]) * float(outputs[3]) == pytest.approx(sizes["output_cascode_w"], rel=0.005)
     assert float(outputs[4]) == sizes["cascode_l"]
+    assert int(reference[1]) * float(reference[2]) == pytest.approx(sizes["output_cascode_w"], rel=0.005)
+    assert float(reference[3]) == sizes["cascode_l"]
     assert int(cascode[1]) * float(cascode[2]) == pytest.approx(sizes["cascode_w"], rel=0.005)
 
 
@@ -163,6 +166,13 @@ def test_driver_wires_each_output_cascode(point):
         assert f"    {{XOCASC{k} iout{k} output_drain{k}}}" in text
 
 
+def test_driver_wires_the_reference_cascode(point):
+    text = layout.driver(rampsink, point)
+    assert re.search(r"^\} reference \{XRCASC iref reference_drain\}\}$", text, re.M)
+    rows = re.findall(r"^        \{(\S+)\s+reference\s+(\S+)\s+(\S+)\s", text, re.M)
+    assert rows == [("XREF1", "reference_drain", "iref"), ("XREF2", "reference_drain", "iref")]
+
+
 def test_driver_groups_the_capacitors_by_line(point):
     text = layout.driver(rampsink, point)
     groups = re.findall(r"^    \{model \S+ w \S+ l \S+ gate (\S+) names \{\n(.*?)\n    \}\}$", text, re.M | re.S)
@@ -185,6 +195,28 @@ def test_driver_writes_each_unit_width(point, monkeypatch):
     for name, role, w in entries:
         assert float(w) == (2 * unit_w if role == "output2" else unit_w), name
     assert f"set unit    {{model sky130_fd_pr__nfet_01v8_lvt w {unit_w:g} l " in text
+
+
+def test_plan_refuses_a_reference_cascode_off_the_reference_drain(point, monkeypatch):
+    devices = rampsink.devices
+    monkeypatch.setattr(rampsink, "devices", lambda point: [
+        dataclasses.replace(device, source="output_drain1") if device.role == "reference_cascode" else device
+        for device in devices(point)])
+    with pytest.raises(layout.LayoutError, match="must be the drain net of the reference units, reference_drain"):
+        rampsink.layout_plan(point)
+
+
+def test_plan_refuses_two_reference_cascodes(point, monkeypatch):
+    devices = rampsink.devices
+
+    def doubled(point):
+        plan = devices(point)
+        reference = next(device for device in plan if device.role == "reference_cascode")
+        return [*plan, dataclasses.replace(reference, name="XRCASC2")]
+
+    monkeypatch.setattr(rampsink, "devices", doubled)
+    with pytest.raises(layout.LayoutError, match="one reference cascode"):
+        rampsink.layout_plan(point)
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -215,7 +247,7 @@ def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
     assert wide_pitch == pytest.approx(pitch + unit_w, abs=0.005)
     assert_drawn_as_planned(point, out)
 
-    # extracted unit width behind each output, through its cascode
+    # extracted unit width behind each output and the gate line, through its cascode
     ports, devices = extract(out)
     outputs = {}
     for drain, gate, source, w, l in devices:
@@ -227,9 +259,10 @@ def test_widest_unit_sets_the_pitch(point, tmp_path, monkeypatch):
         node = source if drain == "vss" else drain
         if gate == "iref" and l == unit_l and node in outputs:
             widths[outputs[node]] = widths.get(outputs[node], 0.0) + w
-    count = rampsink.unit_counts(point)["output"]
-    expected = {f"iout{k}": count * unit_w for k in range(1, point["array"]["branches"] + 1)}
-    expected["iout2"] = count * 2 * unit_w
+    counts = rampsink.unit_counts(point)
+    expected = {f"iout{k}": counts["output"] * unit_w for k in range(1, point["array"]["branches"] + 1)}
+    expected["iout2"] = counts["output"] * 2 * unit_w
+    expected["iref"] = counts["reference"] * unit_w
     assert widths == pytest.approx(expected)
 
 
@@ -312,7 +345,7 @@ def test_short_cascodes_extract_with_their_own_ports(point, tmp_path, length):
     ports, devices = extract(out)
     assert ports == rampsink.ports(point)
 
-    # every cascode finger on its line and its output, none left floating
+    # every cascode finger on its line and its output or the gate line, none left floating
     widths = {}
     for drain, gate, source, w, l in devices:
         if l == length:
@@ -321,6 +354,7 @@ def test_short_cascodes_extract_with_their_own_ports(point, tmp_path, length):
     sizes = point["rampsink"]
     expected = {("vcasco", f"iout{k}"): sizes["output_cascode_w"] for k in range(1, point["array"]["branches"] + 1)}
     expected["vcasc", "iramp"] = sizes["cascode_w"]
+    expected["vcasco", "iref"] = sizes["output_cascode_w"]
     assert widths == pytest.approx(expected, rel=0.005)
 
 

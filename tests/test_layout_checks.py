@@ -119,9 +119,13 @@ OFFSETS = {
                            "output_drain3": ("+5.340", "+0.000", "+2.000", "+0.000"),
                            "output_drain4": ("+8.010", "+0.000", "+3.000", "+0.000")},
 }
-GROUPS   = {"iref": 2, "output_drain1": 2, "output_drain2": 2, "output_drain3": 2, "output_drain4": 2, "sink": 4}
+GROUPS   = {"reference_drain": 2, "output_drain1": 2, "output_drain2": 2, "output_drain3": 2,
+            "output_drain4": 2, "sink": 4}
 CENTRED  = ("+0.000", "+0.000", "+0.000", "+0.000")
 PITCHES  = "pitch 2.670 um in a row, 17.480 um between rows; tolerance 0.1 pitch"
+
+# The built cell's rows stand one channel track further apart than the cases'
+BUILT_PITCHES = "pitch 2.670 um in a row, 17.980 um between rows; tolerance 0.1 pitch"
 GROUP    = re.compile(r"^  group (\S+): (\d+) units, offset (\S+), (\S+) um \((\S+), (\S+) pitch\)$", re.M)
 
 
@@ -330,7 +334,7 @@ def test_built_cell_figures(python_exe, built_gds):
     assert any(line.startswith("  array: 18 units, gates over ") for line in ring)
 
     centroid = check(python_exe, CENTROID, built_gds).stdout
-    assert f"um; {PITCHES}" in centroid
+    assert f"um; {BUILT_PITCHES}" in centroid
     groups = {match[1]: (int(match[2]), match.groups()[2:]) for match in GROUP.finditer(centroid)}
     assert groups == {drain: (count, CENTRED) for drain, count in GROUPS.items()}
 

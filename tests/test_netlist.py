@@ -32,7 +32,8 @@ def test_rampsink_units_and_ports():
     units = [fields for fields in lines if fields[0].startswith(("XREF", "XOUT", "XSINK", "XDUM"))]
     assert len(units) == 2 + 4 * 2 + 4 + 4
     drains = [fields[1] for fields in units if not fields[0].startswith("XDUM")]
-    assert drains.count("iref") == 2
+    assert drains.count("reference_drain") == 2
+    assert all(fields[2] == "iref" for fields in units if not fields[0].startswith("XDUM"))
     assert drains.count("sink") == 4
     for k in range(1, 5):
         assert drains.count(f"output_drain{k}") == 2
@@ -42,6 +43,9 @@ def test_rampsink_units_and_ports():
     cascode = [fields for fields in lines if fields[0] == "XCASC"]
     assert cascode == [["XCASC", "iramp", "vcasc", "sink", "vss", "sky130_fd_pr__nfet_01v8_lvt",
                         f"w={sizes['cascode_w']:g}", f"l={sizes['cascode_l']:g}"]]
+    reference = [fields for fields in lines if fields[0] == "XRCASC"]
+    assert reference == [["XRCASC", "iref", "vcasco", "reference_drain", "vss", "sky130_fd_pr__nfet_01v8_lvt",
+                          f"w={sizes['output_cascode_w']:g}", f"l={sizes['cascode_l']:g}"]]
     for k in range(1, 5):
         assert [fields for fields in lines if fields[0] == f"XOCASC{k}"] == [[
             f"XOCASC{k}", f"iout{k}", "vcasco", f"output_drain{k}", "vss", "sky130_fd_pr__nfet_01v8_lvt",

@@ -121,7 +121,7 @@ def devices(point):
     sizes = point[NAME]
     unit = dict(model=sizes["unit_device"], w=sizes["unit_w"], l=sizes["unit_l"], body="vss", source="vss")
     branches = range(1, point["array"]["branches"] + 1)
-    drains = {"reference": "iref", "ramp": "sink", "dummy": "vss"}
+    drains = {"reference": "reference_drain", "ramp": "sink", "dummy": "vss"}
     drains.update({f"output{k}": f"output_drain{k}" for k in branches})
     names = {"reference": "XREF", "ramp": "XSINK", "dummy": "XDUM"}
     names.update({f"output{k}": f"XOUT{k}_" for k in branches})
@@ -143,6 +143,13 @@ def devices(point):
         plan.append(Device(name=f"XOCASC{k}", role="output_cascode", drain=f"iout{k}", gate="vcasco",
                            source=f"output_drain{k}", body="vss", model=sizes["cascode_device"],
                            w=sizes["output_cascode_w"], l=sizes["cascode_l"], group="output_cascode"))
+
+    # The reference branch carries an output's current through a cascode of
+    # the output cascodes' size on their line, so that the reference units
+    # sit at the drain voltage of the output units.
+    plan.append(Device(name="XRCASC", role="reference_cascode", drain="iref", gate="vcasco",
+                       source="reference_drain", body="vss", model=sizes["cascode_device"],
+                       w=sizes["output_cascode_w"], l=sizes["cascode_l"], group="reference_cascode"))
 
     # MOS capacitors of the gate line and the two cascode lines
     for prefix, role, line in CAPACITORS:
@@ -167,6 +174,7 @@ CAPACITORS = (
 # Device groups in the order of the netlist, with their titles
 GROUPS = [
     ("reference",                "reference diode"),
+    ("reference_cascode",        "reference diode cascode"),
     ("output",                   "outputs"),
     ("output_cascode",           "output cascodes"),
     ("ramp",                     "ramp sink"),
@@ -220,13 +228,30 @@ def layout_plan(point):
     others = plan[len(units):]
 
     cascodes = [device for device in others if device.role == "cascode"]
+    references = [device for device in others if device.role == "reference_cascode"]
     outputs = [device for device in others if device.role == "output_cascode"]
     groups = {role: [device for device in others if device.role == role] for _, role, _ in CAPACITORS}
-    if len(cascodes) != 1 or len(cascodes) + len(outputs) + sum(map(len, groups.values())) != len(others):
-        raise LayoutError("the plan must hold one ramp cascode, the output cascodes and the capacitor fingers")
+    if len(cascodes) != 1 or len(references) != 1 \
+            or 2 + len(outputs) + sum(map(len, groups.values())) != len(others):
+        raise LayoutError("the plan must hold one ramp cascode, one reference cascode, the output cascodes "
+                          "and the capacitor fingers")
     if not outputs:
         raise LayoutError("the plan holds no output cascode")
     cascode = cascodes[0]
+    reference = references[0]
+
+    # Reference cascode. The writer draws it as one more output cascode, so
+    # it must have their model and size.
+    line = {device.gate for device in units if device.role != "dummy"}.pop()
+    reference_drains = sorted({device.drain for device in units if device.role == "reference"})
+    if reference_drains != [reference.source]:
+        raise LayoutError(f"the reference cascode's source {reference.source} must be the drain net "
+                          f"of the reference units, {', '.join(reference_drains) or 'none'}")
+    if reference.drain != line or reference.source == line or reference.gate != outputs[0].gate:
+        raise LayoutError(f"the reference cascode must have its drain on the gate line {line}, its source "
+                          f"off it, and its gate on the output cascodes' line {outputs[0].gate}")
+    if (reference.model, reference.w, reference.l) != (outputs[0].model, outputs[0].w, outputs[0].l):
+        raise LayoutError("the reference cascode must have the output cascodes' model and size")
 
     branches = [f"iout{k}" for k in range(1, len(outputs) + 1)]
     drains = {device.drain for device in units}
@@ -234,12 +259,11 @@ def layout_plan(point):
         raise LayoutError(f"the output cascodes must drive the ports {', '.join(branches)} in order")
     if len({(device.model, device.w, device.l, device.gate) for device in outputs}) != 1:
         raise LayoutError("the output cascodes differ in model, size or gate")
-    if any(device.source not in drains for device in [cascode, *outputs]):
+    if any(device.source not in drains for device in [cascode, reference, *outputs]):
         raise LayoutError("every cascode source must be the drain net of array units")
-    if len({cascode.source, *(device.source for device in outputs)}) != len(outputs) + 1:
+    if len({cascode.source, reference.source, *(device.source for device in outputs)}) != len(outputs) + 2:
         raise LayoutError("every cascode needs a source net of its own")
 
-    line = {device.gate for device in units if device.role != "dummy"}.pop()
     lines = {"gate_capacitor": line, "cascode_capacitor": cascode.gate, "output_cascode_capacitor": outputs[0].gate}
     if len(set(lines.values())) != 3:
         raise LayoutError("the gate line and the two cascode lines must be three nets")
@@ -256,7 +280,7 @@ def layout_plan(point):
         raise LayoutError(f"capacitor_w = {groups['gate_capacitor'][0].w} um is over the {FINGER_W_MAX} um "
                           "that the taps beside a capacitor row reach within 15 um (LU.2)")
 
-    return {"ground": ground, "rows": placed, "cascode": cascode, "outputs": outputs,
+    return {"ground": ground, "rows": placed, "cascode": cascode, "outputs": outputs, "reference": reference,
             "capacitors": [groups[role] for _, role, _ in CAPACITORS], "ports": names}
 
 
@@ -311,6 +335,7 @@ def driver(point):
     common = Counter(device.w for device in units).most_common(1)[0][0]
     cascode = layout["cascode"]
     outputs = layout["outputs"]
+    reference = layout["reference"]
     name_width = max(len(device.name) for device in units)
     role_width = max(len(device.role) for device in units)
     drain_width = max(len(device.drain) for device in units)
@@ -323,7 +348,7 @@ def driver(point):
         f"set outputs {{model {outputs[0].subckt} w {outputs[0].w:g} l {outputs[0].l:g} "
         f"gate {outputs[0].gate} devices {{",
         *(f"    {{{device.name} {device.drain} {device.source}}}" for device in outputs),
-        "}}",
+        f"}} reference {{{reference.name} {reference.drain} {reference.source}}}}}",
         "",
         "# capacitor fingers, one group for each line",
         "set capacitors {",

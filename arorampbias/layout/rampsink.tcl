@@ -162,17 +162,32 @@ proc rampsink::nets {} {
     set drain_nets [lsort -unique $drain_nets]
 
     # Channel tracks, top to bottom: the source nets of the upper tier of
-    # output cascodes, the gate line, those of the lower tier, and the source
-    # net of the ramp cascode, the sink
+    # output cascodes, the gate line, the source net of the reference
+    # cascode, those of the lower tier, and the source net of the ramp
+    # cascode, the sink
     set sink         [dict get $cascode source]
+    set reference    [dict get $outputs reference]
     set branches     [dict get $outputs devices]
     set count        [llength $branches]
     set upper        [expr {($count + 1) / 2}]
     set lower        [expr {$count - $upper}]
     set branch_nets  [lmap branch $branches { lindex $branch 2 }]
-    set nets [list {*}[lrange $branch_nets 0 $upper-1] $line {*}[lrange $branch_nets $upper end] $sink]
-    if {[lsort $nets] ne $drain_nets || [llength $nets] != [llength $drain_nets]} {
-        error "the array drains [join $drain_nets {, }] must be the gate line and the cascode sources"
+    lassign $reference - reference_drain reference_source
+    set sources [list {*}[lrange $branch_nets 0 $upper-1] $reference_source \
+                     {*}[lrange $branch_nets $upper end] $sink]
+    if {[lsort $sources] ne $drain_nets || [llength $sources] != [llength $drain_nets]} {
+        error "the array drains [join $drain_nets {, }] must be the cascode sources"
+    }
+    if {$reference_drain ne $line} {
+        error "the reference cascode must drive the gate line $line, not $reference_drain"
+    }
+    set nets [linsert $sources $upper $line]
+
+    # Each row's gate strap reaches the line through its reference units
+    foreach row $cell(rows) {
+        if {![llength [lsearch -all -index 2 $row $reference_source]]} {
+            error "an array row holds no reference unit to join its gate strap to the line"
+        }
     }
 
     # capacitor groups by the line that each holds
@@ -192,7 +207,8 @@ proc rampsink::nets {} {
         error "each of the three lines needs its capacitor"
     }
     array set cell [list line $line sink $sink branches $branches count $count upper $upper lower $lower \
-                        branch_nets $branch_nets nets $nets groups $groups]
+                        branch_nets $branch_nets reference $reference reference_source $reference_source \
+                        nets $nets groups $groups]
 }
 
 # ---------------------------------------------------------------------------
@@ -316,9 +332,10 @@ proc rampsink::cell_height {} {
 }
 
 # Output cascodes in two tiers about the channel, gates toward it on the
-# output line, drains against the ring and out through it. The line must
-# run a via's width clear of the tracks; the fingers take the room left.
-# An even finger count puts sources on both ends, so that the drains of
+# output line, drains against the ring and out through it. The reference
+# cascode, of their size, ends the lower tier. The line must run a via's
+# width clear of the tracks; the fingers take the room left. An even
+# finger count puts sources on both ends, so that the drains of
 # neighbours face source metal rather than each other.
 proc rampsink::output_cascodes {} {
     variable cell
@@ -338,15 +355,12 @@ proc rampsink::output_cascodes {} {
     # room for the fingers
     set out_w     [expr {double([dict get $outputs w])}]
     set out_l     [expr {double([dict get $outputs l])}]
-    set up_line   [expr {[dict get $track_y [lindex $cell(branch_nets) 0]] + 2.0 * $pad + $metal_space}]
-    set down_line [expr {[dict get $track_y [lindex $cell(branch_nets) end]] - 2.0 * $pad - $metal_space}]
+    set up_line   [expr {[dict get $track_y [lindex $cell(nets) 0]] + 2.0 * $pad + $metal_space}]
+    set down_line [expr {[dict get $track_y [lindex $cell(nets) end-1]] - 2.0 * $pad - $metal_space}]
     set margin    [expr {[dict get $cap_shape top] - $cap_w / 2.0}]
     set lip       [expr {[dict get $cap_shape top] - [dict get $cap_shape gate_metal_bottom]}]
     set beyond    [expr {($bar_reach - $lip) / 2.0 + 2.0 * $margin}]
-    set out_room  [expr {$roof - $clear - $up_line - $beyond}]
-    if {$cell(lower)} {
-        set out_room [expr {min($out_room, $down_line - $floor - $clear - $beyond)}]
-    }
+    set out_room  [expr {min($roof - $clear - $up_line, $down_line - $floor - $clear) - $beyond}]
     set strip     [expr {[dict get $cap_shape strip_top] - [dict get $cap_shape strip_bottom]}]
     set out_least [expr {$track_pitch + 2.0 * $pad + $cap_w - $strip}]
     if {$out_room < $out_least || $out_w < $out_least} {
@@ -373,10 +387,11 @@ proc rampsink::output_cascodes {} {
     set up       [expr {$roof - $clear - $out_top}]
     set down     [expr {$floor + $clear + $out_top}]
     set tiers    [list [list [expr {$up - $offset}] $up v] [list [expr {$down + $offset}] $down 0]]
-    if {$up - $offset < $up_line - 0.001 || ($cell(lower) && $down + $offset > $down_line + 0.001)} {
+    if {$up - $offset < $up_line - 0.001 || $down + $offset > $down_line + 0.001} {
         error "the output lines come too close to the channel tracks"
     }
     puts "PLAN output cascodes $cell(count) x $out_nf fingers of w $out_fw l $out_l"
+    puts "PLAN reference cascode $out_nf fingers of w $out_fw l $out_l"
     array set cell [list out_cell $out_cell out $out out_top $out_top tiers $tiers]
 }
 
@@ -478,11 +493,15 @@ proc rampsink::widths {} {
     dict set compartments output [dict create left $x right $right spine $spine]
     set divider2 [expr {$spine + $half_spine + $clear + $half_ring}]
 
-    # output cascodes, each with its source lane on its right
+    # Output cascodes, each with its source lane on its right. The
+    # reference cascode after the lower tier has its drain lane on its left.
     set out_span  [draw::span $out]
     set out_pitch [expr {$out_span + 2.0 * $clear + 2.0 * $pad}]
     set out_left  [expr {$divider2 + $half_ring + $clear}]
-    set divider3  [expr {$out_left + $cell(upper) * $out_pitch + $half_ring}]
+    set ref_lane  [expr {$out_left + $cell(lower) * $out_pitch + $pad}]
+    set ref_left  [expr {$ref_lane + $pad + $clear}]
+    set out_right [expr {max($out_left + $cell(upper) * $out_pitch, $ref_left + $out_pitch)}]
+    set divider3  [expr {$out_right + $half_ring}]
 
     # array
     set array_left  [expr {$divider3 + $half_ring + $clear}]
@@ -508,8 +527,8 @@ proc rampsink::widths {} {
     set width [expr {$right + $clear + $ring}]
 
     array set cell [list compartments $compartments out_span $out_span out_pitch $out_pitch \
-                        out_left $out_left array_left $array_left pitch $pitch iramp_x $iramp_x \
-                        casc_x $casc_x width $width \
+                        out_left $out_left ref_lane $ref_lane ref_left $ref_left array_left $array_left \
+                        pitch $pitch iramp_x $iramp_x casc_x $casc_x width $width \
                         dividers [list $divider1 $divider2 $divider3 $divider4 $divider5]]
 }
 
@@ -590,16 +609,20 @@ proc rampsink::place_array {} {
                 error "unit $name has only some terminals on $ground"
             }
 
-            # diode: drain to the right gate strip
-            if {$drain eq $gate} {
-                draw::rect metal1 $cx [expr {$drain_y + $side * $pad_metal}] \
-                    [expr {$cx + $gate_strip + $pad_metal}] [expr {$cy + $side * $jog_end}]
-            }
-
             # Drain stub into the channel, left of centre in the upper row and
-            # right of it in the lower row, so that the two never meet
+            # right of it in the lower row, so that the two never meet. The
+            # gate strip of a reference unit on that side runs on to the line's
+            # track, so its stub keeps to the middle, clear of the strip.
             set y [dict get $cell(track_y) $drain]
             set stub_x [expr {$cx + $side * max(($unit_w - $stub_width) / 2.0, $stub_apart / 2.0)}]
+            if {$drain eq $cell(reference_source)} {
+                set strip_x [expr {$cx + $side * $gate_strip}]
+                draw::vwire metal1 $strip_x [expr {$cy + $side * $jog_end}] [expr {$cell(line_y) + $side * $pad}] \
+                    [expr {2.0 * $pad_metal}]
+                draw::via1 $strip_x $cell(line_y)
+                dict lappend track_vias $cell(line) $strip_x
+                set stub_x [expr {$cx + $side * $stub_apart / 2.0}]
+            }
             draw::vwire metal1 $stub_x $drain_y [expr {$y + $side * $pad}] $stub_width
             draw::via1 $stub_x $y
             dict lappend track_vias $drain $stub_x
@@ -673,7 +696,7 @@ proc rampsink::place_capacitors {} {
 # Routing
 # ---------------------------------------------------------------------------
 
-# Row gate straps, which the reference diodes join to the line's track, and
+# Row gate straps, which the reference units join to the line's track, and
 # that track out to its spine, over the output line's capacitor
 proc rampsink::route_gates {} {
     variable cell
@@ -735,7 +758,8 @@ proc rampsink::route_cascode {} {
     dict lappend cell(spine_ends) ramp $vcasc_y
 }
 
-# Output cascodes and the output line of each tier out to its spine
+# Output cascodes, the reference cascode and the output line of each tier
+# out to its spine
 proc rampsink::route_outputs {} {
     variable cell
     variable pad
@@ -746,37 +770,71 @@ proc rampsink::route_outputs {} {
         set tier [expr {$k < $cell(upper) ? 0 : 1}]
         lset reach $tier [route_output $k $tier]
     }
+    lset reach 1 [route_reference]
 
     set out_spine [dict get [dict get $cell(compartments) output] spine]
     foreach tier {0 1} {
-        if {[lindex $reach $tier] > 0} {
-            set y [lindex $cell(tiers) $tier 0]
-            draw::hwire metal2 [expr {$out_spine - $pad}] [lindex $reach $tier] $y $track_width
-            draw::via1 $out_spine $y
-            dict lappend cell(spine_ends) output $y
-        }
+        set y [lindex $cell(tiers) $tier 0]
+        draw::hwire metal2 [expr {$out_spine - $pad}] [lindex $reach $tier] $y $track_width
+        draw::via1 $out_spine $y
+        dict lappend cell(spine_ends) output $y
     }
 }
 
-# Output cascode k in its tier: gates to the output line, sources to the
-# source lane, drains out through the ring to a pin on the edge. Returns
-# the right end of its gate vias.
+# Output cascode k in its tier, its drains out through the ring to a pin
+# on the edge. Returns the right end of its gate vias.
 proc rampsink::route_output {k tier} {
+    variable cell
+    variable pad
+    variable pin_length
+    variable half_track
+    variable track_width
+    lassign [lindex $cell(branches) $k] name drain source
+    set index [expr {$tier ? $k - $cell(upper) : $k}]
+    set left  [expr {$cell(out_left) + $index * $cell(out_pitch)}]
+    lassign [tier_device $name $source $tier $left] reach drain_y drain_columns
+    draw::hwire metal2 [expr {[lindex $drain_columns 0] - $pad}] [expr {[lindex $drain_columns end] + $pad}] \
+        $drain_y $track_width
+
+    # drain riser from the middle drain column to the edge
+    set riser [lindex $drain_columns [expr {[llength $drain_columns] / 2}]]
+    set edge  [expr {$tier ? 0.0 : $cell(height)}]
+    set inner [expr {$tier ? $pin_length : $cell(height) - $pin_length}]
+    draw::vwire metal2 $riser $drain_y $edge $track_width
+    dict set cell(pins) $drain [list metal2 [expr {$riser - $half_track}] $inner [expr {$riser + $half_track}] $edge]
+    return $reach
+}
+
+# Reference cascode at the end of the lower tier, its drains up a lane on
+# its left to the line's track. Returns the right end of its gate vias.
+proc rampsink::route_reference {} {
+    variable cell
+    variable pad
+    variable track_width
+    lassign $cell(reference) name - source
+    set lane $cell(ref_lane)
+    lassign [tier_device $name $source 1 $cell(ref_left)] reach drain_y drain_columns
+    draw::hwire metal2 [expr {$lane - $pad}] [expr {[lindex $drain_columns end] + $pad}] $drain_y $track_width
+    draw::via1 $lane $drain_y
+    draw::vwire metal1 $lane $drain_y $cell(line_y) $track_width
+    draw::via1 $lane $cell(line_y)
+    return $reach
+}
+
+# One cascode of the output size in a tier, its outline's left edge at
+# left: gates to the tier's output line, sources to the source lane on its
+# right and up or down that to the source net's track. Returns the right
+# end of its gate vias, the y of its drain vias and its drain columns.
+proc rampsink::tier_device {name source tier left} {
     variable cell
     variable clear
     variable pad
     variable bar_reach
-    variable pin_length
-    variable half_track
     variable track_width
     set out     $cell(out)
-    set height  $cell(height)
     set columns [dict get $out columns]
     set fingers [dict get $out fingers]
-    lassign [lindex $cell(branches) $k] name drain source
-    set index [expr {$tier ? $k - $cell(upper) : $k}]
     lassign [lindex $cell(tiers) $tier] gate_y origin flip
-    set left [expr {$cell(out_left) + $index * $cell(out_pitch)}]
     set x    [expr {$left - [lindex [dict get $out outline] 0]}]
     set lane [expr {$left + $cell(out_span) + $clear + $pad}]
     draw::place $cell(out_cell) $name $x $origin $flip
@@ -791,7 +849,7 @@ proc rampsink::route_output {k tier} {
         draw::via1 [expr {$x + $finger}] $gate_y
     }
 
-    # Source bar near the gates, drain bar near the ring; sources from the
+    # Source bar near the gates, drain vias near the ring; sources from the
     # left end
     set source_y [draw::row_y $origin $flip [expr {[dict get $out strip_top] - $pad}]]
     set drain_y  [draw::row_y $origin $flip [expr {[dict get $out strip_bottom] + $pad}]]
@@ -808,15 +866,6 @@ proc rampsink::route_output {k tier} {
         }
     }
     draw::hwire metal2 [expr {[lindex $source_columns 0] - $pad}] [expr {$lane + $pad}] $source_y $track_width
-    draw::hwire metal2 [expr {[lindex $drain_columns 0] - $pad}] [expr {[lindex $drain_columns end] + $pad}] \
-        $drain_y $track_width
-
-    # drain riser from the middle drain column to the edge
-    set riser [lindex $drain_columns [expr {[llength $drain_columns] / 2}]]
-    set edge  [expr {$tier ? 0.0 : $height}]
-    set inner [expr {$tier ? $pin_length : $height - $pin_length}]
-    draw::vwire metal2 $riser $drain_y $edge $track_width
-    dict set cell(pins) $drain [list metal2 [expr {$riser - $half_track}] $inner [expr {$riser + $half_track}] $edge]
 
     # source lane from the channel track to the source bar
     set y [dict get $cell(track_y) $source]
@@ -825,7 +874,7 @@ proc rampsink::route_output {k tier} {
     draw::via1 $lane $y
     draw::via1 $lane $source_y
     draw::hwire metal2 [expr {$lane - $pad}] [expr {$last + $pad}] $y $track_width
-    return [expr {$x + [lindex $fingers end] + $pad}]
+    return [list [expr {$x + [lindex $fingers end] + $pad}] $drain_y $drain_columns]
 }
 
 # Spines, each with a riser to a pin on the top edge

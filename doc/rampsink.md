@@ -4,6 +4,8 @@
 
 `rampsink` copies the reference current of `rampbias` into four 1 µA outputs and one 2 µA ramp sink. Every branch is built from 0.5 µA unit `nfet_01v8_lvt` devices. Two units form the reference diode, two units form each output and four form the ramp sink. The units stand in two rows in common-centroid order, with a dummy at each end of every row, inside a p-tap guard ring.
 
+The reference diode is cascoded as in a wide-swing mirror. Its units drain into `reference_drain` through the cascode `XRCASC`, and their gates are taken from `iref` at the top of that cascode. `XRCASC` has the size of an output cascode and its gate on `vcasco`, and it carries an output's current, so the reference units sit at the drain voltage of the output units. A plain diode would sit at V_DS = V_GS, about 0.6 V, against about 0.2 V for its copies, and every branch would copy 3 % to 6 % low.
+
 The ramp sink and each output have their own `nfet_01v8_lvt` cascode. The ramp cascode is biased from `vcasc`, and the four output cascodes from `vcasco`, so an output that moves cannot reach the ramp through a shared cascode line. Each of the three bias lines carries a MOS capacitor of `nfet_01v8_lvt` fingers. The capacitor on the gate line sets the line's kT/C noise, which lies below 1/T and reaches the ramp whatever the filter. The capacitors on the cascode lines hold the lines against the drain swings that couple through each cascode's gate-drain capacitance.
 
 The sizes come from the spec point `designs/rampbias.toml`. The unit, the cascode shift and the gate-line capacitor were chosen for noise and flatness by `studies/sink_noise`, and the cascodes and the cascode-line capacitors by `studies/sink_first_point`. They stay provisional until the sizer exists. The table below gives the present sizes.
@@ -13,6 +15,7 @@ The sizes come from the spec point `designs/rampbias.toml`. The unit, the cascod
 | Unit | `nfet_01v8_lvt` | 1.49 | 13.5 | 2 reference, 2 per output, 4 ramp, 4 dummies |
 | Ramp cascode | `nfet_01v8_lvt` | 12 | 0.5 | 1 |
 | Output cascode | `nfet_01v8_lvt` | 6 | 0.5 | 1 per output |
+| Reference cascode | `nfet_01v8_lvt` | 6 | 0.5 | 1 |
 | Gate-line capacitor | `nfet_01v8_lvt` | 5 | 5 | 140 fingers |
 | `vcasc` capacitor | `nfet_01v8_lvt` | 5 | 5 | 20 fingers |
 | `vcasco` capacitor | `nfet_01v8_lvt` | 5 | 5 | 40 fingers |
@@ -32,7 +35,7 @@ The cell has the ports below. The outputs and the ramp sink sink current from th
 
 `iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 6.9 mV to 7.4 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
 
-In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at the top edge on met2, `iout3` and `iout4` at the bottom edge, and `vss` on the guard ring.
+In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at the top edge on met2, `iout3` and `iout4` at the bottom edge, and `vss` on the guard ring. `XRCASC` is placed at the end of the lower tier of output cascodes.
 
 ## 3. Results
 
@@ -57,7 +60,7 @@ The figures below were printed by `signoff run signoff/rampbias.toml`, in the ru
 | Largest mismatch figure of any sample (own) | ≤ 4.5 % | 3.08 % | tt_m40 | met |
 | Total supply current | ≤ 20 µA | not measured | | pending, no reference yet |
 
-The cell measures 8,621 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.77 %), which no row judges yet. With 1 µA into `iref` the ramp sink carries 1.891 µA (fs_m40) to 1.937 µA (sf_125) at 0.65 V (`flatness.iramp_ua`), because the plain reference diode sits at a higher drain voltage than its copies.
+The cell measures 8,621 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.77 %), which no row judges yet. With 1 µA into `iref` the ramp sink carries 1.891 µA (fs_m40) to 1.937 µA (sf_125) at 0.65 V (`flatness.iramp_ua`), because the plain reference diode of that commit sat at a higher drain voltage than its copies.
 
 The noise figure is the weighted integral of the bench `noise` from 1 Hz to 10 GHz, from its post-script. It runs from 0.985 mV (ss_m40) to 1.157 mV (ff_125), against 0.980 mV to 1.154 mV when the band started at 1 kHz (the same run at commit 451d44f). The white-only figure, from the density at 10 MHz alone, is 1.126 mV at ff_125. The difference, 0.27 mV in quadrature, comes from the part of the spectrum that lies above its 10 MHz level, which rises towards low frequencies. Without the gate-line capacitor the weighted figure rises by about 0.1 mV while the white-only figure barely moves (`studies/sink_noise`, schematic). The post-script adds the thermal noise of every kit resistor body that ngspice leaves noiseless, and prints that part as `resistor_body_mv`. The cell holds no kit resistor, so the part is 0 at every corner. The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
 
