@@ -10,8 +10,11 @@ CONFIG := signoff/rampbias.toml
 # POINT=FILE takes another spec point; the package knows the default
 POINT        ?=
 POINT_OPTION := $(if $(POINT),--point $(POINT))
+POINT_FILE   := $(or $(POINT),$(shell $(PYTHON) -c 'from arorampbias import kit; print(kit.DEFAULT_POINT)'))
+SIZES        := build/sizes/$(basename $(notdir $(POINT_FILE))).json
 
-.PHONY: all venv netlist layout check-layout lut signoff mc test study study-noise study-reference-noise clean
+.PHONY: all venv size netlist layout check-layout lut signoff record mc test study study-noise \
+        study-reference-noise clean
 
 all: signoff
 
@@ -30,8 +33,16 @@ $(VENV)/.installed: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
+# Sizes and the sizing report, from the spec point, the device tables and
+# the reference noise study
+size: $(SIZES)
+
+$(SIZES): $(VENV)/.installed $(POINT_FILE) $(wildcard arorampbias/*.py arorampbias/cells/*.py) \
+          $(wildcard lut/*.npz) studies/reference_noise/density.json $(wildcard doc/signoff_run.json)
+	$(PY) -m arorampbias size $(POINT_OPTION)
+
 # Every cell of the list in arorampbias/cells, in build order
-netlist: venv
+netlist: $(SIZES)
 	$(PY) -m arorampbias netlist $(POINT_OPTION)
 
 layout: netlist
@@ -46,7 +57,7 @@ check-layout:
 	status=0; \
 	set -- $$checks; \
 	while [ $$# -ge 2 ]; do \
-	    $(PYTHON_EXE) -m arorampbias.layout.$$2 --cell $$1 $(POINT_OPTION) build/layout/$$1.gds || status=1; \
+	    $(PYTHON_EXE) -m arorampbias.layout.$$2 --cell $$1 $(POINT_OPTION) --sizes $(SIZES) build/layout/$$1.gds || status=1; \
 	    shift 2; \
 	done; \
 	exit $$status
@@ -67,6 +78,11 @@ lut: venv
 
 signoff: netlist layout
 	signoff run $(CONFIG)
+
+# The worst figures of the last sign-off run, which the sizing report sets
+# beside its predictions; commit the record with the commit it names
+record: venv
+	$(PY) -m arorampbias.record
 
 # 300 mismatch samples of the extracted cell at tt, 27 C, outside CI; the
 # sigma of each row is printed and left in build/signoff/rampbias.sim.mismatch/spec/

@@ -247,6 +247,57 @@ class Table:
         raise TableError(f"{self.device}: no swept L gives {name} {bound}; the best is {best:.4g} "
                          f"at L = {self.axes['L'][values.index(best)]:g} um")
 
+    def grid_values(self, name, *, L, VDS, VGS, corner="tt", temp=27):
+        """A base quantity of the DC grid at arrays of V_DS and V_GS, refused anywhere outside the grid."""
+        if name not in BASE:
+            raise TableError(f"{self.device}: {name!r} is not a base quantity of the DC grid "
+                             f"({', '.join(BASE)})")
+        self._slice(corner, temp)
+        length = self._check("L", L, "L", "dc")
+        vds, vgs = np.broadcast_arrays(np.asarray(VDS, dtype=float), np.asarray(VGS, dtype=float))
+        for label, values, axis in (("VDS", vds, "VDS"), ("VGS", vgs, "VGS")):
+            grid = self.axes[axis]
+            if values.size and (np.nanmin(values) < grid[0] - 1e-12 or np.nanmax(values) > grid[-1] + 1e-12
+                                or np.isnan(values).any()):
+                raise TableError(f"{self.device}: {label} from {np.nanmin(values):.4g} to {np.nanmax(values):.4g} V "
+                                 f"leaves the dc grid's {grid[0]:g} to {grid[-1]:g} V")
+        shape = vds.shape
+        values = self._base(name, corner, temp, length, np.clip(vds.ravel(), *self.axes["VDS"][[0, -1]]),
+                            np.clip(vgs.ravel(), *self.axes["VGS"][[0, -1]]))
+        return values.reshape(shape)
+
+    def drain_current(self, *, L, VDS, VGS, corner="tt", temp=27):
+        """I_D at arrays of V_DS and V_GS, cubic in V_DS between grid points from I_D and g_ds there.
+
+        Straight lines in V_DS put the mean g_ds of a grid step at every point
+        of it, which near saturation is twice the model's own.
+        """
+        vds, vgs = np.broadcast_arrays(np.asarray(VDS, dtype=float), np.asarray(VGS, dtype=float))
+        shape = vds.shape
+        self._slice(corner, temp)
+        for label, values, axis in (("VDS", vds, "VDS"), ("VGS", vgs, "VGS")):
+            grid = self.axes[axis]
+            if values.size and not (grid[0] - 1e-12 <= values.min() and values.max() <= grid[-1] + 1e-12):
+                raise TableError(f"{self.device}: {label} from {values.min():.4g} to {values.max():.4g} V "
+                                 f"leaves the dc grid's {grid[0]:g} to {grid[-1]:g} V")
+        grid = self.axes["VDS"]
+        flat_vds, flat_vgs = vds.ravel(), np.clip(vgs.ravel(), *self.axes["VGS"][[0, -1]])
+        k = np.clip(np.searchsorted(grid, flat_vds, side="right") - 1, 0, grid.size - 2)
+        left, right = grid[k], grid[k + 1]
+        step = right - left
+        t = np.clip((flat_vds - left) / step, 0.0, 1.0)
+        length = self._check("L", L, "L", "dc")
+        i0 = self._base("ID", corner, temp, length, left, flat_vgs)
+        i1 = self._base("ID", corner, temp, length, right, flat_vgs)
+        g0 = self._base("GDS", corner, temp, length, left, flat_vgs)
+        g1 = self._base("GDS", corner, temp, length, right, flat_vgs)
+        h00 = 2 * t**3 - 3 * t**2 + 1
+        h10 = t**3 - 2 * t**2 + t
+        h01 = -2 * t**3 + 3 * t**2
+        h11 = t**3 - t**2
+        values = h00 * i0 + h10 * step * g0 + h01 * i1 + h11 * step * g1
+        return values.reshape(shape)
+
     def gate_voltage(self, *, L, VDS, corner="tt", temp=27, GM_ID=None, ID_W=None):
         """V_GS of a query by GM_ID or ID_W on the DC grid."""
         return self._point("dc", corner, temp, L, VDS, None, GM_ID, ID_W)[2]

@@ -20,7 +20,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - The lecture's S_I = (2/3)·4kT·gm underestimates the kit's drain noise 2.4 to 3.1 times. A sink at gm/ID 15 to 18 gives 1.39 mV to 1.54 mV against the specification's 1.2 mV.
      - high
      - The sink is sized from simulated noise densities. The units of ``rampsink`` aim at gm/ID near 8 at 125 °C.
-     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script (figures in ``doc/rampsink.md``, section 3). The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The device tables give the kit's excess noise factor over the corners (``lut/README.md``, section 4). The sizer's noise prediction from those tables is not built yet (``plan:sizer_noise_check``).
+     - The row ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners, with the kit's noise in the bench ``noise`` and its post-script (figures in ``doc/rampsink.md``, section 3). The unit is picked from 144 points at the 125 °C corners in ``studies/sink_noise``. The device tables give the kit's excess noise factor over the corners (``lut/README.md``, section 4). The sizer takes the noise bound from those tables (``arorampbias/sizer.py``), and ``tests/test_sizer.py`` holds its prediction within 10 % of the noise bench at tt, 125 °C on the schematic of the sized cell.
    * - R2
      - The gate line's kT/C noise lies below 1/T and is not removed by a filter. A 2.5 pF array gave 1.455 mV against 1.304 mV white-only.
      - high
@@ -30,7 +30,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - Noise and flatness barely overlap at 125 °C. The headroom rule would pick a native cascode, which gives 1.09 % to 1.11 %.
      - high
      - The cascode is chosen by simulated flatness at the worst corner. A topology study of three candidates records every attempt.
-     - The grid of ``studies/sink_noise``, which gives the margin of both rows at each unit (its report, section 1). The rows ``ramp_flatness`` and ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners (``doc/rampsink.md``, section 3). The topology study is not built yet (``plan:study:sink_topology``).
+     - The grid of ``studies/sink_noise``, which gives the margin of both rows at each unit (its report, section 1). The rows ``ramp_flatness`` and ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners (``doc/rampsink.md``, section 3). The sizer now chooses the unit's W/L, the cascode and its shift together, as the point of its search that leaves the noise and flatness bounds the most even margin, from the tables at every hot corner (``doc/sizing.md``). ``tests/test_sizer.py`` holds its flatness prediction within 0.15 point of the flatness bench at ss, 125 °C. The topology study is not built yet (``plan:study:sink_topology``).
    * - R4
      - The uncascoded core moves 19.3 %/V at tt, 27 °C over 1.1 V to 1.4 V.
      - high
@@ -167,7 +167,7 @@ The runs of sections 2 and 3 and the sizing study found two more faults of the p
 5. Findings on the extracted first cell and on the revised plan
 ===============================================================
 
-Benches written apart from the project's were run on the extracted ``rampsink`` of the first landing, and one reviewer then worked the revised plan with schematic decks. Their five findings changed the plan. The table below gives each with its status in this project. None of the fixes is built yet, and each has a row in ``signoff/pending``.
+Benches written apart from the project's were run on the extracted ``rampsink`` of the first landing, and one reviewer then worked the revised plan with schematic decks. Their five findings changed the plan. The table below gives each with its status in this project. R11 and R12 are fixed in the sized cell, and R13 to R15 wait for parts that are not built, each with a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,17 +182,17 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - The units close the mismatch row with no margin at −40 °C. Forty samples at tt, −40 °C gave σ = 1.51 % for output 3 against output 4, and the Pelgrom estimate for the 21 µm² units is 1.36 %.
      - high
      - Units sized for a Pelgrom σ of at most 1.15 % for an output pair at −40 °C, about 30 µm² each.
-     - The five mismatch rows on the extracted ``rampsink`` at the present 1.49/13.5 µm units (20.1 µm²), whose margin at −40 °C is about the 11 % error of a 40-sample σ (``doc/rampsink.md``, section 3). The 30 µm² units wait for the sizer (``plan:unit_area``).
+     - Fixed. The sizer sizes the units for a Pelgrom σ of at most 1.149 % for an output pair at −40 °C, the 1.5 % limit less 2.7 sampling errors of a 40-sample σ, and takes 1.81/16.5 µm (29.9 µm², 1.119 % by Pelgrom). The five mismatch rows on the extracted cell and ``make mc`` cover it (figures in ``doc/rampsink.md``, section 3), and ``tests/test_sizer.py`` holds the recorded 40-sample σ within 2.7 sampling errors of the prediction.
    * - R12
      - The reference diode sits at V_DS = V_GS (0.57 V to 0.67 V) while its copies sit near 0.2 V, so every branch copies 3 % to 6 % low. The project's own run confirms it: with 1 µA into ``iref`` the ramp sink carries less than its 2 µA on the extracted cell (stretch row ``ramp_current``, ``doc/rampsink.md``, section 3).
      - medium
      - The diode is cascoded as in a wide-swing mirror, with the unit gates taken from the top of its cascode.
-     - Not built yet. Listed as ``plan:wide_swing_diode`` and ``plan:row:branch_copy`` (each branch within 2 % of its nominal multiple of ``iref`` at every corner).
+     - Fixed. The diode's cascode ``XRCASC`` has the output cascode's size and sits on ``vcasco``. The own row ``branch_copy`` holds each branch within 2 % of its nominal multiple of ``iref`` at every corner on the extracted cell, and the fault ``reference_cascode_removed`` draws the plain diode again and must fail it. The review of section 8 found that the shared line defeats the start-up precharge (R21).
    * - R13
      - The reference's own noise reaches the ramp through the gate line at full weight, because the line's pole (about 54 kHz) lies far below 1/T. A simple beta multiplier on the line raised the ramp noise from 1.152 mV to 1.207 mV at 125 °C.
      - high
      - The line's share is budgeted from the reference's simulated noise density, and a series resistor much larger than 1/gm filters it. The start-up precharge bypasses that resistor.
-     - Not built yet (reference, resistor). Listed as ``plan:gate_line_resistor`` and ``plan:cell:startup``. The noise row is met only with the benches' noiseless reference (``doc/rampsink.md``, section 3), and 0.37 mV more in quadrature, as the simple beta multiplier added, would take it over 1.2 mV.
+     - In part. The sizer budgets the reference's share from S_I,ref of a study deck (``studies/reference_noise``, a simple beta multiplier, named in the sizing report as an assumption) and sizes R_s for a share of 0.1 mV: 1.58 MΩ. R_s and its precharge bypass are not drawn (``plan:gate_line_resistor``, ``plan:cell:startup``), so the noise row is met only with the benches' noiseless reference.
    * - R14
      - A short precharge switch leaks into the diode node once off. A 0.42/0.35 µm ``pfet_01v8_lvt`` leaks 320 nA to 408 nA at ff, 125 °C, so every branch is 32 % to 41 % high.
      - high
@@ -275,3 +275,45 @@ The plan's start-up and noise sections were read again before the reference was 
      - medium
      - The supply table lists every branch, the PTAT to CTAT ratio is chosen for the card's spread, and a row that fails under one spread only is a pending row of its own.
      - Not built yet (reference, variants). Listed as ``plan:supply_table``, ``plan:study:card_tc`` and ``plan:variant:fastramp``.
+
+8. Review of the sized cell
+===========================
+
+The sizer changed the cell in two ways that the plan did not fix in detail: the reference diode's cascode takes its gate from ``vcasco``, the output cascodes' line, rather than from a line of its own, and the units grow to about 30 µm². A reviewer who saw only the specification and this change worked it through with schematic decks on the kit's models (1.78/16 µm units, the cascoded diode, the benches' stand-in bias, and current-limited bias branches where start-up was judged). The runs were made on the schematic only, at the corners each finding names. The table below gives the five findings, with the fix and the row or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With ``vcasc`` and ``vcasco`` charged from 0 V through 0.5 µA branches, the reference cascode stays off for about 4 µs while the precharged gate line waits. The 1 µA then pushes the line 114 mV (sf_125) to 133 mV (fs_m40) high, the ramp sink peaks 90 % to 160 % over nominal, and settling to 5 % takes 13.0 µs to 16.4 µs against 2.7 µs to 3.0 µs with the plain diode. With a 1.7 MΩ R_s released at 1 µs it takes 92 µs to 106 µs.
+     - high
+     - The reference cascode's gate on a line of its own without a capacitor, fed from the bias branch of ``vcasc`` and brought up by the start-up leg no later than the gate line. The reviewer's run of that variant settled in 2.7 µs to 3.0 µs.
+     - Not built yet, because the bias branches and the start-up leg do not exist and the benches' ideal stand-in cannot show it. Listed as ``plan:reference_cascode_line``, with the start-up bench of ``plan:bench:startup``.
+   * - R22
+     - The reference follows ``vcasco`` and the ramp sink follows ``vcasc``. The sink leaves the 2 % band of ``branch_copy`` when ``vcasco`` sits 29 mV (fs_m40) to 38 mV (sf_125) below ``vcasc``, and the stand-in drives both lines from one ideal source, so no bench sees it.
+     - medium
+     - The fix of R21, and bias branches that hold the two lines within about ±25 mV.
+     - Not built yet. Listed as ``plan:bench:line_offsets``, a stand-in with an independent offset on each line.
+   * - R23
+     - With the wide-swing diode the sink carries its full 2 µA, and at the old 0.08 V shift DC flatness rose from 0.941 % to 0.987 % at ss_125 (schematic).
+     - medium
+     - The sizer chooses the shift with the unit and the cascode, and takes 0.1 V.
+     - Row ``ramp_flatness`` on the extracted cell, 0.924 % at ss_125 (``doc/rampsink.md``, section 3), and the flatness prediction of ``tests/test_sizer.py``.
+   * - R24
+     - The larger units raise the kick of an output step on the gate line by about 40 % (41 µV against 29 µV at sf_125), through the output units' gate-drain capacitance. With 10 fF of wiring from output 1 to ``vcasco`` the change of output 2 rose from 0.674 % to 0.875 % at fs_m40.
+     - low
+     - None yet. The extracted sized cell reads 0.9995 % at sf_125 against the 1 % of ``output_to_output``, and 0.06 % on the schematic, so the drawn wiring sets the row.
+     - Row ``output_to_output`` on the extracted cell, met without margin. Listed as ``plan:layout:output_coupling``.
+   * - R25
+     - The capacitor current along the ramp changes more with the larger units (5.59 % to 5.98 % at sf_125), and the unjudged error after 10 µs at 0 V grows from −7.2 mV to −9.8 mV.
+     - low
+     - The topology study takes the sized unit as its starting point.
+     - Row ``ramp_slope``, unmet and pending with its best figure, and ``plan:study:sink_topology``.
+
+The reviewer found that the reference cascode keeps 0.247 V to 0.456 V over its V_dsat at all 15 corners, that every branch stays within 0.76 % of its nominal multiple of ``iref`` under the stand-in, that the diode loop shows no peaking from 1 Hz to 1 GHz with or without R_s, and that the noise, compliance and coupling benches move by less than their margins.

@@ -13,6 +13,8 @@ import pytest
 
 from arorampbias import equations, kit, netlist, ngspice, spec
 from arorampbias.post import noise
+
+import design_case
 from test_post_resistors import kit_resistance
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -57,7 +59,7 @@ def _bench(name, stand_in, tmp_path, models=False):
     # $ROOT is the project's root to signoff; here it is a folder with the
     # bias conditions and the bench stand-in
     (tmp_path / "build" / "netlist").mkdir(parents=True)
-    bias = netlist.bench_bias(spec.load(POINT))
+    bias = netlist.bench_bias(design_case.design())
     (tmp_path / "build" / "netlist" / "bench_bias.spice").write_text(bias)
     (tmp_path / "benches").mkdir()
     shutil.copy(STAND_IN_FILE, tmp_path / "benches" / "standin.spice")
@@ -101,7 +103,7 @@ def test_flatness_sense_of_slope(tmp_path, sign):
 
 @pytest.mark.parametrize("name", sorted(FIGURES))
 def test_bench_takes_its_bias_from_the_stand_in(name):
-    point = spec.load(POINT)
+    point = design_case.design()
     bias = netlist.bench_bias(point)
     shift = float(re.search(r"^\.param vcasc_shift\s*=\s*(\S+)", bias, re.M).group(1))
     iref = float(re.search(r"^\.param iref_ua\s*=\s*(\S+)", bias, re.M).group(1))

@@ -13,6 +13,8 @@ from arorampbias import Error, kit, layout, spec
 from arorampbias.__main__ import main
 from arorampbias.cells import rampsink
 
+import design_case
+
 ROOT  = Path(__file__).resolve().parents[1]
 POINT = ROOT / kit.DEFAULT_POINT
 
@@ -44,7 +46,7 @@ quit -noprompt
 
 @pytest.fixture
 def point():
-    return spec.load(POINT)
+    return design_case.design()
 
 
 def port_labels(mag):

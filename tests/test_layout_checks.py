@@ -125,7 +125,7 @@ CENTRED  = ("+0.000", "+0.000", "+0.000", "+0.000")
 PITCHES  = "pitch 2.670 um in a row, 17.480 um between rows; tolerance 0.1 pitch"
 
 # The built cell's rows stand one channel track further apart than the cases'
-BUILT_PITCHES = "pitch 2.670 um in a row, 17.980 um between rows; tolerance 0.1 pitch"
+BUILT_PITCHES = "pitch 2.990 um in a row, 20.980 um between rows; tolerance 0.1 pitch"
 GROUP    = re.compile(r"^  group (\S+): (\d+) units, offset (\S+), (\S+) um \((\S+), (\S+) pitch\)$", re.M)
 
 

@@ -13,6 +13,8 @@ import pytest
 from arorampbias import gmid, kit, netlist, ngspice, spec
 from arorampbias.cells import rampsink
 
+import design_case
+
 ROOT    = Path(__file__).resolve().parents[1]
 POINT   = ROOT / kit.DEFAULT_POINT
 INCLUDE = ".include $ROOT/build/netlist/bench_bias.spice"
@@ -41,7 +43,7 @@ def sample(folder, seed, cell, bias, bench):
 @pytest.fixture(scope="module")
 def draws(tmp_path_factory):
     """The mismatch bench on the schematic cell, tt_mm at 27 C, seeds 1 to 40."""
-    point = spec.load(POINT)
+    point = design_case.design()
     cell, bias = netlist.cell_netlist(rampsink, point), netlist.bench_bias(point)
     bench = (ROOT / "benches" / "rampsink" / "mismatch.sp").read_text()
     assert bench.count(INCLUDE) == 1
@@ -57,7 +59,7 @@ def hand_sigma(units_a, units_b):
     sigma = gm/I_D A_VT sqrt(1/(units_a WL) + 1/(units_b WL)), with the kit's
     per-device constant and gm/I_D of the unit from the device table.
     """
-    point = spec.load(POINT)
+    point = design_case.design()
     sizes = point["rampsink"]
     text = (ngspice.kit_models() / "continuous" / "models_global.spice").read_text()
     avt = float(re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt\s*=\s*([0-9.eE+-]+)", text).group(1))
@@ -70,14 +72,14 @@ def hand_sigma(units_a, units_b):
 
 def test_output_pair_sigma_against_pelgrom(draws):
     # two 0.5 uA units an output; the four output pairs pooled
-    counts = rampsink.unit_counts(spec.load(POINT))
+    counts = rampsink.unit_counts(design_case.design())
     sigma = np.mean([np.std(draws[name], ddof=1) for name in ("out12_pct", "out23_pct", "out34_pct", "out41_pct")])
     assert sigma == pytest.approx(hand_sigma(counts["output"], counts["output"]), rel=TOLERANCE)
 
 
 def test_ramp_sigma_against_pelgrom(draws):
     # four units of the ramp sink against the two of output 1
-    counts = rampsink.unit_counts(spec.load(POINT))
+    counts = rampsink.unit_counts(design_case.design())
     sigma = np.std(draws["ramp1_pct"], ddof=1)
     assert sigma == pytest.approx(hand_sigma(counts["ramp"], counts["output"]), rel=TOLERANCE)
 

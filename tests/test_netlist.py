@@ -11,6 +11,8 @@ from arorampbias import cells, kit, netlist, spec
 from arorampbias.__main__ import main
 from arorampbias.cells import rampsink
 
+import design_case
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 POINT = ROOT / kit.DEFAULT_POINT
@@ -25,7 +27,7 @@ def _instances(text):
 # ---------------------------------------------------------------------------
 
 def test_rampsink_units_and_ports():
-    point = spec.load(POINT)
+    point = design_case.design()
     text = netlist.cell_netlist(rampsink, point)
     assert ".subckt rampsink iref vcasc vcasco iout1 iout2 iout3 iout4 iramp vss" in text
     lines = _instances(text)
@@ -60,12 +62,12 @@ def test_rampsink_units_and_ports():
 
 
 def test_no_multiplier_on_any_instance():
-    text = netlist.cell_netlist(rampsink, spec.load(POINT))
+    text = netlist.cell_netlist(rampsink, design_case.design())
     assert not re.search(r"\bm\s*=", text)
 
 
 def test_branch_count_is_a_parameter():
-    point = spec.load(CASES / "point_six_branches.toml")
+    point = spec.load_design(CASES / "sizes" / "six_branches.toml", CASES / "sizes" / "six_branches.json")
     text = netlist.cell_netlist(rampsink, point)
     assert " iout6 iramp vss" in text
     drains = [fields[1] for fields in _instances(text)]
@@ -73,7 +75,7 @@ def test_branch_count_is_a_parameter():
 
 
 def test_array_is_common_centroid():
-    rows = rampsink.array_rows(spec.load(POINT))
+    rows = rampsink.array_rows(design_case.design())
     assert len(rows) == 2 and rows[1] == rows[0][::-1]
     assert all(row[0] == row[-1] == "dummy" for row in rows)
     centre = (len(rows[0]) - 1) / 2
@@ -87,17 +89,31 @@ def test_array_is_common_centroid():
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, message", [
-    ("point_nokit.toml",          "kit 'nokit' is not on this machine"),
-    ("point_negative_width.toml", "unit_w = -1.5 must be a positive"),
-    ("point_zero_length.toml",    "cascode_l = 0.0 must be a positive"),
-    ("point_missing_key.toml",    "gate_capacitor_fingers is missing"),
-    ("point_old_names.toml",      "[rampsink] casc_device is an old name; the key is now cascode_device"),
-    ("point_garbled.toml",        "not a readable TOML file"),
-    ("point_absent.toml",         "spec point not found"),
+    ("point_nokit.toml",       "kit 'nokit' is not on this machine"),
+    ("point_garbled.toml",     "not a readable TOML file"),
+    ("point_absent.toml",      "spec point not found"),
+    ("sizes/with_sizes.toml",  "[rampsink] holds sizes, which come from the sizer now"),
 ])
 def test_bad_point_stops_and_writes_nothing(case, message, tmp_path, capsys):
     out = tmp_path / "netlist"
-    assert main(["netlist", "--point", str(CASES / case), "--out", str(out)]) == 2
+    sizes = CASES / "sizes" / "default.json"
+    assert main(["netlist", "--point", str(CASES / case), "--sizes", str(sizes), "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("negative_width.json", "unit_w = -1.5 must be a positive"),
+    ("zero_length.json",    "cascode_l = 0.0 must be a positive"),
+    ("missing_key.json",    "gate_capacitor_fingers is missing"),
+    ("old_names.json",      "[rampsink] casc_device is an old name; the key is now cascode_device"),
+    ("other_point.json",    "written for other requirements"),
+    ("absent.json",         "sizes not found; run python -m arorampbias size"),
+    ("../point_garbled.toml", "not a readable sizes file"),
+])
+def test_bad_sizes_stop_and_write_nothing(case, message, tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert main(["netlist", "--point", str(POINT), "--sizes", str(CASES / "sizes" / case), "--out", str(out)]) == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
 
@@ -111,28 +127,28 @@ def test_bad_point_stops_and_writes_nothing(case, message, tmp_path, capsys):
     ("cascode_l", "nfet_03v3_nvt", 0.908, False),
 ])
 def test_length_stops_inside_the_last_model_bin(key, device, length, fits):
-    point = spec.load(POINT)
+    point = design_case.design()
     point["rampsink"][key.replace("_l", "_device")] = device
     point["rampsink"][key] = length
     if fits:
-        spec.check(point)
+        spec.check_design(point)
     else:
         with pytest.raises(spec.SpecError, match=rf"{key} = {length:g} um is outside the model's"):
-            spec.check(point)
+            spec.check_design(point)
 
 
 def test_good_point_writes_the_netlist(tmp_path):
     out = tmp_path / "netlist"
-    assert main(["netlist", "--point", str(POINT), "--out", str(out)]) == 0
+    assert main(["netlist", "--point", str(POINT), "--sizes", str(design_case.SIZES), "--out", str(out)]) == 0
     assert (out / "rampsink.spice").read_text().startswith("* rampsink.spice")
 
 
 @pytest.mark.parametrize("old, new", sorted(rampsink.RENAMED.items()))
 def test_every_old_key_is_refused_with_its_new_name(old, new):
-    point = spec.load(POINT)
+    point = design_case.design()
     point["rampsink"][old] = point["rampsink"].pop(new)
     with pytest.raises(spec.SpecError, match=rf"\[rampsink\] {old} is an old name; the key is now {new}$"):
-        spec.check(point)
+        spec.check_design(point)
 
 
 # ---------------------------------------------------------------------------
@@ -170,7 +186,7 @@ def test_make_netlist_stops_on_a_bad_cell_list(tmp_path, monkeypatch, capsys, or
 
 
 def test_bench_bias_holds_the_stand_in_conditions():
-    point = spec.load(POINT)
+    point = design_case.design()
     text = netlist.bench_bias(point)
     values = dict(re.findall(r"^\.param (\S+)\s+= (\S+)$", text, re.M))
-    assert values == {"iref_ua": "1", "vcasc_shift": "0.08", "r_bias": "100k", "ramp_ratio": "2"}
+    assert values == {"iref_ua": "1", "vcasc_shift": "0.1", "r_bias": "100k", "ramp_ratio": "2"}

@@ -2,7 +2,6 @@
 # test_reference_noise.py : the reference's noise density and its loader
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import json
 import math
 from pathlib import Path
@@ -13,14 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def _load(name, path):
-    found  = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-density = _load("reference_noise_density", ROOT / "studies" / "reference_noise" / "density.py")
+from arorampbias import reference_density as density
 
 
 def _write(tmp_path, change):

@@ -209,7 +209,7 @@ FINGER_W_MAX = 26.0
 
 def layout_plan(point):
     """The devices grouped as the Tcl draws them, after every check."""
-    spec.check(point)
+    spec.check_design(point)
     plan = devices(point)
     rows = array_rows(point)
     names = ports(point)

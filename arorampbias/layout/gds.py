@@ -134,9 +134,10 @@ def run_check(module, title, description, measure, report, argv=None):
     parser.add_argument("gds", help="GDS of the cell")
     parser.add_argument("--cell", required=True, help="the cell that the GDS holds")
     parser.add_argument("--point", default=kit.DEFAULT_POINT, help="spec point (TOML)")
+    parser.add_argument("--sizes", help="sizes file (default: build/sizes/NAME.json)")
     args = parser.parse_args(argv)
     try:
-        lines = report(args.gds, measure(args.gds, cells.cell(args.cell), spec.load(args.point)))
+        lines = report(args.gds, measure(args.gds, cells.cell(args.cell), spec.load_design(args.point, args.sizes)))
     except Error as error:
         lines = [f"{title}: {args.gds}", f"FAIL {title}: {error}"]
     print("\n".join(lines))

@@ -20,10 +20,9 @@ from spicelib import RawRead
 ROOT  = Path(__file__).resolve().parents[2]
 STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(STUDY))
 
-import density                                        # noqa: E402
 from arorampbias import gmid, kit, markdown, ngspice  # noqa: E402
+from arorampbias import reference_density as density  # noqa: E402
 from arorampbias import tables as device_tables       # noqa: E402
 from arorampbias.post import resistors                # noqa: E402
 

@@ -193,7 +193,7 @@ def design_point(base, candidate, gate_fingers=None):
     if gate_fingers is not None:
         point["rampsink"]["gate_capacitor_fingers"] = gate_fingers
     if point["rampsink"]["gate_capacitor_fingers"] > 0:
-        spec.check(point, f"point {candidate.tag}")
+        spec.check_design(point, f"point {candidate.tag}")
     return point
 
 
@@ -518,7 +518,7 @@ def main(argv=None):
     BUILD.mkdir(parents=True, exist_ok=True)
 
     rows  = load_rows()
-    base  = spec.load(POINT)
+    base  = spec.load_design(POINT)
     texts = {bench: with_local_includes((BENCHES / f"{bench}.sp").read_text(), f"{bench}.sp")
              for bench in BENCH_FIGURES} | {"standin": STANDIN.read_text()}
     templates = jinja2.Environment(loader=jinja2.FileSystemLoader(STUDY / "decks"),

@@ -109,7 +109,7 @@ def design_point(base, point):
                               cascode_shift_v=point.shift, gate_capacitor_fingers=point.fingers)
     design["rampsink"]["source"] = "studies/sink_noise"
     if point.fingers > 0:
-        spec.check(design, f"point {point.tag}")
+        spec.check_design(design, f"point {point.tag}")
     return design
 
 
@@ -268,7 +268,7 @@ def main(argv=None):
     if BUILD.exists():
         shutil.rmtree(BUILD)
     BUILD.mkdir(parents=True)
-    base    = spec.load(POINT)
+    base    = spec.load_design(POINT)
     texts   = {bench: bench_text(bench) for bench in BENCH_FIGURES} | {"standin": STANDIN.read_text()}
     results = {}
     start   = Point(1.56, 13.5, 0.08, GRID_FINGERS)

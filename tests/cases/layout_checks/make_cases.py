@@ -18,6 +18,7 @@ from arorampbias.cells import rampsink
 from arorampbias.layout import gds
 
 POINT = ROOT / kit.DEFAULT_POINT
+SIZES = ROOT / "tests" / "cases" / "sizes" / "default.json"
 
 # GDS library name of every case, the mark that this script wrote it
 LIBRARY = "make_cases.py"
@@ -167,7 +168,7 @@ def write(path, points, ring="closed", gap=0, wide=(), rings=None, names=None, a
 
 def cases():
     """File name and drawing of every case."""
-    rows = rampsink.layout_plan(spec.load(POINT))["rows"]
+    rows = rampsink.layout_plan(spec.load_design(POINT, SIZES))["rows"]
     units = placement(rows)
     output = group(rows, "output_drain1")
     moved = lambda dx, dy: centres(units, {name: (dx, dy) for name in output})

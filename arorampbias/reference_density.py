@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-PATH   = Path(__file__).resolve().parent / "density.json"
+from . import Error
+
+PATH   = Path(__file__).resolve().parents[1] / "studies" / "reference_noise" / "density.json"
 FORMAT = 1
 
 # Corners of the study: tt at 27 C, and every process at 125 C
@@ -19,7 +21,7 @@ BAND_HZ    = (1.0, 100e6)
 BAND_SLACK = 1e-6
 
 
-class DensityError(ValueError):
+class DensityError(Error, ValueError):
     """A density file that the sizer cannot take S_I,ref from."""
 
 

@@ -1,6 +1,6 @@
 # arorampbias
 
-arorampbias is a Python sizing tool and the analog block that it sizes. The block, `rampbias`, is the bias generator that feeds the ramp of a time-based ADC on SKY130 at a 1.2 V supply: a beta-multiplier reference on `res_xhigh_po` with a start-up leg, four mirrored 1 µA outputs and a cascoded 2 µA ramp sink. The tool writes the netlists from Jinja2 templates and the layout as Magic Tcl, and the machine's sign-off command judges the result on the extracted netlist at every corner.
+arorampbias is a Python sizing tool and the analog block that it sizes. The block, `rampbias`, is the bias generator that feeds the ramp of a time-based ADC on SKY130 at a 1.2 V supply: a beta-multiplier reference on `res_xhigh_po` with a start-up leg, four mirrored 1 µA outputs and a cascoded 2 µA ramp sink. The tool sizes the cells from the spec point and the device tables, writes the netlists from Jinja2 templates and the layout as Magic Tcl, and the machine's sign-off command judges the result on the extracted netlist at every corner.
 
 The first cell built is `rampsink`, the distribution array with the cascoded ramp sink, the output cascodes and the capacitors of its bias lines (`doc/rampsink.md`). The reference, the start-up leg and the top cell `rampbias` are not built yet, so the benches feed `rampsink` from one subcircuit of ideal sources, `benches/standin.spice`. `signoff/pending` lists every row, cell, view and fault that is still open.
 
@@ -18,7 +18,7 @@ The project needs the tools below on PATH. They are not installed by the project
 
 Two commands set up and check the project:
 
-    make         # creates .venv, installs the Python packages, writes the netlists and the layout, runs signoff
+    make         # creates .venv, installs the Python packages, sizes, writes the netlists and the layout, runs signoff
     make test    # runs the tests
 
 The Python packages are pinned in `requirements.txt` (numpy 2.4.6, scipy 1.17.1, jinja2 3.1.6, spicelib 1.6.4, pytest 9.2.0). Every pinned version is served by PyPI.
@@ -29,24 +29,26 @@ The table below lists the make targets.
 
 | Target | Result |
 |---|---|
-| `make netlist` | `build/netlist/CELL.spice` of every cell and the bench conditions `build/netlist/bench_bias.spice`, from `designs/rampbias.toml` |
+| `make size` | `build/sizes/rampbias.json`, the sizes of every cell, and the sizing report `build/sizes/rampbias.md`, from the requirements in `designs/rampbias.toml`, the device tables and the reference noise study; it takes about two minutes |
+| `make netlist` | `build/netlist/CELL.spice` of every cell and the bench conditions `build/netlist/bench_bias.spice`, from the spec point and its sizes |
 | `make layout` | `build/layout/CELL.tcl`, `.mag` and `.gds` of every cell |
 | `make lut` | the device tables `lut/*.npz` and their datasheet `lut/README.md`, from the sweeps of the three devices at every corner and temperature and the Pelgrom pairs; its run time is in `lut/README.md` |
 | `make check-layout` | the project's layout checks of every cell on `build/layout/CELL.gds` (guard ring and common centroid for `rampsink`), with KLayout's module in `$PYTHON_EXE` |
 | `make mc` | 300 mismatch samples of the extracted cell at tt, 27 °C through `signoff sim`, outside CI |
 | `make signoff` | `signoff run signoff/rampbias.toml`, report in `build/signoff/rampbias/` |
+| `make record` | `doc/signoff_run.json`, the worst figure of each row of the last sign-off run with its commit, which the sizing report sets beside its predictions; `doc/sizing.md` is the sizing report of the default point beside that record, and a test holds it to the sizer's |
 | `make study` | reruns `studies/sink_first_point/` |
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
 | `make study-reference-noise` | reruns `studies/reference_noise/`, the output current noise of a simple beta multiplier, which the sizer takes as S_I,ref until the reference is built |
 | `make test` | pytest |
 
-The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. `python -m arorampbias netlist --point FILE` and `python -m arorampbias layout --point FILE` take another spec point, and `layout --cell NAME` draws one cell. A missing or garbled spec point, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written.
+The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. The spec point holds requirements only. `python -m arorampbias size --point FILE` sizes another spec point, and `netlist` and `layout` take `--point FILE` and read the sizes of that point from `build/sizes/NAME.json`, or from `--sizes FILE`. `layout --cell NAME` draws one cell. A missing or garbled spec point, a spec point that holds sizes, a sizes file written for other requirements, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written. A spec point that no size meets stops the sizer with both bounds and the corner that sets each, and nothing is written.
 
 ## 3. Layout of the repository
 
 | Path | Content |
 |---|---|
-| `arorampbias/` | the shared modules: spec point, kit facts (`kit.py`), equations, ngspice runner, netlist writer |
+| `arorampbias/` | the shared modules: spec point, kit facts (`kit.py`), equations, device tables, the sizer (`sizer.py`) and its report, ngspice runner, netlist writer, the reader of the reference noise study (`reference_density.py`) and the record of a sign-off run (`record.py`) |
 | `arorampbias/cells/` | the cell list and one module per cell (`rampsink.py`): its spec keys and checks, ports, device plan, array order, layout plan and Magic values |
 | `arorampbias/tables.py`, `arorampbias/gmid.py` | the device tables' generator and their look-up |
 | `arorampbias/layout/` | the Magic runner, the shared Tcl library `draw.tcl`, one Tcl file per cell and the layout checks |

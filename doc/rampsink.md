@@ -8,17 +8,19 @@ The reference diode is cascoded as in a wide-swing mirror. Its units drain into 
 
 The ramp sink and each output have their own `nfet_01v8_lvt` cascode. The ramp cascode is biased from `vcasc`, and the four output cascodes from `vcasco`, so an output that moves cannot reach the ramp through a shared cascode line. Each of the three bias lines carries a MOS capacitor of `nfet_01v8_lvt` fingers. The capacitor on the gate line sets the line's kT/C noise, which lies below 1/T and reaches the ramp whatever the filter. The capacitors on the cascode lines hold the lines against the drain swings that couple through each cascode's gate-drain capacitance.
 
-The sizes come from the spec point `designs/rampbias.toml`. The unit, the cascode shift and the gate-line capacitor were chosen for noise and flatness by `studies/sink_noise`, and the cascodes and the cascode-line capacitors by `studies/sink_first_point`. They stay provisional until the sizer exists. The table below gives the present sizes.
+The sizes come from the sizer (`python -m arorampbias size`), which reads the requirements of `designs/rampbias.toml` and the device tables and writes `build/sizes/rampbias.json` and the sizing report. `doc/sizing.md` is that report for the default point, with every bound, the noise budget, the headroom stack at 0.3 V and the predictions beside the figures of the recorded sign-off run. The unit's W/L, the ramp cascode and the cascode shift were chosen together, as the point that leaves the noise and flatness bounds the most even margin. The unit's area meets a Pelgrom σ of 1.149 % for an output pair at −40 °C, the 1.5 % limit less 2.7 sampling errors of a 40-sample σ. The gate-line capacitor holds the line's share of the ramp noise to 0.1 mV, and each cascode-line capacitor holds its line against the drain steps of its cascodes. The table below gives the sizes.
 
 | Part | Device | W (µm) | L (µm) | Count |
 |---|---|---|---|---|
-| Unit | `nfet_01v8_lvt` | 1.49 | 13.5 | 2 reference, 2 per output, 4 ramp, 4 dummies |
+| Unit | `nfet_01v8_lvt` | 1.81 | 16.5 | 2 reference, 2 per output, 4 ramp, 4 dummies |
 | Ramp cascode | `nfet_01v8_lvt` | 12 | 0.5 | 1 |
 | Output cascode | `nfet_01v8_lvt` | 6 | 0.5 | 1 per output |
 | Reference cascode | `nfet_01v8_lvt` | 6 | 0.5 | 1 |
-| Gate-line capacitor | `nfet_01v8_lvt` | 5 | 5 | 140 fingers |
+| Gate-line capacitor | `nfet_01v8_lvt` | 5 | 5 | 146 fingers |
 | `vcasc` capacitor | `nfet_01v8_lvt` | 5 | 5 | 20 fingers |
-| `vcasco` capacitor | `nfet_01v8_lvt` | 5 | 5 | 40 fingers |
+| `vcasco` capacitor | `nfet_01v8_lvt` | 5 | 5 | 39 fingers |
+
+Both cascode lines sit 0.1 V above the gate line. Against the sizes that two studies chose before the sizer existed (1.49/13.5 µm units, a 0.08 V shift, 140 and 40 fingers), the units are larger for mismatch, the shift is higher because the wide-swing diode gives the sink its full 2 µA and costs flatness at the old shift, and the capacitors follow their rules. The gate line's series resistor R_s of 1.58 MΩ, which the sizer sizes for the reference's share of the noise, belongs to the reference and is not drawn yet.
 
 ## 2. Ports
 
@@ -27,8 +29,8 @@ The cell has the ports below. The outputs and the ramp sink sink current from th
 | Port | Direction | Description |
 |---|---|---|
 | `iref` | input | 1 µA reference current into the diode; also the gate line |
-| `vcasc` | input | gate of the ramp cascode, the gate line plus about 0.08 V, from a bias branch of its own |
-| `vcasco` | input | gates of the output cascodes, the gate line plus about 0.08 V, from a bias branch of its own |
+| `vcasc` | input | gate of the ramp cascode, the gate line plus about 0.1 V, from a bias branch of its own |
+| `vcasco` | input | gates of the output cascodes and of the reference cascode, the gate line plus about 0.1 V, from a bias branch of its own |
 | `iout1` to `iout4` | output | 1 µA sinks, compliance 0.3 V to VDD |
 | `iramp` | output | 2 µA cascoded ramp sink, compliance 0.3 V to 1.0 V |
 | `vss` | ground | ground and substrate |
