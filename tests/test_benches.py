@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from arorampbias import equations, kit, netlist, ngspice, spec
+from arorampbias.cells import rampsink
 from arorampbias.post import noise
 from test_post_resistors import kit_resistance
 
@@ -38,7 +39,8 @@ FIGURES = {
     "compliance": ("ratio_pct", "line_pct_per_v"),
     "coupling":   ("rise_err_mv", "fall_err_mv", "ramp_err_mv", "output_dev_pct", "ramp_to_output_pct"),
     "noise":      ("iramp_ua",),
-    "supply":     ("branch_ratio_pct", "iramp_ua", "iout1_ua", "iout2_ua", "iout3_ua", "iout4_ua"),
+    "supply":     ("branch_ratio_pct", "copy_pct", "iref_ua", "iramp_ua", "iout1_ua", "iout2_ua", "iout3_ua",
+                   "iout4_ua"),
     "mismatch":   ("out12_pct", "out23_pct", "out34_pct", "out41_pct", "ramp1_pct", "bound_pct"),
 }
 
@@ -426,6 +428,50 @@ def test_supply_branch_ratio_just_under_and_just_past_five_percent(tmp_path, ira
     # equal outputs of 1 uA against half of a ramp sink 4.99 % or 5.01 % low
     figures = _branches("supply", tmp_path, (1.0, 1.0, 1.0, 1.0), iramp=iramp)
     assert figures["branch_ratio_pct"] == pytest.approx(ratio, abs=1e-6)
+
+
+@pytest.mark.parametrize("outputs, iramp, copy", [
+    ((1.0, 0.97, 1.0, 1.0), 2.0, 3.0),
+    ((1.0, 1.0, 1.0, 1.03), 2.0, 3.0),
+    ((1.0, 1.0, 1.0, 1.0), 2.0 * 0.95, 5.0),
+    ((1.0, 1.0, 1.0, 1.0), 2.0 * 1.0201, 2.01),
+])
+def test_supply_copy_picks_the_worst_branch_against_the_reference(tmp_path, outputs, iramp, copy):
+    # each output against 1 uA and the ramp sink against 2 uA, both from the
+    # 1 uA reference; 0.97 uA reads 3 %, where n I_ref / I - 1 would read 3.09 %
+    figures = _branches("supply", tmp_path, outputs, iramp=iramp)
+    assert figures["iref_ua"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["copy_pct"] == pytest.approx(copy, abs=1e-6)
+
+
+def test_supply_copy_of_the_schematic_against_its_branch_currents(tmp_path):
+    # The schematic cell at tt, 27 C, about 0.1 % off. Six printed digits of
+    # each current give the hand figure within 3e-4 points, far inside a
+    # factor of 2; a current of the wrong sign or against the wrong multiple
+    # puts the hand figure itself out of range.
+    point = spec.load(POINT)
+    figures = _bench("supply", netlist.cell_netlist(rampsink, point), tmp_path, models=True)
+    output = point["array"]["branch_ua"] / point["array"]["ref_ua"]
+    ramp = point["ramp"]["current_ua"] / point["array"]["ref_ua"]
+    branches = [(figures[f"iout{k}_ua"], output) for k in range(1, 5)] + [(figures["iramp_ua"], ramp)]
+    hand = max(100 * abs(current / (multiple * figures["iref_ua"]) - 1) for current, multiple in branches)
+    assert figures["iref_ua"] == pytest.approx(point["array"]["ref_ua"], rel=1e-9)
+    assert 0.05 < hand < 2.0
+    assert figures["copy_pct"] == pytest.approx(hand, abs=3e-4)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda line: "",
+    lambda line: line.split("=")[0] + "=",
+])
+def test_supply_log_without_copy_fails_the_figure_reader(tmp_path, garble):
+    # a log whose copy_pct line is lost or cut gives no figure at all
+    _branches("supply", tmp_path, (1.0, 1.0, 1.0, 1.0))
+    lines = (tmp_path / ngspice.LOG).read_text().splitlines()
+    garbled = "\n".join(garble(line) if line.startswith("copy_pct = ") else line for line in lines)
+    assert garbled != "\n".join(lines)
+    with pytest.raises(ngspice.NgspiceError, match="copy_pct"):
+        ngspice.read_figures(garbled, FIGURES["supply"], "supply")
 
 
 def test_supply_prints_no_total(tmp_path):

@@ -173,4 +173,4 @@ def test_bench_bias_holds_the_stand_in_conditions():
     point = spec.load(POINT)
     text = netlist.bench_bias(point)
     values = dict(re.findall(r"^\.param (\S+)\s+= (\S+)$", text, re.M))
-    assert values == {"iref_ua": "1", "vcasc_shift": "0.08", "r_bias": "100k", "ramp_ratio": "2"}
+    assert values == {"iref_ua": "1", "vcasc_shift": "0.08", "r_bias": "100k", "ramp_ratio": "2", "copy_ratio": "1"}

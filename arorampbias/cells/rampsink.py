@@ -193,6 +193,7 @@ def bench_parameters(point):
         "vcasc_shift": f"{point[NAME]['cascode_shift_v']:g}",
         "r_bias":      f"{point['bench']['bias_source_kohm']:g}k",
         "ramp_ratio":  f"{point['ramp']['current_ua'] / point['array']['branch_ua']:g}",
+        "copy_ratio":  f"{point['array']['branch_ua'] / point['array']['ref_ua']:g}",
     }
 
 

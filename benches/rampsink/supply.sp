@@ -1,8 +1,9 @@
 * supply : branch currents of rampsink, outputs at 0.5 V, ramp node at 0.65 V
 
 * The bench stand-in feeds the reference current and the cascode bias from
-* ideal sources, so the bench prints the branch currents and their ratio and
-* no supply total: the reference's own current is not in the circuit.
+* ideal sources, so the bench prints the branch currents, their ratio and
+* each branch against its multiple of the reference current, and no supply
+* total: the reference's own current is not in the circuit.
 .include $ROOT/build/netlist/bench_bias.spice
 .include $ROOT/benches/standin.spice
 
@@ -18,16 +19,22 @@ Vout3  iout3 0 0.5
 Vout4  iout4 0 0.5
 Vramp  iramp 0 0.65
 
+* an output carries copy_ratio times the reference, the ramp sink ramp_ratio
+* times an output
 .csparam ramp_ratio = {ramp_ratio}
+.csparam copy_ratio = {copy_ratio}
 
 .control
 op
+let iref_ua  = @i.xbias.iref[current] * 1e6
 let iramp_ua = -i(vramp) * 1e6
 let share    = iramp_ua / ramp_ratio
 let ratio    = 0
+let copy     = 100 * abs(iramp_ua / (ramp_ratio * copy_ratio * iref_ua) - 1)
+echo "iref_ua = $&iref_ua"
 echo "iramp_ua = $&iramp_ua"
 
-* worst output against its share of the ramp sink
+* worst output against its share of the ramp sink and against the reference
 foreach k 1 2 3 4
     let iout_ua = -i(vout$k) * 1e6
     echo "iout{$k}_ua = $&iout_ua"
@@ -35,8 +42,13 @@ foreach k 1 2 3 4
     if err > ratio
         let ratio = err
     end
+    let err = 100 * abs(iout_ua / (copy_ratio * iref_ua) - 1)
+    if err > copy
+        let copy = err
+    end
 end
 echo "branch_ratio_pct = $&ratio"
+echo "copy_pct = $&copy"
 .endc
 
 .end
