@@ -451,7 +451,7 @@ def test_supply_copy_of_the_schematic_against_its_branch_currents(tmp_path):
     # each current give the hand figure within 3e-4 points, far inside a
     # factor of 2; a current of the wrong sign or against the wrong multiple
     # puts the hand figure itself out of range.
-    point = spec.load(POINT)
+    point = design_case.design()
     figures = _bench("supply", netlist.cell_netlist(rampsink, point), tmp_path, models=True)
     output = point["array"]["branch_ua"] / point["array"]["ref_ua"]
     ramp = point["ramp"]["current_ua"] / point["array"]["ref_ua"]

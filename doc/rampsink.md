@@ -41,41 +41,34 @@ In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at t
 
 ## 3. Results
 
-The figures below were printed by `signoff run signoff/rampbias.toml`, in the run of `.ci/run` on a clean clone of commit feb3c85, on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V). The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.08 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
+The figures below were printed by `signoff run signoff/rampbias.toml` at commit 1612ff6 (working tree clean), on the extracted cell at all 15 corners (tt, ss, ff, sf and fs at −40 °C, 27 °C and 125 °C, 1.2 V), with the sizes of `doc/sizing.md`. `doc/signoff_run.json` records the worst figure of each row of that run. The reference current and the cascode biases are bench sources: 1 µA into `iref`, and each cascode line at the gate line plus 0.1 V through 100 kΩ, the output resistance of the bias branch to come. The rows marked "own" are the project's own rows. The table gives the worst corner of each row.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.920 % | ss_125 | met |
-| Input-referred ramp noise, 100 fF, 0.8 V | ≤ 1.2 mV | 1.157 mV | ff_125 | met |
-| Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 5.45 % | sf_125 | not met, pending |
-| First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.019 mV | fs_m40 | met |
-| Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.22 % | fs_125 | met |
-| Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.83 %/V | ss_m40 | met |
-| Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.112 mV | ss_125 | met |
-| Output change while another output steps 0.9 V, ramp node in track (own) | ≤ 1 % | 0.714 % | sf_125 | met |
-| Branch ratio, worst output against half the ramp sink | ≤ 5 % | 0.677 % | fs_125 | met |
-| Mismatch σ, output 1 against output 2 | ≤ 1.5 % | 1.294 % | tt_m40 | met |
-| Mismatch σ, output 2 against output 3 | ≤ 1.5 % | 1.090 % | tt_m40 | met |
-| Mismatch σ, output 3 against output 4 | ≤ 1.5 % | 1.261 % | tt_m40 | met |
-| Mismatch σ, output 4 against output 1 | ≤ 1.5 % | 1.216 % | tt_m40 | met |
-| Mismatch σ, ramp sink against output 1 | ≤ 1.5 % | 1.186 % | tt_m40 | met |
-| Largest mismatch figure of any sample (own) | ≤ 4.5 % | 3.08 % | tt_m40 | met |
+| Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.924 % | ss_125 | met |
+| Input-referred ramp noise, 100 fF, 0.8 V | ≤ 1.2 mV | 1.163 mV | ff_125 | met |
+| Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 7.25 % | sf_125 | not met, pending |
+| First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.018 mV | fs_m40 | met |
+| Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.13 % | ss_125 | met |
+| Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.60 %/V | ss_m40 | met |
+| Ramp error while an output steps 0.9 V (own) | ≤ 1.56 mV | 0.215 mV | ff_125 | met |
+| Output change while another output steps 0.9 V, ramp node in track (own) | ≤ 1 % | 0.9995 % | sf_125 | met, no margin |
+| Each branch against its nominal multiple of `iref` (own) | ≤ 2 % | 0.42 % | fs_125 | met |
+| Branch ratio, worst output against half the ramp sink | ≤ 5 % | 0.52 % | fs_125 | met |
+| Mismatch σ, output 1 against output 2 | ≤ 1.5 % | 1.010 % | tt_m40 | met |
+| Mismatch σ, output 2 against output 3 | ≤ 1.5 % | 1.089 % | tt_m40 | met |
+| Mismatch σ, output 3 against output 4 | ≤ 1.5 % | 1.127 % | tt_m40 | met |
+| Mismatch σ, output 4 against output 1 | ≤ 1.5 % | 1.013 % | tt_m40 | met |
+| Mismatch σ, ramp sink against output 1 | ≤ 1.5 % | 0.917 % | tt_m40 | met |
+| Largest mismatch figure of any sample (own) | ≤ 4.5 % | 2.73 % | tt_m40 | met |
 | Total supply current | ≤ 20 µA | not measured | | pending, no reference yet |
 
-The cell measures 8,621 µm² and carries 528 fF of extracted wiring capacitance. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (0.19 % to 1.77 %), which no row judges yet. With 1 µA into `iref` the ramp sink carries 1.891 µA (fs_m40) to 1.937 µA (sf_125) at 0.65 V (`flatness.iramp_ua`), because the plain reference diode of that commit sat at a higher drain voltage than its copies.
+The cell measures 9,717 µm² and carries 559 fF of extracted wiring capacitance. With 1 µA into `iref` the ramp sink carries 2.003 µA to 2.008 µA at 0.65 V (`flatness.iramp_ua`), because the wide-swing diode sits at the drain voltage of its copies. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (up to 1.42 %), which no row judges yet, and the error of a ramp after 10 µs with the node at 0 V, which the ports table forbids, as `zero_err_mv` (down to −10.4 mV).
 
-The noise figure is the weighted integral of the bench `noise` from 1 Hz to 10 GHz, from its post-script. It runs from 0.985 mV (ss_m40) to 1.157 mV (ff_125), against 0.980 mV to 1.154 mV when the band started at 1 kHz (the same run at commit 451d44f). The white-only figure, from the density at 10 MHz alone, is 1.126 mV at ff_125. The difference, 0.27 mV in quadrature, comes from the part of the spectrum that lies above its 10 MHz level, which rises towards low frequencies. Without the gate-line capacitor the weighted figure rises by about 0.1 mV while the white-only figure barely moves (`studies/sink_noise`, schematic). The post-script adds the thermal noise of every kit resistor body that ngspice leaves noiseless, and prints that part as `resistor_body_mv`. The cell holds no kit resistor, so the part is 0 at every corner. The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
+The output change while another output steps reads 0.9995 % on the extracted cell and 0.06 % on the schematic at sf_125 (`signoff sim ... coupling --schematic`, the same sizes), so the drawn wiring into `vcasco` and the gate line sets it, and neither doubling the `vcasco` capacitor nor the gate-line capacitor moves the schematic figure. The row is met without margin, and the routing is an open item (`plan:layout:output_coupling`).
 
-The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID near 8, which the noise row asks for, the sink needs about 0.22 V across it. A 0.3 V ramp node then leaves under 0.1 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node with up to 16 fF, against 5 fF at 0.95 V, and each femtofarad of change is about 1 % of slope on 100 fF. The sizing study records the attempts and the best figure.
+The noise figure is the weighted integral of the bench `noise` from 1 Hz to 10 GHz, from its post-script. It runs from 0.992 mV to 1.163 mV (ff_125). The sizer predicted 1.130 mV at its worst corner (sf_125), 2.8 % under the bench, and 1.127 mV against the schematic's bench at tt_125 in `tests/test_sizer.py`. About 0.4 mV of it in quadrature is the ramp cascode's own noise, which the sink's drain node lets through above gm/(2πC) of that node (sizing report, section 3). The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
 
-The mismatch rows are sampled at tt only, with 40 fixed seeds at each of −40 °C, 27 °C and 125 °C, on the extracted cell. Each figure is the output pair's current ratio less its nominal ratio, so the diode's own mismatch, common to every branch, drops out. The worst pair reads 1.294 % at −40 °C, 1.089 % at 27 °C and 0.921 % at 125 °C, and the rise towards cold follows the unit's gm/ID (`lut/README.md`). The table below compares the 40-sample σ at 27 °C with 300 samples of `make mc` on the same commit and with the Pelgrom estimate, gm/ID × A_VT × √(1/(n_a WL) + 1/(n_b WL)), from the kit's matching constant of 5.456 mV·µm and the table's gm/ID of 9.09 V⁻¹ for the unit at 0.5 µA.
+The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID near 7, which the noise row allows at 125 °C, the sink needs about 0.24 V across it. A 0.3 V ramp node then leaves about 0.06 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node, and each femtofarad of change is about 1 % of slope on 100 fF. The sizer takes a 0.1 V shift for the flatness margin, which raises the slope change from 5.64 % at 0.08 V to 7.25 %.
 
-| Figure | 40 samples, 27 °C (%) | 300 samples, 27 °C (%) | Pelgrom (%) |
-|---|---|---|---|
-| Output 1 against output 2 | 1.089 | 1.165 | 1.106 |
-| Output 2 against output 3 | 0.909 | 1.118 | 1.106 |
-| Output 3 against output 4 | 1.057 | 1.125 | 1.106 |
-| Output 4 against output 1 | 1.024 | 1.133 | 1.106 |
-| Ramp sink against output 1 | 1.002 | 1.006 | 0.958 |
-
-A σ about the mean cannot see a branch drawn at the wrong size, which shifts the mean. The own row `mismatch_bound` therefore holds every sample of every figure within 4.5 %, and `branch_ratio` holds each output within 5 % of half the ramp sink at every corner. The faults `mirror_doubled_ratio` and `mirror_doubled_bound` draw output 2 at twice the unit's W, in the schematic and the layout alike, and each of the two rows catches it.
+The mismatch rows are sampled at tt only, with 40 fixed seeds at each of −40 °C, 27 °C and 125 °C, on the extracted cell. Each figure is the output pair's current ratio less its nominal ratio, so the diode's own mismatch, common to every branch, drops out. The worst pair reads 1.127 % at −40 °C against 1.119 % by Pelgrom, gm/ID × A_VT × √(1/(n_a WL) + 1/(n_b WL)), from the fitted A_VT and the table's gm/ID. `make mc` (300 samples at tt, 27 °C) was not rerun on these units. A σ about the mean cannot see a branch drawn at the wrong size, which shifts the mean. The own row `mismatch_bound` therefore holds every sample of every figure within 4.5 %, and `branch_ratio` holds each output within 5 % of half the ramp sink at every corner. The faults `mirror_doubled_ratio` and `mirror_doubled_bound` draw output 2 at twice the unit's W, in the schematic and the layout alike, and each of the two rows catches it. The fault `reference_cascode_removed` draws the plain diode again and must fail `branch_copy`.
