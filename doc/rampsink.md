@@ -69,6 +69,6 @@ The output change while another output steps reads 0.9995 % on the extracted cel
 
 The noise figure is the weighted integral of the bench `noise` from 1 Hz to 10 GHz, from its post-script. It runs from 0.992 mV to 1.163 mV (ff_125). The sizer predicted 1.130 mV at its worst corner (sf_125), 2.8 % under the bench, and 1.127 mV against the schematic's bench at tt_125 in `tests/test_sizer.py`. About 0.4 mV of it in quadrature is the ramp cascode's own noise, which the sink's drain node lets through above gm/(2πC) of that node (sizing report, section 3). The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
 
-The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID near 7, which the noise row allows at 125 °C, the sink needs about 0.24 V across it. A 0.3 V ramp node then leaves about 0.06 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node, and each femtofarad of change is about 1 % of slope on 100 fF. The sizer takes a 0.1 V shift for the flatness margin, which raises the slope change from 5.64 % at 0.08 V to 7.25 %.
+The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID of 7.5 to 7.8, which the noise row allows at 125 °C, the sink has a V_dsat of 0.225 V to 0.231 V and sits at about 0.24 V (sizing report, section 4). A 0.3 V ramp node then leaves about 0.06 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node, and each femtofarad of change is about 1 % of slope on 100 fF. The sizer takes a 0.1 V shift for the flatness margin, which raises the slope change from 5.64 % at 0.08 V to 7.25 %.
 
 The mismatch rows are sampled at tt only, with 40 fixed seeds at each of −40 °C, 27 °C and 125 °C, on the extracted cell. Each figure is the output pair's current ratio less its nominal ratio, so the diode's own mismatch, common to every branch, drops out. The worst pair reads 1.127 % at −40 °C against 1.119 % by Pelgrom, gm/ID × A_VT × √(1/(n_a WL) + 1/(n_b WL)), from the fitted A_VT and the table's gm/ID. `make mc` (300 samples at tt, 27 °C) was not rerun on these units. A σ about the mean cannot see a branch drawn at the wrong size, which shifts the mean. The own row `mismatch_bound` therefore holds every sample of every figure within 4.5 %, and `branch_ratio` holds each output within 5 % of half the ramp sink at every corner. The faults `mirror_doubled_ratio` and `mirror_doubled_bound` draw output 2 at twice the unit's W, in the schematic and the layout alike, and each of the two rows catches it. The fault `reference_cascode_removed` draws the plain diode again and must fail `branch_copy`.
