@@ -20,6 +20,7 @@ ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "layout_checks"
 GENERATOR = CASES / "make_cases.py"
 POINT     = ROOT / kit.DEFAULT_POINT
+SIZES     = ROOT / "tests" / "cases" / "sizes" / "default.json"
 CELL      = "rampsink"
 
 RING     = "guard ring"
@@ -146,7 +147,8 @@ def python_exe():
 
 def check(python_exe, title, gds, *options):
     """One check, run from the project root."""
-    command = [python_exe, *options, "-m", CHECKS[title], str(gds), "--cell", CELL, "--point", str(POINT)]
+    command = [python_exe, *options, "-m", CHECKS[title], str(gds), "--cell", CELL, "--point", str(POINT),
+               "--sizes", str(SIZES)]
     return subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
@@ -314,7 +316,7 @@ def built_gds():
     out = Path(tempfile.mkdtemp(prefix="layout_checks_", dir=parent))
     try:
         done = subprocess.run([sys.executable, "-m", "arorampbias", "layout", "--point", str(POINT),
-                               "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL,
+                               "--sizes", str(SIZES), "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
         yield out / "rampsink.gds"
@@ -346,7 +348,7 @@ def test_built_cell_figures(python_exe, built_gds):
 def test_check_of_an_unlisted_cell_fails(python_exe):
     for title in CHECKS:
         command = [python_exe, "-m", CHECKS[title], str(CASES / "ring_closed.gds"), "--cell", "nocell",
-                   "--point", str(POINT)]
+                   "--point", str(POINT), "--sizes", str(SIZES)]
         done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         assert verdict(done) == f"FAIL {title}: no cell 'nocell'; the cells are rampsink", done.stdout
         assert done.returncode == 1
