@@ -31,10 +31,10 @@ def main(argv=None):
     try:
         listed = cells.names()
         if args.command == "size":
-            from . import sizer, sizing_report
+            from . import record, sizer, sizing_report
             point = spec.load(args.point)
             sizing = sizer.size(point)
-            for path in sizing_report.write(sizing, args.out, args.point, sizing_report.default_run()):
+            for path in sizing_report.write(sizing, args.out, args.point, record.load()):
                 print(f"wrote {path}")
             return 0
         design = spec.load_design(args.point, args.sizes)

@@ -247,20 +247,25 @@ class Table:
         raise TableError(f"{self.device}: no swept L gives {name} {bound}; the best is {best:.4g} "
                          f"at L = {self.axes['L'][values.index(best)]:g} um")
 
+    def _dc_arrays(self, VDS, VGS, corner, temp):
+        """V_DS and V_GS as arrays of one shape, refused where any value, or a NaN, leaves the DC grid."""
+        self._slice(corner, temp)
+        vds, vgs = np.broadcast_arrays(np.asarray(VDS, dtype=float), np.asarray(VGS, dtype=float))
+        for label, values, axis in (("VDS", vds, "VDS"), ("VGS", vgs, "VGS")):
+            grid = self.axes[axis]
+            if values.size and (np.isnan(values).any() or values.min() < grid[0] - 1e-12
+                                or values.max() > grid[-1] + 1e-12):
+                raise TableError(f"{self.device}: {label} from {np.nanmin(values):.4g} to {np.nanmax(values):.4g} V "
+                                 f"leaves the dc grid's {grid[0]:g} to {grid[-1]:g} V")
+        return vds, vgs
+
     def grid_values(self, name, *, L, VDS, VGS, corner="tt", temp=27):
         """A base quantity of the DC grid at arrays of V_DS and V_GS, refused anywhere outside the grid."""
         if name not in BASE:
             raise TableError(f"{self.device}: {name!r} is not a base quantity of the DC grid "
                              f"({', '.join(BASE)})")
-        self._slice(corner, temp)
         length = self._check("L", L, "L", "dc")
-        vds, vgs = np.broadcast_arrays(np.asarray(VDS, dtype=float), np.asarray(VGS, dtype=float))
-        for label, values, axis in (("VDS", vds, "VDS"), ("VGS", vgs, "VGS")):
-            grid = self.axes[axis]
-            if values.size and (np.nanmin(values) < grid[0] - 1e-12 or np.nanmax(values) > grid[-1] + 1e-12
-                                or np.isnan(values).any()):
-                raise TableError(f"{self.device}: {label} from {np.nanmin(values):.4g} to {np.nanmax(values):.4g} V "
-                                 f"leaves the dc grid's {grid[0]:g} to {grid[-1]:g} V")
+        vds, vgs = self._dc_arrays(VDS, VGS, corner, temp)
         shape = vds.shape
         values = self._base(name, corner, temp, length, np.clip(vds.ravel(), *self.axes["VDS"][[0, -1]]),
                             np.clip(vgs.ravel(), *self.axes["VGS"][[0, -1]]))
@@ -272,14 +277,8 @@ class Table:
         Straight lines in V_DS put the mean g_ds of a grid step at every point
         of it, which near saturation is twice the model's own.
         """
-        vds, vgs = np.broadcast_arrays(np.asarray(VDS, dtype=float), np.asarray(VGS, dtype=float))
+        vds, vgs = self._dc_arrays(VDS, VGS, corner, temp)
         shape = vds.shape
-        self._slice(corner, temp)
-        for label, values, axis in (("VDS", vds, "VDS"), ("VGS", vgs, "VGS")):
-            grid = self.axes[axis]
-            if values.size and not (grid[0] - 1e-12 <= values.min() and values.max() <= grid[-1] + 1e-12):
-                raise TableError(f"{self.device}: {label} from {values.min():.4g} to {values.max():.4g} V "
-                                 f"leaves the dc grid's {grid[0]:g} to {grid[-1]:g} V")
         grid = self.axes["VDS"]
         flat_vds, flat_vgs = vds.ravel(), np.clip(vgs.ravel(), *self.axes["VGS"][[0, -1]])
         k = np.clip(np.searchsorted(grid, flat_vds, side="right") - 1, 0, grid.size - 2)

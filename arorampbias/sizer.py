@@ -2,10 +2,8 @@
 # sizer.py : sizes rampsink from the spec point and the device tables
 # ---------------------------------------------------------------------------
 
-import json
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -14,8 +12,6 @@ from . import reference_density as reference_density_file
 from .cells import rampsink
 from .kit import BOLTZMANN, kelvin
 
-ROOT           = Path(__file__).resolve().parents[1]
-SIZES_FOLDER   = "build/sizes"
 COMMAND        = "python -m arorampbias size"
 
 
@@ -261,13 +257,6 @@ def body_factor(table, device, amps, corner):
     return table.lookup("GMB_GM", L=device.l, VDS=0.3, ID_W=amps / device.w, corner=process, temp=temp)
 
 
-def gate_for(table, device, amps, vds, corner):
-    """Gate voltage at which a device carries amps at vds."""
-    process, temp = kit.CORNERS[corner]
-    vds = float(np.clip(vds, table.axes["VDS"][0], table.axes["VDS"][-1]))
-    return table.gate_voltage(L=device.l, VDS=vds, ID_W=amps / device.w, corner=process, temp=temp)
-
-
 # ---------------------------------------------------------------------------
 # DC operating point
 # ---------------------------------------------------------------------------
@@ -475,11 +464,6 @@ class NoisePoint:
         shares["line"] = self.variance(self.line_density(line))
         shares["upstream"] = self.variance(self.line_density(line, reference)) if reference is not None else 0.0
         return shares
-
-
-def noise_shares(table, ramp, unit, cascode, shift, line, corner, reference=None, freq=None):
-    """Variances in V^2 of the input-referred ramp noise at one corner: sink, gate line, cascode and upstream."""
-    return NoisePoint(table, ramp, unit, cascode, shift, corner, freq).shares(line, reference)
 
 
 def total_mv(shares, parts=("sink", "line", "cascode", "upstream")):

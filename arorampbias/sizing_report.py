@@ -5,13 +5,8 @@
 import json
 from pathlib import Path
 
-from . import kit, markdown, record, sizer, spec
+from . import markdown, sizer, spec
 from .cells import rampsink
-
-
-def _worst(values):
-    value, corner = sizer.worst(values)
-    return value, corner
 
 
 def row_figures(predicted):
@@ -19,11 +14,11 @@ def row_figures(predicted):
     noise = {corner: entry["bench_mv"] for corner, entry in predicted["noise"].items()}
     output = {corner: entry["output_pair_pct"] for corner, entry in predicted["mismatch"].items()}
     ramp = {corner: entry["ramp_pair_pct"] for corner, entry in predicted["mismatch"].items()}
-    figures = {"ramp_noise": _worst(noise), "ramp_flatness": _worst(predicted["flatness"]),
-               "ramp_slope": _worst(predicted["slope"]), "branch_copy": _worst(predicted["copy"]),
-               "mismatch_ramp1": _worst(ramp)}
+    figures = {"ramp_noise": sizer.worst(noise), "ramp_flatness": sizer.worst(predicted["flatness"]),
+               "ramp_slope": sizer.worst(predicted["slope"]), "branch_copy": sizer.worst(predicted["copy"]),
+               "mismatch_ramp1": sizer.worst(ramp)}
     for pair in ("out12", "out23", "out34", "out41"):
-        figures[f"mismatch_{pair}"] = _worst(output)
+        figures[f"mismatch_{pair}"] = sizer.worst(output)
     return figures
 
 
@@ -119,8 +114,8 @@ def report(sizing, predicted, point_path, run=None):
     ]
     noise_limit = 1e3 * ramp.noise_max * (1 - sizer.NOISE_MARGIN)
     flat_limit = ramp.flat_max * (1 - sizer.FLATNESS_MARGIN)
-    block = _worst({corner: entry["block_mv"] for corner, entry in predicted["noise"].items()})
-    flat = _worst({corner: predicted["flatness"][corner] for corner in sizer.HOT})
+    block = sizer.worst({corner: entry["block_mv"] for corner, entry in predicted["noise"].items()})
+    flat = sizer.worst({corner: predicted["flatness"][corner] for corner in sizer.HOT})
     sigma = predicted["mismatch"][sizer.COLD_MISMATCH]["output_pair_pct"]
     lines += [
         markdown.table(("Bound", "Limit", "Sizer's target", "Predicted", "Corner", "Margin to target"), [
@@ -214,7 +209,3 @@ def write(sizing, folder, point_path, run=None):
         path.write_text(text)
         paths.append(path)
     return paths
-
-
-def default_run():
-    return record.load()

@@ -116,7 +116,6 @@ def check_requirements(point, where):
         raise SpecError(f"{where}: [supply] vdd_v must lie within vdd_min_v and vdd_max_v")
 
 
-
 def check_cell(point, cell, where):
     """The table of one cell: its keys by kind, each device's size within the model, then the cell's own checks."""
     table = cell.NAME
