@@ -279,7 +279,7 @@ The plan's start-up and noise sections were read again before the reference was 
 8. Review of the sized cell
 ===========================
 
-The sizer changed the cell in two ways that the plan did not fix in detail: the reference diode's cascode takes its gate from ``vcasco``, the output cascodes' line, rather than from a line of its own, and the units grow to about 30 µm². A reviewer who saw only the specification and this change worked it through with schematic decks on the kit's models (1.78/16 µm units, the cascoded diode, the benches' stand-in bias, and current-limited bias branches where start-up was judged). The runs were made on the schematic only, at the corners each finding names. The table below gives the five findings, with the fix and the row or run that covers each.
+The sizer changed the cell in two ways that the plan did not fix in detail: the reference diode's cascode takes its gate from ``vcasco``, the output cascodes' line, rather than from a line of its own, and the units grow to about 30 µm². A reviewer who saw only the specification and this change worked it through with schematic decks on the kit's models (1.78/16 µm units, the cascoded diode, the benches' stand-in bias, and current-limited bias branches where start-up was judged). The runs were made on the schematic only, at the corners each finding names, with the decks of ``studies/sized_cell_review`` (its report gives the commit they ran on and the steps that repeat them). The table below gives the five findings, with the fix and the row or run that covers each.
 
 .. list-table::
    :header-rows: 1
