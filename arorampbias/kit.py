@@ -33,6 +33,20 @@ DEVICE_LIMITS = {
     "pfet_01v8_lvt": {"l_min": 0.35, "l_max": 20.2,  "w_min": 0.42},
 }
 
+# Kit resistors that a cell may draw, by model: sheet resistance and width
+# loss of the body, the widths the kit draws, and the model card's
+# mismatch coefficient (sigma of dR/R times sqrt(W L), in % um). At
+# 0.35 um the kit's body reads about 8 % over the sheet, so the narrowest
+# width is left out.
+RESISTORS = {
+    "res_xhigh_po": {"sheet_ohm": 2000.0, "width_loss_um": 0.056, "widths_um": (0.69, 1.41, 2.85, 5.73),
+                     "mismatch_pct_um": 4.64},
+}
+
+# Topologies of the ramp sink
+TOPOLOGIES       = ("plain", "degenerated", "boosted")
+DEFAULT_TOPOLOGY = "degenerated"
+
 # ---------------------------------------------------------------------------
 # Physical constants
 # ---------------------------------------------------------------------------
@@ -49,6 +63,17 @@ ZERO_CELSIUS = 273.15
 def model(device):
     """The kit's subcircuit name of a device."""
     return MODEL_PREFIX + device
+
+
+def resistor_length(model, ohms, width):
+    """Body length in um of a kit resistor of ohms at width um, on a 0.01 um step."""
+    card = RESISTORS[model]
+    return round(ohms * (width - card["width_loss_um"]) / card["sheet_ohm"], 2)
+
+
+def resistor_sigma_pct(model, width, length):
+    """Model card's sigma of dR/R of one resistor, in %."""
+    return RESISTORS[model]["mismatch_pct_um"] / (width * length) ** 0.5
 
 
 def corner_name(process, temp):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import Error, equations, gmid, kit
+from . import Error, equations, gmid, kit, spec
 from . import reference_density as reference_density_file
 from .cells import rampsink
 from .kit import BOLTZMANN, kelvin
@@ -18,9 +18,17 @@ COMMAND        = "python -m arorampbias size"
 
 @dataclass(frozen=True)
 class Device:
-    """A transistor's W and L in um."""
-    w: float
-    l: float
+    """A transistor's W and L in um; a degenerated unit adds the resistor under its source (ohms, and W in um)
+    and the current at which its body factor is read."""
+    w:    float
+    l:    float
+    r:    float = 0.0
+    r_w:  float = 0.0
+    amps: float = 0.0
+
+    @property
+    def channel(self):
+        return Device(self.w, self.l)
 
 
 # ---------------------------------------------------------------------------
@@ -51,7 +59,24 @@ UNIT_RATIOS      = tuple(float(ratio) for ratio in np.round(np.arange(0.080, 0.1
 UNIT_LENGTH_STEP = 0.5
 UNIT_LENGTHS     = tuple(float(length) for length in np.round(np.arange(4.0, 20.01, UNIT_LENGTH_STEP), 2))
 WIDTH_STEP       = 0.01
-CASCODES         = tuple(Device(width, length) for length in (0.5, 0.75) for width in (8.0, 12.0, 16.0, 24.0))
+WIDE_CASCODES    = tuple(Device(width, length) for length in (0.5, 0.75) for width in (8.0, 12.0, 16.0, 24.0))
+SMALL_CASCODES   = tuple(Device(width, length) for length in (0.5, 1.0) for width in (1.0, 2.0, 4.0))
+CASCODES         = WIDE_CASCODES
+
+# Degenerated sink: unit W/L, the resistor's drop at the unit's current,
+# and the resistor's model and width. The MOS of a degenerated unit runs
+# near weak inversion, so its units are short and wide.
+DEGENERATED_RATIOS  = (1.0, 2.0, 3.0, 4.0)
+DEGENERATED_LENGTHS = tuple(float(length) for length in np.round(np.arange(1.0, 20.01, UNIT_LENGTH_STEP), 2))
+DROPS_V             = (0.025, 0.05, 0.075, 0.1)
+DEGENERATION_MODEL  = "res_xhigh_po"
+DEGENERATION_W_UM   = 1.41
+DEGENERATED_SHIFTS_V = tuple(float(shift) for shift in np.round(np.arange(0.10, 0.401, 0.01), 3))
+
+# What the search picks: the most even margin of noise and flatness, or
+# the least slope change among points within both targets
+OBJECTIVES = {"plain": "margin", "degenerated": "slope"}
+SLOPE_TIE  = 0.05
 
 # Points within this much of the best even margin count as equal, and
 # the least slope change picks among them
@@ -203,24 +228,44 @@ def band():
 
 @dataclass(frozen=True)
 class Bias:
-    """One device at its current, in SI units; its drain noise is white plus 1/f."""
-    gm_id:   float
-    gm:      float
-    gds:     float
-    vdsat:   float
-    white:   float
-    flicker: float
-    cdd:     float
-    cgg:     float
-    cgd:     float
+    """One device at its current, in SI units; its drain noise is white plus 1/f.
+
+    A degenerated unit adds loop, (gm + gmb) R, and resistor, the 4kT/R
+    current density of its resistor; its output figures are the stack's.
+    """
+    gm_id:    float
+    gm:       float
+    gds:      float
+    vdsat:    float
+    white:    float
+    flicker:  float
+    cdd:      float
+    cgg:      float
+    cgd:      float
+    loop:     float = 0.0
+    resistor: float = 0.0
 
     def spectrum(self, freq):
         return self.white + self.flicker / freq
 
+    def output_spectrum(self, freq):
+        return (self.spectrum(freq) + self.loop**2 * self.resistor) / (1.0 + self.loop) ** 2
+
+    @property
+    def gm_out(self):
+        return self.gm / (1.0 + self.loop)
+
+    @property
+    def gds_out(self):
+        return self.gds / (1.0 + self.loop)
+
 
 def bias(table, device, current, vds, corner):
-    """Figures of a device carrying current (A) at vds (V), from the tables."""
+    """Figures of a device carrying current (A) at vds (V), from the tables; a degenerated unit's vds is its
+    drain's, over the resistor."""
     process, temp = kit.CORNERS[corner]
+    drop, body = source_voltage(table, device, current, corner)
+    vds = vds - drop
     query = dict(L=device.l, corner=process, temp=temp, ID_W=current / device.w)
     vds_dc = float(np.clip(vds, table.axes["VDS"][0], table.axes["VDS"][-1]))
     vds_noise = float(np.clip(vds, table.axes["NOISE_VDS"][0], table.axes["NOISE_VDS"][-1]))
@@ -231,19 +276,52 @@ def bias(table, device, current, vds, corner):
     # white and 1/f parts from the densities at the two frequencies
     f_low, f_high = table.header["noise"]["f_flicker_hz"], table.header["noise"]["f_thermal_hz"]
     flicker = max(0.0, (low - thermal) / (1.0 / f_low - 1.0 / f_high))
+    loop = gm_id * current * (1.0 + body) * device.r
     return Bias(gm_id=gm_id, gm=gm_id * current,
                 gds=table.lookup("GDS", VDS=vds_dc, **query) * device.w / table.w_um,
                 vdsat=table.lookup("VDSAT", VDS=vds_dc, **query),
                 white=max(0.0, thermal - flicker / f_high), flicker=flicker,
                 cdd=table.lookup("CDD_W", VDS=vds_dc, **query) * device.w,
                 cgg=table.lookup("CGG_W", VDS=vds_dc, **query) * device.w,
-                cgd=table.lookup("CGD_W", VDS=vds_dc, **query) * device.w)
+                cgd=table.lookup("CGD_W", VDS=vds_dc, **query) * device.w,
+                loop=loop, resistor=4.0 * BOLTZMANN * kelvin(temp) / device.r if device.r else 0.0)
+
+
+def channel_current(table, device, vds, vgs, corner):
+    """Drain current of a transistor on the DC grid, scaled from the table's width."""
+    process, temp = kit.CORNERS[corner]
+    return table.drain_current(L=device.l, VDS=vds, VGS=vgs, corner=process, temp=temp) * device.w / table.w_um
 
 
 def current(table, device, vds, vgs, corner):
-    """Drain current of a device on the DC grid, scaled from the table's width."""
-    process, temp = kit.CORNERS[corner]
-    return table.drain_current(L=device.l, VDS=vds, VGS=vgs, corner=process, temp=temp) * device.w / table.w_um
+    """Drain current of a device, or of a degenerated unit from its drain and gate to ground.
+
+    The resistor's top V_S is found by bisection, with the channel's body
+    effect added as gmb/gm of V_S.
+    """
+    if not device.r:
+        return channel_current(table, device, vds, vgs, corner)
+    vds, vgs = np.broadcast_arrays(np.asarray(vds, dtype=float), np.asarray(vgs, dtype=float))
+    body = body_factor(table, device.channel, device.amps, corner)
+    floor = table.axes["VDS"][0]
+    lowest, highest = table.axes["VGS"][0], table.axes["VGS"][-1]
+    low = np.zeros(vds.shape)
+    high = np.maximum(np.minimum(vds - floor, vgs / (1.0 + body)), 0.0)
+    for _ in range(SOLVE_STEPS):
+        middle = 0.5 * (low + high)
+        channel = channel_current(table, device, np.maximum(vds - middle, floor),
+                                  np.clip(vgs - middle * (1.0 + body), lowest, highest), corner)
+        over = channel > middle / device.r
+        low = np.where(over, middle, low)
+        high = np.where(over, high, middle)
+    return 0.5 * (low + high) / device.r
+
+
+def source_voltage(table, device, amps, corner):
+    """Top of a degenerated unit's resistor at its current, and gmb/gm of its channel; 0 and 0 for none."""
+    if not device.r:
+        return 0.0, 0.0
+    return amps * device.r, body_factor(table, device.channel, device.amps, corner)
 
 
 def capacitance(table, name, device, vds, vgs, corner):
@@ -275,16 +353,49 @@ def cascode_source(table, units, count, gate, cascode, cascode_gate, body, drain
     if np.any(high <= low):
         raise SizerError(f"a cascode drain at {drain.min():.3f} V leaves no room under it ({corner})")
     lowest, highest = table.axes["VGS"][0], table.axes["VGS"][-1]
+    sink = units_current(table, units, count, gate, float(drain.max()), corner)
     for _ in range(SOLVE_STEPS):
         middle = 0.5 * (low + high)
-        below = count * current(table, units, middle, gate, corner)
+        below = sink(middle)
         vgs = np.clip(cascode_gate - middle * (1.0 + body), lowest, highest)
         above = current(table, cascode, np.maximum(drain - middle, floor), vgs, corner)
         rising = below < above
         low = np.where(rising, middle, low)
         high = np.where(rising, high, middle)
     source = 0.5 * (low + high)
-    return source, count * current(table, units, source, gate, corner)
+    return source, sink(source)
+
+
+# Drain grid of a degenerated sink's curve: fine where the cascode's source
+# sits, coarse above
+CURVE_FINE_V = (0.45, 0.002)
+CURVE_STEP_V = 0.02
+
+
+def units_current(table, units, count, gate, highest, corner):
+    """Current of count units against their drain voltage, for gates of the drain's shape.
+
+    Plain units are read from the tables at each call. A degenerated unit
+    needs a bisection of its own, so its current is solved once on a drain
+    grid for each distinct gate and read from it by straight lines.
+    """
+    if not units.r:
+        return lambda drain: count * current(table, units, drain, gate, corner)
+    floor = table.axes["VDS"][0]
+    top, fine = CURVE_FINE_V
+    grid = np.concatenate([np.arange(floor, top, fine), np.arange(top, max(highest, top) + CURVE_STEP_V, CURVE_STEP_V)])
+    gates, where = np.unique(gate, return_inverse=True)
+    curves = count * current(table, units, grid[None, :], gates[:, None], corner)
+    where = where.reshape(np.shape(gate))
+
+    def sink(drain):
+        drain = np.broadcast_to(drain, where.shape)
+        amps = np.empty(where.shape)
+        for k, curve in enumerate(curves):
+            chosen = where == k
+            amps[chosen] = np.interp(drain[chosen], grid, curve)
+        return amps
+    return sink
 
 
 def gate_line(table, ramp, unit, output_cascode, shifts, corner):
@@ -300,7 +411,11 @@ def gate_line(table, ramp, unit, output_cascode, shifts, corner):
 
 
 def unit_gate(table, unit, amps, vds, corner):
-    """Gate voltages at which a unit carries amps at each vds, by bisection."""
+    """Gate voltages at which a unit carries amps at each vds, by bisection; a degenerated unit's gate adds its
+    resistor's drop and the body effect on it."""
+    drop, body = source_voltage(table, unit, amps, corner)
+    if drop:
+        return unit_gate(table, unit.channel, amps, np.asarray(vds, dtype=float) - drop, corner) + drop * (1.0 + body)
     vds = np.clip(np.asarray(vds, dtype=float), table.axes["VDS"][0], table.axes["VDS"][-1])
     low = np.full(vds.shape, table.axes["VGS"][0])
     high = np.full(vds.shape, table.axes["VGS"][-1])
@@ -379,8 +494,9 @@ def port_capacitance(table, ramp, unit, cascode, sweep, row, corner):
     vgs = np.clip(line + sweep.shifts[row] - source * (1.0 + body), lowest, highest)
     drain = capacitance(table, "CDD", cascode, np.maximum(sweep.nodes - source, floor), vgs, corner)
     follows = np.gradient(source, sweep.nodes)
-    node = ramp.counts["ramp"] * capacitance(table, "CDD", unit, np.maximum(source, floor),
-                                             np.full(source.shape, line), corner)
+    drop, unit_body = source_voltage(table, unit, sweep.amps[row] / ramp.counts["ramp"], corner)
+    node = ramp.counts["ramp"] * capacitance(table, "CDD", unit, np.maximum(source - drop, floor),
+                                             np.clip(line - drop * (1.0 + unit_body), lowest, highest), corner)
     node += capacitance(table, "CGG", cascode, np.maximum(sweep.nodes - source, floor), vgs, corner) \
         - capacitance(table, "CGD", cascode, np.maximum(sweep.nodes - source, floor), vgs, corner)
     return drain + follows * node
@@ -433,15 +549,15 @@ class NoisePoint:
         diode = bias(table, unit, ramp.reference / diodes, float(drains[0]), corner)
         top = bias(table, cascode, ramp.current, NOISE_NODE_V - source, corner)
         self.sink, self.diode, self.top = sink, diode, top
-        self.gm_sink = units * sink.gm
-        self.gm_diode = diodes * diode.gm
+        self.gm_sink = units * sink.gm_out
+        self.gm_diode = diodes * diode.gm_out
 
         self.omega = 2.0 * math.pi * self.freq
-        node = units * sink.gds + 1j * self.omega * (units * sink.cdd + top.cgg - top.cgd)
+        node = units * sink.gds_out + 1j * self.omega * (units * sink.cdd + top.cgg - top.cgd)
         self.to_output = np.abs(top.gm / (top.gm + node)) ** 2
         self.kt = BOLTZMANN * kelvin(temp)
-        self.diode_density = diodes * diode.spectrum(self.freq)
-        self.fixed = {"sink":    self.variance(units * sink.spectrum(self.freq) * self.to_output),
+        self.diode_density = diodes * diode.output_spectrum(self.freq)
+        self.fixed = {"sink":    self.variance(units * sink.output_spectrum(self.freq) * self.to_output),
                       "cascode": self.variance(top.spectrum(self.freq) * np.abs(node / (top.gm + node)) ** 2)}
 
     def variance(self, density):
@@ -500,11 +616,20 @@ def device_avt(table, temp):
 
 
 def pair_sigma(table, ramp, unit, count_a, count_b, corner):
-    """Pelgrom sigma of two branches of count_a and count_b units, in %."""
+    """Pelgrom sigma of two branches of count_a and count_b units, in %.
+
+    A degenerated unit divides its channel's share by 1 + (gm + gmb) R and
+    adds its resistor's, from the model card's coefficient.
+    """
     _, temp = kit.CORNERS[corner]
-    gm_id = bias(table, unit, ramp.unit, UNIT_VDS_V, corner).gm_id
-    area = unit.w * unit.l
-    return 100.0 * gm_id * device_avt(table, temp) * math.sqrt(1.0 / (count_a * area) + 1.0 / (count_b * area))
+    point = bias(table, unit, ramp.unit, UNIT_VDS_V + ramp.unit * unit.r, corner)
+    channel = point.gm_id * device_avt(table, temp) / math.sqrt(unit.w * unit.l)
+    resistor = 0.0
+    if unit.r:
+        length = kit.resistor_length(DEGENERATION_MODEL, unit.r, unit.r_w)
+        resistor = point.loop * kit.resistor_sigma_pct(DEGENERATION_MODEL, unit.r_w, length) / 100.0
+    single = math.hypot(channel, resistor) / (1.0 + point.loop)
+    return 100.0 * single * math.sqrt(1.0 / count_a + 1.0 / count_b)
 
 
 def output_sigma(table, ramp, unit, corner=COLD_MISMATCH):
@@ -516,20 +641,28 @@ def output_sigma(table, ramp, unit, corner=COLD_MISMATCH):
 # Bounds
 # ---------------------------------------------------------------------------
 
-def unit_for_ratio(table, ramp, ratio):
-    """Least unit of W/L ratio whose output pair meets the mismatch target at -40 C, or None past the longest L."""
-    longest = min(kit.DEVICE_LIMITS[DEVICE]["l_max"], rampsink.UNIT_L_MAX, max(UNIT_LENGTHS))
+def unit_for_ratio(table, ramp, ratio, drop=0.0, lengths=UNIT_LENGTHS):
+    """Least unit of W/L ratio, over a resistor of drop volts, whose output pair meets the mismatch target at
+    -40 C, or None past the longest L."""
+    longest = min(kit.DEVICE_LIMITS[DEVICE]["l_max"], rampsink.UNIT_L_MAX, max(lengths))
     target = ramp.sigma_target
-    length = min(UNIT_LENGTHS)
+
+    def unit_of(length):
+        width = max(round(ratio * length, 2), kit.DEVICE_LIMITS[DEVICE]["w_min"])
+        if not drop:
+            return Device(width, length)
+        return Device(width, length, r=round(drop / ramp.unit), r_w=DEGENERATION_W_UM, amps=ramp.unit)
+
+    length = min(lengths)
     while length <= longest + 1e-9:
-        unit = Device(max(round(ratio * length, 2), kit.DEVICE_LIMITS[DEVICE]["w_min"]), length)
+        unit = unit_of(length)
         sigma = output_sigma(table, ramp, unit)
         if sigma <= target:
             return unit, sigma
         # area grows as sigma squared; step the length on its grid towards it
         needed = math.sqrt(unit.w * unit.l * (sigma / target) ** 2 / ratio)
         length = max(length + UNIT_LENGTH_STEP, math.ceil(needed / UNIT_LENGTH_STEP) * UNIT_LENGTH_STEP)
-    return None, output_sigma(table, ramp, Device(round(ratio * longest, 2), longest))
+    return None, output_sigma(table, ramp, unit_of(longest))
 
 
 def noise_of(table, ramp, unit, cascode, shift, freq, cache, lead=None):
@@ -553,48 +686,121 @@ def noise_of(table, ramp, unit, cascode, shift, freq, cache, lead=None):
     return (*worst({corner: total(corner) for corner in HOT}), True)
 
 
-def search(table, ramp, freq):
-    """Unit ratios, cascodes and shifts, each with its worst flatness and noise; see choose().
+@dataclass(frozen=True)
+class Grid:
+    """What the search tries for one topology."""
+    ratios:   tuple
+    lengths:  tuple
+    drops:    tuple
+    cascodes: tuple
+    shifts:   tuple
 
-    For each cascode the ratios are tried from the narrowest up. Flatness
-    improves and noise worsens as the unit widens, so once no shift that
-    holds flatness holds noise, wider units are not tried for that cascode.
+
+def grid_of(topology, cascodes=None):
+    """The search grid of a topology, with another cascode list if given."""
+    if topology == "plain":
+        grid = Grid(UNIT_RATIOS, UNIT_LENGTHS, (0.0,), CASCODES, SHIFTS_V)
+    elif topology == "degenerated":
+        grid = Grid(DEGENERATED_RATIOS, DEGENERATED_LENGTHS, DROPS_V, SMALL_CASCODES, DEGENERATED_SHIFTS_V)
+    else:
+        raise SizerError(f"the sizer does not size the {topology} sink yet")
+    return grid if cascodes is None else Grid(grid.ratios, grid.lengths, grid.drops, tuple(cascodes), grid.shifts)
+
+
+def search(table, ramp, freq, grid):
+    """Units, cascodes and shifts of a grid, each with its worst flatness and noise; see choose().
+
+    For each cascode and drop the ratios are tried from the narrowest up.
+    Flatness improves and noise worsens as the unit widens, so once no
+    shift that holds flatness holds noise, wider units are not tried.
     """
     flat_limit = ramp.flat_max * (1.0 - FLATNESS_MARGIN)
     noise_limit = 1e3 * ramp.noise_max * (1.0 - NOISE_MARGIN)
     tried, cache, units = [], {}, {}
     lead = HOT[0]
-    for cascode in CASCODES:
-        for ratio in UNIT_RATIOS:
-            if ratio not in units:
-                units[ratio] = unit_for_ratio(table, ramp, ratio)
-            unit, sigma = units[ratio]
-            if unit is None:
-                tried.append({"ratio": ratio, "unit": None, "sigma": sigma, "cascode": cascode})
-                continue
-            sweeps = {corner: ramp_sweep(table, ramp, unit, cascode, SHIFTS_V, corner) for corner in HOT}
-            flat = {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
-            held = quiet = 0
-            for row, shift in enumerate(SHIFTS_V):
-                entry = {"ratio": ratio, "unit": unit, "sigma": sigma, "cascode": cascode, "shift": shift,
-                         "flatness": worst({corner: float(values[row]) for corner, values in flat.items()}),
-                         "noise": None, "slope": None}
-                if entry["flatness"][0] <= flat_limit:
-                    held += 1
-                    value, corner, whole = noise_of(table, ramp, unit, cascode, shift, freq, cache,
-                                                    (lead, noise_limit))
-                    entry["noise"] = (value, corner)
-                    entry["noise_whole"] = whole
-                    if whole:
-                        lead = corner
-                    if whole and value <= noise_limit:
-                        quiet += 1
-                        entry["slope"] = worst({name: float(slope_change(table, ramp, unit, cascode, sweep, row,
-                                                                          name))
+    for cascode in grid.cascodes:
+        for drop in grid.drops:
+            for ratio in grid.ratios:
+                if (ratio, drop) not in units:
+                    units[(ratio, drop)] = unit_for_ratio(table, ramp, ratio, drop, grid.lengths)
+                unit, sigma = units[(ratio, drop)]
+                if unit is None:
+                    tried.append({"ratio": ratio, "drop": drop, "unit": None, "sigma": sigma, "cascode": cascode})
+                    continue
+                sweeps = {corner: ramp_sweep(table, ramp, unit, cascode, grid.shifts, corner) for corner in HOT}
+                flat = {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
+                held = quiet = 0
+                for row, shift in enumerate(grid.shifts):
+                    entry = {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode,
+                             "shift": shift,
+                             "flatness": worst({corner: float(values[row]) for corner, values in flat.items()}),
+                             "noise": None, "slope": None}
+                    if entry["flatness"][0] <= flat_limit:
+                        held += 1
+                        value, corner, whole = noise_of(table, ramp, unit, cascode, shift, freq, cache,
+                                                        (lead, noise_limit))
+                        entry["noise"] = (value, corner)
+                        entry["noise_whole"] = whole
+                        if whole:
+                            lead = corner
+                        if whole and value <= noise_limit:
+                            quiet += 1
+                            entry["quiet"] = True
+                            entry["slope"] = worst({name: float(slope_change(table, ramp, unit, cascode, sweep,
+                                                                              row, name))
+                                                    for name, sweep in sweeps.items()})
+                    tried.append(entry)
+                if held and not quiet:
+                    break
+    return tried, cache
+
+
+def search_by_slope(table, ramp, freq, grid):
+    """Every unit, cascode and shift of a grid, with its flatness and slope change; noise in order of slope.
+
+    Noise is read only for the points that the slope objective can still
+    pick: those within flatness, from the least slope up to SLOPE_TIE past
+    the first that holds noise, or all of them if none does.
+    """
+    flat_limit = ramp.flat_max * (1.0 - FLATNESS_MARGIN)
+    noise_limit = 1e3 * ramp.noise_max * (1.0 - NOISE_MARGIN)
+    tried, cache, units = [], {}, {}
+    for cascode in grid.cascodes:
+        for drop in grid.drops:
+            for ratio in grid.ratios:
+                if (ratio, drop) not in units:
+                    units[(ratio, drop)] = unit_for_ratio(table, ramp, ratio, drop, grid.lengths)
+                unit, sigma = units[(ratio, drop)]
+                if unit is None:
+                    tried.append({"ratio": ratio, "drop": drop, "unit": None, "sigma": sigma, "cascode": cascode})
+                    continue
+                sweeps = {corner: ramp_sweep(table, ramp, unit, cascode, grid.shifts, corner) for corner in HOT}
+                flat = {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
+                for row, shift in enumerate(grid.shifts):
+                    entry = {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode,
+                             "shift": shift,
+                             "flatness": worst({corner: float(values[row]) for corner, values in flat.items()}),
+                             "noise": None, "slope": None}
+                    if entry["flatness"][0] <= flat_limit:
+                        entry["slope"] = worst({name: float(slope_change(table, ramp, unit, cascode, sweep,
+                                                                          row, name))
                                                 for name, sweep in sweeps.items()})
-                tried.append(entry)
-            if held and not quiet:
-                break
+                    tried.append(entry)
+
+    least = None
+    lead = HOT[0]
+    for entry in sorted((entry for entry in tried if entry.get("slope")), key=lambda entry: entry["slope"][0]):
+        if least is not None and entry["slope"][0] > least + SLOPE_TIE:
+            break
+        value, corner, whole = noise_of(table, ramp, entry["unit"], entry["cascode"], entry["shift"], freq, cache,
+                                        (lead, noise_limit))
+        entry["noise"] = (value, corner)
+        entry["noise_whole"] = whole
+        if whole:
+            lead = corner
+        if whole and value <= noise_limit:
+            entry["quiet"] = True
+            least = entry["slope"][0] if least is None else least
     return tried, cache
 
 
@@ -605,15 +811,26 @@ def margin(entry, ramp):
     return min((noise_limit - entry["noise"][0]) / noise_limit, (flat_limit - entry["flatness"][0]) / flat_limit)
 
 
-def choose(table, ramp, freq):
-    """The point that leaves the noise and flatness bounds the most even margin; slope change breaks near-ties."""
-    tried, cache = search(table, ramp, freq)
-    kept = [entry for entry in tried if entry.get("slope") is not None]
-    if kept:
+def pick(kept, ramp, objective):
+    """The chosen entry of those within both targets, by the objective ("margin" or "slope")."""
+    if objective == "margin":
         best = max(margin(entry, ramp) for entry in kept)
         close = [entry for entry in kept if margin(entry, ramp) >= best - MARGIN_TIE]
-        chosen = min(close, key=lambda entry: (round(entry["slope"][0], 1), -margin(entry, ramp)))
-        return chosen, tried, cache
+        return min(close, key=lambda entry: (round(entry["slope"][0], 1), -margin(entry, ramp)))
+    if objective == "slope":
+        least = min(entry["slope"][0] for entry in kept)
+        close = [entry for entry in kept if entry["slope"][0] <= least + SLOPE_TIE]
+        return max(close, key=lambda entry: (margin(entry, ramp), -entry["slope"][0]))
+    raise SizerError(f"objective {objective!r} is neither margin nor slope")
+
+
+def choose(table, ramp, freq, grid=None, objective="margin"):
+    """The point that the objective picks among those within the noise and flatness targets."""
+    grid = grid_of("plain") if grid is None else grid
+    tried, cache = (search_by_slope if objective == "slope" else search)(table, ramp, freq, grid)
+    kept = [entry for entry in tried if entry.get("quiet")]
+    if kept:
+        return pick(kept, ramp, objective), tried, cache
 
     flat_limit = ramp.flat_max * (1.0 - FLATNESS_MARGIN)
     noise_limit = 1e3 * ramp.noise_max * (1.0 - NOISE_MARGIN)
@@ -641,7 +858,8 @@ def choose(table, ramp, freq):
 
 def _point_words(entry):
     unit, cascode = entry["unit"], entry["cascode"]
-    return (f"unit {unit.w:g}/{unit.l:g} um, cascode {cascode.w:g}/{cascode.l:g} um, "
+    resistor = f" over {unit.r / 1e3:g} kOhm" if unit.r else ""
+    return (f"unit {unit.w:g}/{unit.l:g} um{resistor}, cascode {cascode.w:g}/{cascode.l:g} um, "
             f"shift {entry['shift']:g} V")
 
 
@@ -722,10 +940,17 @@ class Sizing:
         return design
 
 
-def size(point, table=None, reference=None):
-    """Sizes of rampsink for a checked spec point, with every bound and figure behind them."""
+def size(point, table=None, reference=None, cascodes=None, objective=None):
+    """Sizes of rampsink for a checked spec point, with every bound and figure behind them.
+
+    cascodes replaces the topology's list of ramp cascodes, and objective
+    its rule of choice (OBJECTIVES).
+    """
     if point.get("kit") not in kit.KITS:
         raise SizerError(f"kit {point.get('kit')!r} is not on this machine (known: {', '.join(kit.KITS)})")
+    topology = spec.topology(point)
+    grid = grid_of(topology, cascodes)
+    objective = OBJECTIVES[topology] if objective is None else objective
     table = gmid.load(DEVICE, kit=point["kit"]) if table is None else table
     spectra, reference_record = reference_density() if reference is None else reference
     ramp = requirements(point)
@@ -733,7 +958,7 @@ def size(point, table=None, reference=None):
     limit_mv = 1e3 * ramp.noise_max * (1.0 - NOISE_MARGIN)
 
     # unit, cascode and shift together
-    chosen, tried, cache = choose(table, ramp, freq)
+    chosen, tried, cache = choose(table, ramp, freq, grid, objective)
     unit, cascode, shift = chosen["unit"], chosen["cascode"], chosen["shift"]
     points = {corner: cache[(unit, cascode, shift, corner)] for corner in HOT}
     output_cascode = output_cascode_of(ramp, cascode)
@@ -790,7 +1015,14 @@ def size(point, table=None, reference=None):
         "output_cascode_capacitor_fingers": output_fingers,
         "cascode_shift_v":                  shift,
     }
+    if unit.r:
+        sizes.update({
+            "degeneration_device": DEGENERATION_MODEL,
+            "degeneration_w":      unit.r_w,
+            "degeneration_l":      kit.resistor_length(DEGENERATION_MODEL, unit.r, unit.r_w),
+        })
     facts = {
+        "topology": topology, "objective": objective, "grid": grid,
         "ramp": ramp, "table": table, "freq": freq, "unit": unit, "cascode": cascode, "shift": shift,
         "output_cascode": output_cascode, "tried": tried, "chosen": chosen, "limit_mv": limit_mv,
         "points": points, "finger": finger, "array": array, "cap": cap, "resistor": resistor,
@@ -832,6 +1064,7 @@ def predictions(sizing):
         sink = bias(table, unit, ramp.unit, source, corner)
         top = bias(table, cascode, ramp.current, ramp.vcap_min - source, corner)
         rows["headroom"][corner] = {"line_v": line, "sink_vds_v": source, "sink_vdsat_v": sink.vdsat,
+                                    "resistor_drop_v": float(sweep.amps[0, 0]) / ramp.counts["ramp"] * unit.r,
                                     "cascode_vds_v": ramp.vcap_min - source, "cascode_vdsat_v": top.vdsat,
                                     "vcasc_v": line + shift}
 

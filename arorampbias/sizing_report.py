@@ -49,6 +49,13 @@ ROWS = (
 )
 
 
+# The topologies as the report names them
+TOPOLOGY_WORDS = {
+    "plain":       "plain, a cascoded array of units",
+    "degenerated": "degenerated, each unit over a kit resistor to ground",
+}
+
+
 def report(sizing, predicted, point_path, run=None):
     facts = sizing.facts
     ramp = facts["ramp"]
@@ -66,10 +73,15 @@ def report(sizing, predicted, point_path, run=None):
         "## 1. Chosen point",
         "",
         f"The sizer read the spec point `{point_path}` and the device table of `{sizer.DEVICE}` "
-        f"(`lut/{sizer.DEVICE}.npz`). Each size below is chosen by the bound that its section names. The unit "
-        f"W/L of {chosen['ratio']:.3f}, the ramp cascode and its shift were chosen together from "
-        f"{len(facts['tried'])} points tried, as the point that leaves the noise and flatness bounds the most even "
-        f"margin, with the least slope change among points within {100 * sizer.MARGIN_TIE:g} % of it.",
+        f"(`lut/{sizer.DEVICE}.npz`). The ramp sink is {TOPOLOGY_WORDS[facts['topology']]}. Each size below is "
+        f"chosen by the bound that its section names. The unit W/L of {chosen['ratio']:.3f}"
+        + (f", the resistor's drop of {1e3 * chosen['drop']:g} mV" if chosen["drop"] else "")
+        + f", the ramp cascode and its shift were chosen together from {len(facts['tried'])} points tried, "
+        + (f"as the point that leaves the noise and flatness bounds the most even margin, with the least slope "
+           f"change among points within {100 * sizer.MARGIN_TIE:g} % of it."
+           if facts["objective"] == "margin" else
+           f"as the point with the least slope change among those within both bounds, with the most even margin "
+           f"among points within {sizer.SLOPE_TIE:g} point of it."),
         "",
         "The table below gives the sizes.",
         "",
@@ -77,6 +89,10 @@ def report(sizing, predicted, point_path, run=None):
             ("Unit", sizer.DEVICE, f"{unit.w:g}", f"{unit.l:g}",
              f"{counts['reference']} reference, {counts['output']} per output, {counts['ramp']} ramp",
              f"W/L by noise and flatness, area by mismatch at {sizer.COLD_MISMATCH}"),
+            *([("Degeneration resistor", sizer.DEGENERATION_MODEL, f"{sizes['degeneration_w']:g}",
+                f"{sizes['degeneration_l']:g}", f"{counts['reference'] + counts['ramp'] + ramp.branches * counts['output']}"
+                f", one under each unit", f"{unit.r / 1e3:g} kΩ for the chosen drop; W by the kit's widths")]
+              if unit.r else []),
             ("Ramp cascode", sizer.DEVICE, f"{cascode.w:g}", f"{cascode.l:g}", "1",
              "flatness and slope change at every hot corner"),
             ("Output and reference cascodes", sizer.DEVICE, f"{facts['output_cascode'].w:g}", f"{cascode.l:g}",

@@ -98,6 +98,13 @@ def check_requirements(point, where):
     if kit_name not in kit.KITS:
         raise SpecError(f"{where}: kit {kit_name!r} is not on this machine (known: {', '.join(kit.KITS)})")
 
+    if "sink" in point:
+        _table(point, "sink", where)
+        _present(point, "sink", "topology", where)
+        if point["sink"]["topology"] not in kit.TOPOLOGIES:
+            raise SpecError(f"{where}: [sink] topology = {point['sink']['topology']!r} is none of "
+                            f"{', '.join(kit.TOPOLOGIES)}")
+
     for table, keys in REQUIRED.items():
         _table(point, table, where)
         for key in keys:
@@ -114,6 +121,11 @@ def check_requirements(point, where):
     supply = point["supply"]
     if not supply["vdd_min_v"] <= supply["vdd_v"] <= supply["vdd_max_v"]:
         raise SpecError(f"{where}: [supply] vdd_v must lie within vdd_min_v and vdd_max_v")
+
+
+def topology(point):
+    """The ramp sink's topology of a checked point; a point without [sink] takes the kit's default."""
+    return point.get("sink", {}).get("topology", kit.DEFAULT_TOPOLOGY)
 
 
 def check_cell(point, cell, where):

@@ -20,7 +20,11 @@ class CellError(Error, ValueError):
 
 @dataclass(frozen=True)
 class Device:
-    """One transistor of a cell's device plan; group names its block in the netlist."""
+    """One device of a cell's device plan; group names its block in the netlist.
+
+    A kit resistor has no gate; its drain and source are its two ends and
+    its body the substrate terminal.
+    """
     name:   str
     role:   str
     drain:  str
@@ -35,6 +39,17 @@ class Device:
     @property
     def subckt(self):
         return kit.model(self.model)
+
+    @property
+    def is_resistor(self):
+        return self.model in kit.RESISTORS
+
+    @property
+    def nets(self):
+        """Terminals in the order of the kit's subcircuit."""
+        if self.is_resistor:
+            return (self.drain, self.source, self.body)
+        return (self.drain, self.gate, self.source, self.body)
 
 
 # ---------------------------------------------------------------------------

@@ -58,13 +58,44 @@ SIZES = (
 )
 
 
+# Keys of a degenerated sink's resistor, one under each array unit
+DEGENERATION_KEYS = ("degeneration_device", "degeneration_w", "degeneration_l")
+
+
 def check(point, where):
-    """Currents of the array in whole units, after spec.py has checked every key."""
+    """Currents of the array in whole units, after spec.py has checked every key, and the resistor keys
+    that the topology asks for."""
+    sizes = point.get(NAME)
+    if sizes is not None:
+        _check_degeneration(point, sizes, where)
     unit = point["array"]["unit_ua"]
     for current in (point["ramp"]["current_ua"], point["array"]["branch_ua"], point["array"]["ref_ua"]):
         ratio = current / unit
         if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
             raise spec.SpecError(f"{where}: {current} uA is not a whole number of {unit} uA units")
+
+
+def _check_degeneration(point, sizes, where):
+    present = [key for key in DEGENERATION_KEYS if key in sizes]
+    if spec.topology(point) != "degenerated":
+        if present:
+            raise spec.SpecError(f"{where}: [{NAME}] {', '.join(present)} belong to a degenerated sink, "
+                                 f"and the topology is {spec.topology(point)}")
+        return
+    missing = [key for key in DEGENERATION_KEYS if key not in sizes]
+    if missing:
+        raise spec.SpecError(f"{where}: [{NAME}] {', '.join(missing)} missing for the degenerated sink")
+    model = sizes["degeneration_device"]
+    if model not in kit.RESISTORS:
+        raise spec.SpecError(f"{where}: [{NAME}] degeneration_device = {model!r} is not a kit resistor "
+                             f"that a cell may draw ({', '.join(kit.RESISTORS)})")
+    widths = kit.RESISTORS[model]["widths_um"]
+    if sizes["degeneration_w"] not in widths:
+        raise spec.SpecError(f"{where}: [{NAME}] degeneration_w = {sizes['degeneration_w']!r} um is none of "
+                             f"the kit's widths {', '.join(f'{w:g}' for w in widths)} um")
+    length = sizes["degeneration_l"]
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not 0 < length < float("inf"):
+        raise spec.SpecError(f"{where}: [{NAME}] degeneration_l = {length!r} must be a positive, finite number")
 
 
 def unit_counts(point):
@@ -126,15 +157,25 @@ def devices(point):
     names = {"reference": "XREF", "ramp": "XSINK", "dummy": "XDUM"}
     names.update({f"output{k}": f"XOUT{k}_" for k in branches})
 
-    plan = []
+    degenerated = spec.topology(point) == "degenerated"
+    plan, resistors = [], []
     used = Counter()
     for row in array_rows(point):
         for role in row:
             used[role] += 1
+            name = f"{names[role]}{used[role]}"
             gate = "vss" if role == "dummy" else "iref"
             group = "output" if role.startswith("output") else role
-            plan.append(Device(name=f"{names[role]}{used[role]}", role=role, drain=drains[role], gate=gate,
-                               group=group, **unit))
+            if degenerated and role != "dummy":
+                source = f"{name.lower()}_source"
+                plan.append(Device(name=name, role=role, drain=drains[role], gate=gate, group=group,
+                                   **dict(unit, source=source)))
+                resistors.append(Device(name=f"XR{name[1:]}", role="degeneration", drain=source, gate="",
+                                        source="vss", body="vss", model=sizes["degeneration_device"],
+                                        w=sizes["degeneration_w"], l=sizes["degeneration_l"],
+                                        group="degeneration"))
+            else:
+                plan.append(Device(name=name, role=role, drain=drains[role], gate=gate, group=group, **unit))
 
     plan.append(Device(name="XCASC", role="cascode", drain="iramp", gate="vcasc", source="sink", body="vss",
                        model=sizes["cascode_device"], w=sizes["cascode_w"], l=sizes["cascode_l"],
@@ -157,7 +198,7 @@ def devices(point):
             plan.append(Device(name=f"{prefix}{k}", role=role, drain="vss", gate=line, source="vss", body="vss",
                                model=sizes["capacitor_device"], w=sizes["capacitor_w"], l=sizes["capacitor_l"],
                                group=role))
-    return plan
+    return plan + resistors
 
 
 # Capacitor fingers: instance prefix, role and the line that each holds
@@ -178,6 +219,7 @@ GROUPS = [
     ("output",                   "outputs"),
     ("output_cascode",           "output cascodes"),
     ("ramp",                     "ramp sink"),
+    ("degeneration",             "degeneration resistors"),
     ("cascode",                  "ramp cascode"),
     ("gate_capacitor",           "gate-line capacitor"),
     ("cascode_capacitor",        "ramp cascode line capacitor"),
@@ -211,6 +253,9 @@ FINGER_W_MAX = 26.0
 def layout_plan(point):
     """The devices grouped as the Tcl draws them, after every check."""
     spec.check_design(point)
+    if spec.topology(point) != "plain":
+        raise LayoutError(f"the writer draws the plain sink only, not the {spec.topology(point)} one; "
+                          "its resistors or booster are not drawn yet")
     plan = devices(point)
     rows = array_rows(point)
     names = ports(point)

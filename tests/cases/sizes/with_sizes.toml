@@ -15,6 +15,11 @@ vcap_max_v       = 1.0
 noise_max_mv     = 1.2
 flatness_max_pct = 1.0
 
+# ramp sink: plain, degenerated or boosted (the cascode's gate driven by
+# an amplifier)
+[sink]
+topology = "plain"
+
 # supply
 [supply]
 vdd_v     = 1.2

@@ -4,7 +4,7 @@
 
 ## 1. Chosen point
 
-The sizer read the spec point `designs/rampbias.toml` and the device table of `nfet_01v8_lvt` (`lut/nfet_01v8_lvt.npz`). Each size below is chosen by the bound that its section names. The unit W/L of 0.110, the ramp cascode and its shift were chosen together from 858 points tried, as the point that leaves the noise and flatness bounds the most even margin, with the least slope change among points within 1 % of it.
+The sizer read the spec point `designs/rampbias.toml` and the device table of `nfet_01v8_lvt` (`lut/nfet_01v8_lvt.npz`). The ramp sink is plain, a cascoded array of units. Each size below is chosen by the bound that its section names. The unit W/L of 0.110, the ramp cascode and its shift were chosen together from 858 points tried, as the point that leaves the noise and flatness bounds the most even margin, with the least slope change among points within 1 % of it.
 
 The table below gives the sizes.
 
