@@ -10,7 +10,6 @@ import math
 import re
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
@@ -22,9 +21,10 @@ STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(STUDY))
 
-import measure                                                 # noqa: E402
-from arorampbias import kit, markdown, netlist, ngspice, spec  # noqa: E402
-from arorampbias.cells import rampsink                         # noqa: E402
+import measure                                                          # noqa: E402
+from arorampbias import kit, markdown, netlist, ngspice, spec, studies  # noqa: E402
+from arorampbias.cells import rampsink                                  # noqa: E402
+from arorampbias.studies import StudyError, with_local_includes         # noqa: E402
 
 POINT   = ROOT / kit.DEFAULT_POINT
 CONFIG  = ROOT / "signoff" / "rampbias.toml"
@@ -33,12 +33,6 @@ STANDIN = ROOT / "benches" / "standin.spice"
 BUILD   = ROOT / "build" / "studies" / "sink_first_point"
 COMMAND = ".venv/bin/python studies/sink_first_point/study.py"
 JOBS    = 2
-
-# Each bench's includes, and the run folder's own file for each
-INCLUDES = {
-    ".include $ROOT/build/netlist/bench_bias.spice": ".include bench_bias.spice",
-    ".include $ROOT/benches/standin.spice":          ".include standin.spice",
-}
 
 # ---------------------------------------------------------------------------
 # Corners and rows
@@ -62,33 +56,9 @@ BENCH_FIGURES = {
 FIRST_ROUND_BENCHES = {bench: BENCH_FIGURES[bench] for bench in ("flatness", "ramp", "compliance")}
 
 
-@dataclass(frozen=True)
-class Row:
-    name:    str
-    bench:   str
-    figure:  str
-    limit:   float
-    unit:    str
-    kind:    str
-
-
 def load_rows():
     """The rows of the sign-off configuration that this study judges, with their limits."""
-    config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    found  = {entry["name"]: entry for entry in config.get("spec", []) + limits.get("spec", [])}
-    rows   = []
-    for name in ROW_NAMES:
-        if name not in found:
-            raise StudyError(f"{CONFIG}: row {name} is missing")
-        entry = found[name]
-        bench, figure = entry["figure"].split(".")
-        if figure not in BENCH_FIGURES.get(bench, ()):
-            raise StudyError(f"row {name}: figure {entry['figure']} is not one that the study reads")
-        kind = ("stretch" if entry.get("stretch") else
-                "specification" if name in {row["name"] for row in limits.get("spec", [])} else "project")
-        rows.append(Row(name, bench, figure, float(entry["max"]), entry["unit"], kind))
-    return rows
+    return studies.load_rows(ROW_NAMES, BENCH_FIGURES, CONFIG)
 
 
 # ---------------------------------------------------------------------------
@@ -136,10 +106,6 @@ class Candidate:
 
 FIRST_ROUND = Candidate(cascode_w=40.0, cascode_l=1.0, output_cascode_w=20.0, shift=0.04,
                         cascode_fingers=40, output_fingers=60)
-
-
-class StudyError(RuntimeError):
-    """A run or a figure that the study cannot use."""
 
 
 # ---------------------------------------------------------------------------
@@ -195,16 +161,6 @@ def design_point(base, candidate, gate_fingers=None):
     if point["rampsink"]["gate_capacitor_fingers"] > 0:
         spec.check_design(point, f"point {candidate.tag}")
     return point
-
-
-def with_local_includes(text, where):
-    """The bench with its bias and stand-in includes pointed at the run folder's own files."""
-    for include, local in INCLUDES.items():
-        lines = [line for line in text.splitlines() if line.strip() == include]
-        if len(lines) != 1:
-            raise StudyError(f"{where}: expected one line `{include}`, found {len(lines)}")
-        text = text.replace(include, local)
-    return text
 
 
 def bench_circuit(text, where):
