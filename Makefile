@@ -14,7 +14,7 @@ POINT_FILE   := $(or $(POINT),$(shell $(PYTHON) -c 'from arorampbias import kit;
 SIZES        := build/sizes/$(basename $(notdir $(POINT_FILE))).json
 
 .PHONY: all venv size netlist layout check-layout lut signoff record mc test study study-noise \
-        study-reference-noise clean
+        study-reference-noise study-resistors clean
 
 all: signoff
 
@@ -100,6 +100,9 @@ study-noise: venv
 
 study-reference-noise: venv
 	$(PY) studies/reference_noise/study.py
+
+study-resistors: venv
+	$(PY) studies/sink_topology/resistors.py
 
 clean:
 	rm -rf build

@@ -227,3 +227,10 @@ def body_density(shares, resistors, values):
         density = (parts[0] + parts[1]) * r_body / r_ends
         total = density if total is None else total + density
     return total
+
+
+def correction(folder, deck, shares):
+    """The deck's kit resistors, their probed resistances and the density their bodies add, or None."""
+    found  = kit_resistors(deck)
+    values = resistances(folder, deck, found)
+    return found, values, body_density(shares, found, values)

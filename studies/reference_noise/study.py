@@ -8,23 +8,22 @@ import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import jinja2
 import numpy as np
-from spicelib import RawRead
 
 ROOT  = Path(__file__).resolve().parents[2]
 STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
-from arorampbias import gmid, kit, markdown, ngspice  # noqa: E402
-from arorampbias import reference_density as density  # noqa: E402
-from arorampbias import tables as device_tables       # noqa: E402
-from arorampbias.post import resistors                # noqa: E402
+from arorampbias import gmid, kit, markdown, ngspice, studies  # noqa: E402
+from arorampbias import reference_density as density           # noqa: E402
+from arorampbias import tables as device_tables                # noqa: E402
+from arorampbias.post import resistors                         # noqa: E402
+from arorampbias.studies import rounded, significant           # noqa: E402
 
 BUILD    = ROOT / "build" / "studies" / "reference_noise"
 DENSITY  = density.PATH
@@ -153,24 +152,12 @@ END_THERMAL    = re.compile(r"^onoise_r\.x([a-z]+\d)\.rend\d_thermal$")
 
 def read_spectrum(path):
     """Frequencies in Hz, the output density in A^2/Hz, and every share of it in A/sqrt(Hz)."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise StudyError(f"{path}: no spectrum written")
     try:
-        raw    = RawRead(str(path), dialect="ngspice", verbose=False)
-        plot   = raw.get_raw_property("Plotname")
-        names  = raw.get_trace_names()
-        waves  = {name: np.asarray(raw.get_trace(name).get_wave()) for name in names}
-    except Exception as error:          # spicelib raises several kinds on a bad file
-        raise StudyError(f"{path}: not a readable ngspice raw file ({type(error).__name__}: {error})") from None
+        plot, waves = studies.read_raw(path)
+    except studies.StudyFileError as error:
+        raise StudyError(str(error)) from None
     if plot != SPECTRUM_PLOT or "frequency" not in waves or DENSITY_TRACE not in waves:
         raise StudyError(f"{path}: not a noise plot with {DENSITY_TRACE}")
-    for name, wave in waves.items():
-        if np.iscomplexobj(wave) and np.any(wave.imag != 0):
-            raise StudyError(f"{path}: trace {name} is complex")
-        if not np.all(np.isfinite(wave.real)):
-            raise StudyError(f"{path}: trace {name} holds a value that is not finite")
-    waves = {name: wave.real.astype(float) for name, wave in waves.items()}
     freq  = waves.pop("frequency")
     total = waves.pop(DENSITY_TRACE)
     expected = np.logspace(0, math.log10(STOP_HZ / START_HZ), len(freq)) * START_HZ
@@ -208,11 +195,7 @@ def group_densities(shares, bodies):
 
 def execute(corner):
     """One corner: the deck, its noise run, the resistor probe, and the spectrum with the bodies added."""
-    folder = BUILD / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(ngspice.spiceinit(ngspice.kit_models()))
+    folder = studies.run_folder(BUILD / corner)
     deck = folder / "run.sp"
     deck.write_text(deck_text(corner))
 
@@ -222,9 +205,7 @@ def execute(corner):
 
     freq, simulated, shares = read_spectrum(folder / SPECTRUM)
     try:
-        found  = resistors.kit_resistors(deck)
-        values = resistors.resistances(folder, deck, found)
-        bodies = resistors.body_density(shares, found, values)
+        found, values, bodies = resistors.correction(folder, deck, shares)
     except resistors.ResistorError as error:
         raise StudyError(f"{corner}: {error}") from None
     if bodies is None or len(values) != 1:
@@ -337,22 +318,6 @@ def check_hand(corner, resistor, copy):
 # Record
 # ---------------------------------------------------------------------------
 
-def significant(value, digits=6):
-    return float(f"{value:.{digits}g}")
-
-
-def git_state():
-    """HEAD, and whether the tree matches it apart from the study's own outputs and the venv link."""
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=False)
-        if result.returncode != 0:
-            raise StudyError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-        return result.stdout
-    outputs = {str(path.relative_to(ROOT)) for path in (DENSITY, REPORT)} | {".venv"}
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all").splitlines()]
-    return git("rev-parse", "HEAD").strip(), all(path in outputs for path in changed)
-
-
 def corner_record(corner, run, figures):
     op = run["op"]
     process, temp = kit.CORNERS[corner]
@@ -381,13 +346,6 @@ def sizes_record(resistance):
         "r1":  {"device": "res_xhigh_po", "w_um": SIZES["resistor_w"], "l_um": SIZES["resistor_l"],
                 "ohm_at_tt_27": significant(resistance)},
     }
-
-
-def rounded(entry):
-    """Every float of a nested record to six significant digits."""
-    if isinstance(entry, dict):
-        return {key: rounded(value) for key, value in entry.items()}
-    return significant(entry) if isinstance(entry, float) else entry
 
 
 def record(runs, figures, checks, commit, clean, tools):
@@ -589,7 +547,7 @@ def main(argv=None):
     parser.parse_args(argv)
 
     ngspice.kit_models()
-    commit, clean = git_state()
+    commit, clean = studies.git_state((DENSITY, REPORT))
     tools = {"ngspice": device_tables.ngspice_version(), "kit": device_tables.kit_record()}
     if BUILD.exists():
         shutil.rmtree(BUILD)
@@ -628,6 +586,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StudyError, ngspice.NgspiceError, gmid.TableError, density.DensityError) as error:
+    except (StudyError, ngspice.NgspiceError, gmid.TableError, density.DensityError,
+            studies.StudyFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -40,6 +40,7 @@ The table below lists the make targets.
 | `make study` | reruns `studies/sink_first_point/` |
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
 | `make study-reference-noise` | reruns `studies/reference_noise/`, the output current noise of a simple beta multiplier, which the sizer takes as S_I,ref until the reference is built |
+| `make study-resistors` | reruns `studies/sink_topology/resistors.py`, the kit's poly resistors compared for the degeneration of the ramp sink |
 | `make test` | pytest |
 
 The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. The spec point holds requirements only. `python -m arorampbias size --point FILE` sizes another spec point, and `netlist` and `layout` take `--point FILE` and read the sizes of that point from `build/sizes/NAME.json`, or from `--sizes FILE`. `layout --cell NAME` draws one cell. A missing or garbled spec point, a spec point that holds sizes, a sizes file written for other requirements, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written. A spec point that no size meets stops the sizer with both bounds and the corner that sets each, and nothing is written.
@@ -48,7 +49,7 @@ The cells are listed in build order in `arorampbias/cells/__init__.py`. `make ne
 
 | Path | Content |
 |---|---|
-| `arorampbias/` | the shared modules: spec point, kit facts (`kit.py`), equations, device tables, the sizer (`sizer.py`) and its report, ngspice runner, netlist writer, the reader of the reference noise study (`reference_density.py`) and the record of a sign-off run (`record.py`) |
+| `arorampbias/` | the shared modules: spec point, kit facts (`kit.py`), equations, device tables, the sizer (`sizer.py`) and its report, ngspice runner, netlist writer, the reader of the reference noise study (`reference_density.py`), the record of a sign-off run (`record.py`) and the run folders, raw files and records of the scripted studies (`studies.py`) |
 | `arorampbias/cells/` | the cell list and one module per cell (`rampsink.py`): its spec keys and checks, ports, device plan, array order, layout plan and Magic values |
 | `arorampbias/tables.py`, `arorampbias/gmid.py` | the device tables' generator and their look-up |
 | `arorampbias/layout/` | the Magic runner, the shared Tcl library `draw.tcl`, one Tcl file per cell and the layout checks |
