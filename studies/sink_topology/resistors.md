@@ -150,7 +150,7 @@ Every figure of this report and of `resistors.json` comes from one command, run 
 
     .venv/bin/python studies/sink_topology/resistors.py
 
-The run at a9f2f28 with uncommitted changes took 62 s with ngspice-45 on the kit's combined models (sky130A, open_pdks 1.0.493). It renders the decks of `decks/` into build/studies/sink_topology/resistors/, one folder a run, and runs each through `arorampbias.ngspice.simulate`, 3 at a time with one thread each: one length run at tt, 27 °C, 21 DC runs at the seven sections and three temperatures, one voltage run, one mismatch run of 200 pairs a resistor and three noise runs, each noise run with its resistor probe. The card values (sheet resistances, coefficients, mismatch terms) are read from the kit's model files, and the widths, ends and spacings from its Magic tech file and device generator. The channel's figures are looked up in `lut/nfet_01v8_lvt.npz`.
+The run at 020135a took 56 s with ngspice-45 on the kit's combined models (sky130A, open_pdks 1.0.493). It renders the decks of `decks/` into build/studies/sink_topology/resistors/, one folder a run, and runs each through `arorampbias.ngspice.simulate`, 3 at a time with one thread each: one length run at tt, 27 °C, 21 DC runs at the seven sections and three temperatures, one voltage run, one mismatch run of 200 pairs a resistor and three noise runs, each noise run with its resistor probe. The card values (sheet resistances, coefficients, mismatch terms) are read from the kit's model files, and the widths, ends and spacings from its Magic tech file and device generator. The channel's figures are looked up in `lut/nfet_01v8_lvt.npz`.
 
 ## 9. Not covered
 
