@@ -33,13 +33,16 @@ DEVICE_LIMITS = {
     "pfet_01v8_lvt": {"l_min": 0.35, "l_max": 20.2,  "w_min": 0.42},
 }
 
-# Kit resistors that a cell may draw, by model: sheet resistance and width
-# loss of the body, the widths the kit draws, and the model card's
-# mismatch coefficient (sigma of dR/R times sqrt(W L), in % um). At
-# 0.35 um the kit's body reads about 8 % over the sheet, so the narrowest
-# width is left out.
+# Kit resistors that a cell may draw, by model: for each width the kit
+# draws, the body's resistance per um of length and the heads' resistance
+# at 27 C, and the model card's mismatch coefficient of the body (sigma of
+# dR/R times sqrt(W L), in % um). The res_high_po figures are the kit's
+# simulated resistance at 0.35 um (poly resistor comparison of the
+# sink-topology study); res_xhigh_po's follow its card's sheet of 2000 ohm
+# and width loss of 0.056 um, which its simulation matches from 0.69 um up.
 RESISTORS = {
-    "res_xhigh_po": {"sheet_ohm": 2000.0, "width_loss_um": 0.056, "widths_um": (0.69, 1.41, 2.85, 5.73),
+    "res_high_po":  {"widths_um": {0.35: (994.932, 964.3)}, "mismatch_pct_um": 2.06},
+    "res_xhigh_po": {"widths_um": {width: (2000.0 / (width - 0.056), 0.0) for width in (0.69, 1.41, 2.85, 5.73)},
                      "mismatch_pct_um": 4.64},
 }
 
@@ -67,8 +70,8 @@ def model(device):
 
 def resistor_length(model, ohms, width):
     """Body length in um of a kit resistor of ohms at width um, on a 0.01 um step."""
-    card = RESISTORS[model]
-    return round(ohms * (width - card["width_loss_um"]) / card["sheet_ohm"], 2)
+    per_um, heads = RESISTORS[model]["widths_um"][width]
+    return round((ohms - heads) / per_um, 2)
 
 
 def resistor_sigma_pct(model, width, length):

@@ -69,8 +69,8 @@ CASCODES         = WIDE_CASCODES
 DEGENERATED_RATIOS  = (1.0, 2.0, 3.0, 4.0)
 DEGENERATED_LENGTHS = tuple(float(length) for length in np.round(np.arange(1.0, 20.01, UNIT_LENGTH_STEP), 2))
 DROPS_V             = (0.025, 0.05, 0.075, 0.1)
-DEGENERATION_MODEL  = "res_xhigh_po"
-DEGENERATION_W_UM   = 1.41
+DEGENERATION_MODEL  = "res_high_po"
+DEGENERATION_W_UM   = 0.35
 DEGENERATED_SHIFTS_V = tuple(float(shift) for shift in np.round(np.arange(0.10, 0.401, 0.01), 3))
 
 # What the search picks: the most even margin of noise and flatness, or

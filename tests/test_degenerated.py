@@ -20,7 +20,7 @@ import design_case
 ROOT = Path(__file__).resolve().parents[1]
 
 # A degenerated unit of the study's size: 8/2 um over 150 kOhm at 0.5 uA
-UNIT = sizer.Device(8.0, 2.0, r=150e3, r_w=1.41, amps=0.5e-6)
+UNIT = sizer.Device(8.0, 2.0, r=150e3, r_w=0.35, amps=0.5e-6)
 
 
 @pytest.fixture(scope="module")
@@ -32,8 +32,8 @@ def degenerated_design():
     """The default design turned into a degenerated one, with resistor sizes of the kit's widths."""
     design = copy.deepcopy(design_case.design())
     design["sink"] = {"topology": "degenerated"}
-    design[rampsink.NAME].update(unit_w=8.0, unit_l=2.0, degeneration_device="res_xhigh_po",
-                                 degeneration_w=1.41, degeneration_l=101.55)
+    design[rampsink.NAME].update(unit_w=8.0, unit_l=2.0, degeneration_device="res_high_po",
+                                 degeneration_w=0.35, degeneration_l=149.79)
     return design
 
 
@@ -42,33 +42,38 @@ def degenerated_design():
 # ---------------------------------------------------------------------------
 
 def test_resistor_length_by_hand():
-    """150 kOhm at 1.41 um: 150e3 * (1.41 - 0.056) / 2000 = 101.55 um."""
+    """150 kOhm at 1.41 um of res_xhigh_po: 150e3 * (1.41 - 0.056) / 2000 = 101.55 um; of res_high_po at
+    0.35 um: (150e3 - 964.3) / 994.932 = 149.79 um."""
     assert kit.resistor_length("res_xhigh_po", 150e3, 1.41) == pytest.approx(101.55, abs=0.005)
+    assert kit.resistor_length("res_high_po", 150e3, 0.35) == pytest.approx(149.79, abs=0.005)
 
 
 def test_resistor_sigma_by_hand():
     """4.64 % um over sqrt(1.41 * 101.55) = 4.64 / 11.966 = 0.3878 %."""
     assert kit.resistor_sigma_pct("res_xhigh_po", 1.41, 101.55) == pytest.approx(0.3878, abs=1e-4)
+    assert kit.resistor_sigma_pct("res_high_po", 0.35, 149.79) == pytest.approx(2.06 / math.sqrt(52.4265), abs=1e-4)
 
 
-def test_mismatch_coefficient_is_the_model_card_s():
+@pytest.mark.parametrize("model", sorted(kit.RESISTORS))
+def test_mismatch_coefficient_is_the_model_card_s(model):
     card = Path(ngspice.kit_models()) / "continuous" / "models_global.spice"
-    match = re.search(r"sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*([0-9.eE+-]+)", card.read_text())
-    assert match, f"{card}: no mismatch coefficient of res_xhigh_po"
-    assert 100.0 * float(match.group(1)) == pytest.approx(kit.RESISTORS["res_xhigh_po"]["mismatch_pct_um"])
+    match = re.search(rf"sw_mm_sky130_fd_pr__{model}\s*=\s*([0-9.eE+-]+)", card.read_text())
+    assert match, f"{card}: no mismatch coefficient of {model}"
+    assert 100.0 * float(match.group(1)) == pytest.approx(kit.RESISTORS[model]["mismatch_pct_um"])
 
 
-def test_resistor_length_against_the_kit_s_simulated_resistance(tmp_path):
-    """The sizer's length rule against one DC run of the kit's model, within 0.5 %."""
-    length = kit.resistor_length("res_xhigh_po", 150e3, 1.41)
+@pytest.mark.parametrize("model, width", [("res_xhigh_po", 1.41), ("res_high_po", 0.35)])
+def test_resistor_length_against_the_kit_s_simulated_resistance(tmp_path, model, width):
+    """The sizer's length rule against one DC run of the kit's model at 27 C, within 0.5 %."""
+    length = kit.resistor_length(model, 150e3, width)
     folder = tmp_path / "run"
     folder.mkdir()
     models = ngspice.kit_models()
     (folder / ".spiceinit").write_text(ngspice.spiceinit(models))
     (folder / "run.sp").write_text(
-        "* resistance of one res_xhigh_po\n"
+        f"* resistance of one {model}\n"
         f".lib {models / 'sky130.lib.spice'} tt\n.temp 27\n"
-        f"XR top 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l={length:g}\n"
+        f"XR top 0 0 sky130_fd_pr__{model} w={width:g} l={length:g}\n"
         "Itest 0 top 1u\n"
         ".control\nop\nlet ohms = v(top) / 1e-6\necho \"ohms = $&ohms\"\n.endc\n.end\n")
     ohms = ngspice.run("run.sp", folder, ["ohms"], "resistor")["ohms"]
@@ -104,7 +109,7 @@ def test_degenerated_design_needs_its_resistor_keys():
 
 @pytest.mark.parametrize("key, value, words", [
     ("degeneration_device", "res_generic_nd", "not a kit resistor"),
-    ("degeneration_w", 1.0, "none of the kit's widths"),
+    ("degeneration_w", 1.41, "none of the kit's widths"),
     ("degeneration_l", 0.0, "positive"),
     ("degeneration_l", "long", "positive"),
 ])
@@ -136,15 +141,15 @@ def test_every_unit_but_the_dummies_sits_on_its_own_resistor():
             assert device.source == "vss"
             continue
         resistor = resistors.pop(device.source)
-        assert (resistor.source, resistor.body, resistor.w, resistor.l) == ("vss", "vss", 1.41, 101.55)
+        assert (resistor.source, resistor.body, resistor.w, resistor.l) == ("vss", "vss", 0.35, 149.79)
     assert not resistors
 
 
 def test_resistor_renders_with_three_terminals():
     text = netlist.cell_netlist(rampsink, degenerated_design())
-    lines = [line for line in text.splitlines() if "res_xhigh_po" in line]
+    lines = [line for line in text.splitlines() if "res_high_po" in line]
     assert len(lines) == 14
-    assert all(re.fullmatch(r"XR\S+ x\S+_source vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=101.55", line)
+    assert all(re.fullmatch(r"XR\S+ x\S+_source vss vss sky130_fd_pr__res_high_po w=0.35 l=149.79", line)
                for line in lines), lines[0]
 
 
@@ -199,7 +204,7 @@ def test_degenerated_pair_sigma_by_hand(table):
     point = sizer.bias(table, UNIT, ramp.unit, sizer.UNIT_VDS_V + ramp.unit * UNIT.r, corner)
     avt = sizer.device_avt(table, kit.CORNERS[corner][1])
     channel = point.gm_id * avt / math.sqrt(8.0 * 2.0)
-    resistor = point.loop * kit.resistor_sigma_pct("res_xhigh_po", 1.41, 101.55) / 100.0
+    resistor = point.loop * kit.resistor_sigma_pct("res_high_po", 0.35, 149.79) / 100.0
     expected = 100.0 * math.hypot(channel, resistor) / (1.0 + point.loop) * math.sqrt(2.0 / 2.0)
     assert sizer.pair_sigma(table, ramp, UNIT, 2, 2, corner) == pytest.approx(expected, rel=1e-9)
     plain = sizer.pair_sigma(table, ramp, UNIT.channel, 2, 2, corner)
@@ -235,7 +240,8 @@ def test_sizer_sizes_a_degenerated_sink_on_a_small_grid(monkeypatch):
     design = sizing.design()
     spec.check_design(design)
     assert design[rampsink.NAME]["degeneration_device"] == sizer.DEGENERATION_MODEL
-    assert design[rampsink.NAME]["degeneration_l"] == kit.resistor_length(sizer.DEGENERATION_MODEL, 150e3, 1.41)
+    assert design[rampsink.NAME]["degeneration_l"] == kit.resistor_length(sizer.DEGENERATION_MODEL, 150e3,
+                                                                          sizer.DEGENERATION_W_UM)
     predicted = sizer.predictions(sizing)
     assert max(predicted["flatness"][corner] for corner in sizer.HOT) <= 0.95
     assert all(row["resistor_drop_v"] == pytest.approx(0.075, rel=0.02) for row in predicted["headroom"].values())
