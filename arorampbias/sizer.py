@@ -696,15 +696,18 @@ class Grid:
     shifts:   tuple
 
 
-def grid_of(topology, cascodes=None):
-    """The search grid of a topology, with another cascode list if given."""
+def grid_of(topology, cascodes=None, drops=None):
+    """The search grid of a topology, with another cascode list or list of drops if given."""
     if topology == "plain":
         grid = Grid(UNIT_RATIOS, UNIT_LENGTHS, (0.0,), CASCODES, SHIFTS_V)
     elif topology == "degenerated":
         grid = Grid(DEGENERATED_RATIOS, DEGENERATED_LENGTHS, DROPS_V, SMALL_CASCODES, DEGENERATED_SHIFTS_V)
     else:
         raise SizerError(f"the sizer does not size the {topology} sink yet")
-    return grid if cascodes is None else Grid(grid.ratios, grid.lengths, grid.drops, tuple(cascodes), grid.shifts)
+    if drops is not None and topology != "degenerated":
+        raise SizerError(f"the {topology} sink has no resistor, so it takes no drops")
+    return Grid(grid.ratios, grid.lengths, grid.drops if drops is None else tuple(drops),
+                grid.cascodes if cascodes is None else tuple(cascodes), grid.shifts)
 
 
 def search(table, ramp, freq, grid):
@@ -940,16 +943,16 @@ class Sizing:
         return design
 
 
-def size(point, table=None, reference=None, cascodes=None, objective=None):
+def size(point, table=None, reference=None, cascodes=None, objective=None, drops=None):
     """Sizes of rampsink for a checked spec point, with every bound and figure behind them.
 
-    cascodes replaces the topology's list of ramp cascodes, and objective
-    its rule of choice (OBJECTIVES).
+    cascodes replaces the topology's list of ramp cascodes, drops its list
+    of resistor drops, and objective its rule of choice (OBJECTIVES).
     """
     if point.get("kit") not in kit.KITS:
         raise SizerError(f"kit {point.get('kit')!r} is not on this machine (known: {', '.join(kit.KITS)})")
     topology = spec.topology(point)
-    grid = grid_of(topology, cascodes)
+    grid = grid_of(topology, cascodes, drops)
     objective = OBJECTIVES[topology] if objective is None else objective
     table = gmid.load(DEVICE, kit=point["kit"]) if table is None else table
     spectra, reference_record = reference_density() if reference is None else reference

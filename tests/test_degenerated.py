@@ -252,3 +252,9 @@ def test_boosted_sink_is_refused_by_the_sizer():
     point["sink"] = {"topology": "boosted"}
     with pytest.raises(sizer.SizerError, match="boosted"):
         sizer.size(point)
+
+
+def test_drops_belong_to_the_degenerated_sink_alone():
+    assert sizer.grid_of("degenerated", drops=(0.05,)).drops == (0.05,)
+    with pytest.raises(sizer.SizerError, match="no resistor"):
+        sizer.grid_of("plain", drops=(0.05,))

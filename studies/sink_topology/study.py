@@ -45,12 +45,14 @@ class Candidate:
     cascodes:  str = None
     feature:   str = None
     objective: str = None
+    drops:     tuple = None
 
     @property
     def call(self):
         """The sizer call that gives the candidate's design, as text."""
         option = f", cascodes=sizer.{self.cascodes}" if self.cascodes else ""
         option += f', objective="{self.objective}"' if self.objective else ""
+        option += f", drops={self.drops}" if self.drops else ""
         return f'point["sink"] = {{"topology": "{self.topology}"}}; sizer.size(point{option})'
 
 
@@ -64,6 +66,10 @@ CANDIDATES = (
               cascodes="WIDE_CASCODES",  feature="resistor"),
     Candidate("degenerated_small", "small cascode over the degenerated sink",               "degenerated",
               cascodes="SMALL_CASCODES", feature="resistor"),
+    Candidate("degenerated_50mv",  "small cascode over the degenerated sink, 50 mV drop",    "degenerated",
+              cascodes="SMALL_CASCODES", feature="resistor", drops=(0.05,)),
+    Candidate("degenerated_25mv",  "small cascode over the degenerated sink, 25 mV drop",    "degenerated",
+              cascodes="SMALL_CASCODES", feature="resistor", drops=(0.025,)),
     Candidate("boosted",           "gain-boosted cascode, booster from kit devices",        "boosted",
               feature="vdd"),
 )
@@ -100,6 +106,8 @@ def sizer_arguments(candidate, base):
         options["cascodes"] = getattr(sizer, candidate.cascodes)
     if candidate.objective:
         options["objective"] = candidate.objective
+    if candidate.drops:
+        options["drops"] = candidate.drops
     return point, options
 
 
