@@ -14,7 +14,7 @@ POINT_FILE   := $(or $(POINT),$(shell $(PYTHON) -c 'from arorampbias import kit;
 SIZES        := build/sizes/$(basename $(notdir $(POINT_FILE))).json
 
 .PHONY: all venv size netlist layout check-layout lut signoff record mc test study study-noise \
-        study-reference-noise study-resistors clean
+        study-reference-noise study-resistors study-topology clean
 
 all: signoff
 
@@ -103,6 +103,9 @@ study-reference-noise: venv
 
 study-resistors: venv
 	$(PY) studies/sink_topology/resistors.py
+
+study-topology: venv
+	$(PY) studies/sink_topology/study.py --candidates plain,plain_slope,degenerated,degenerated_small,degenerated_50mv
 
 clean:
 	rm -rf build

@@ -41,9 +41,10 @@ The table below lists the make targets.
 | `make study-noise` | reruns `studies/sink_noise/`, the noise sizing of the unit and the gate-line capacitor |
 | `make study-reference-noise` | reruns `studies/reference_noise/`, the output current noise of a simple beta multiplier, which the sizer takes as S_I,ref until the reference is built |
 | `make study-resistors` | reruns `studies/sink_topology/resistors.py`, the kit's poly resistors compared for the degeneration of the ramp sink |
+| `make study-topology` | reruns `studies/sink_topology/study.py`, the ramp-sink candidates sized by the sizer and run in the benches; it takes about 20 minutes |
 | `make test` | pytest |
 
-The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. The spec point holds requirements only. `python -m arorampbias size --point FILE` sizes another spec point, and `netlist` and `layout` take `--point FILE` and read the sizes of that point from `build/sizes/NAME.json`, or from `--sizes FILE`. `layout --cell NAME` draws one cell. A missing or garbled spec point, a spec point that holds sizes, a sizes file written for other requirements, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written. A spec point that no size meets stops the sizer with both bounds and the corner that sets each, and nothing is written.
+The cells are listed in build order in `arorampbias/cells/__init__.py`. `make netlist`, `make layout` and `make check-layout` go over that list, and a cell module missing from it, or a cell listed twice, stops them with a message. The spec point holds requirements only. `python -m arorampbias size --point FILE` sizes another spec point, and `netlist` and `layout` take `--point FILE` and read the sizes of that point from `build/sizes/NAME.json`, or from `--sizes FILE`. `layout --cell NAME` draws one cell. The table `[sink]` of a spec point names the ramp sink's topology (`plain` or `degenerated`; a point without it takes `degenerated`, the topology that the sink-topology study chose). `designs/rampbias.toml` names `plain`, because the layout writer does not draw the degenerated sink's resistors yet, and `layout` refuses a degenerated design with a message. A missing or garbled spec point, a spec point that holds sizes, a sizes file written for other requirements, a size that is zero or negative, a key under its earlier name, or an unknown kit stops the command with a message, and nothing is written. A spec point that no size meets stops the sizer with both bounds and the corner that sets each, and nothing is written.
 
 ## 3. Layout of the repository
 
