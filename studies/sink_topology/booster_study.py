@@ -85,8 +85,11 @@ BENCH_FIGURES = {
     "noise":    ("iramp_ua", "supply_ua", "vx_v"),
     "settle":   ("settle_max_pct", "settle_min_pct", "settle_icap_ua", "settle_vx_hold_v",
                  "settle_vx_low_v", "settle_vx_high_v"),
-    "loop":     ("loop_vx_v", "loop_vg_v", "loop_supply_ua", "loop_dc_db", "loop_ugf_mhz", "loop_pm_deg"),
+    "loop":     ("loop_vx_v", "loop_vg_v", "loop_supply_ua", "loop_dc_db", "loop_peak_db"),
 }
+
+# Printed only where the loop gain crosses 0 dB
+LOOP_CROSSING = ("loop_ugf_mhz", "loop_pm_deg")
 
 # Lines added after a line of a bench's control block
 ADDITIONS = {
@@ -299,6 +302,11 @@ def execute(base, run):
         return ramp_figures(folder, where)
     log = ngspice.simulate("run.sp", folder, where, log_name="run.log")
     figures = ngspice.read_figures(log, BENCH_FIGURES[run.bench], where)
+    if run.bench == "loop":
+        if figures["loop_peak_db"] > 0:
+            figures.update(ngspice.read_figures(log, LOOP_CROSSING, where))
+        else:
+            figures.update(dict.fromkeys(LOOP_CROSSING))
     if run.bench == "noise":
         try:
             figures.update(post.figures(folder, design))
@@ -354,13 +362,18 @@ def worst_slope_corner(results, attempt, cell):
 
 
 def loop_worst(results, attempt, cell):
-    """The least phase margin over every corner and condition, with its UGF, corner and condition."""
+    """The least phase margin over the corners and conditions whose loop gain crosses 0 dB."""
     rows = []
     for corner in CORNERS:
         for hold, port in LOOP_CONDITIONS:
             run = Run(attempt, cell, "loop", corner, port=port, hold=hold)
-            rows.append((figure(results, run, "loop_pm_deg"), figure(results, run, "loop_ugf_mhz"), corner,
-                         f"{hold} {port:g} V"))
+            if run.key not in results:
+                raise StudyError(f"{run.key}: the run was not made, so its phase margin is missing")
+            found = results[run.key]
+            if found["loop_pm_deg"] is not None:
+                rows.append((found["loop_pm_deg"], found["loop_ugf_mhz"], corner, f"{hold} {port:g} V"))
+    if not rows:
+        return (None, None, None, "no condition")
     return min(rows)
 
 
@@ -420,21 +433,26 @@ def supply_range(results, attempt, cell):
     return f"{min(values):.2f} to {max(values):.2f}"
 
 
-def attempts_table(results, attempts, cells):
+def pairs_of(record):
+    """The (attempt, cell) pairs of a record, in its run order."""
+    return [(int(key.split("/")[0]), key.split("/")[1]) for key in record["order"]]
+
+
+def attempts_table(results, pairs):
     rows = []
-    for attempt in attempts:
-        for cell in cells:
-            found = summary(results, attempt, cell)
-            rows.append([
-                attempt, attempt_point(attempt, cell),
-                f"{found['slope_pct'][0]:.2f} ({found['slope_pct'][1]})",
-                f"{found['flatness_pct'][0]:.3f} ({found['flatness_pct'][1]})",
-                f"{found['noise_mv'][0]:.2f} ({found['noise_mv'][1]})",
-                supply_range(results, attempt, cell),
-                f"{found['loop_pm_deg']:.0f} at {found['loop_ugf_mhz']:.1f} MHz "
-                f"({found['loop_corner']}, {found['loop_condition']})",
-                "yes" if found["meets"] else "no",
-            ])
+    for attempt, cell in pairs:
+        found = summary(results, attempt, cell)
+        rows.append([
+            attempt, attempt_point(attempt, cell),
+            f"{found['slope_pct'][0]:.2f} ({found['slope_pct'][1]})",
+            f"{found['flatness_pct'][0]:.3f} ({found['flatness_pct'][1]})",
+            f"{found['noise_mv'][0]:.2f} ({found['noise_mv'][1]})",
+            supply_range(results, attempt, cell),
+            "loop gain below 0 dB everywhere" if found["loop_pm_deg"] is None else
+            f"{found['loop_pm_deg']:.0f} at {found['loop_ugf_mhz']:.1f} MHz "
+            f"({found['loop_corner']}, {found['loop_condition']})",
+            "yes" if found["meets"] else "no",
+        ])
     header = ["Attempt", "Point", "Worst slope % (corner)", "Worst flatness % (corner)",
               "Worst noise mV (corner)", "Supply µA", "Least phase margin °", "Meets the rows"]
     return markdown.table(header, rows)
@@ -475,7 +493,10 @@ def loop_table(results, attempt, cell):
         row = [corner]
         for hold, port in LOOP_CONDITIONS:
             found = results[Run(attempt, cell, "loop", corner, port=port, hold=hold).key]
-            row.append(f"{found['loop_pm_deg']:.0f} / {found['loop_ugf_mhz']:.1f}")
+            if found["loop_pm_deg"] is None:
+                row.append(f"no crossing, peak {found['loop_peak_db']:.1f} dB")
+            else:
+                row.append(f"{found['loop_pm_deg']:.0f} / {found['loop_ugf_mhz']:.1f}")
         rows.append(row)
     header = ["Corner", *(f"{'capacitor' if hold == 'ramp' else 'held'}, {port:g} V" for hold, port in LOOP_CONDITIONS)]
     return markdown.table(header, rows)
@@ -490,8 +511,9 @@ def device_table(attempt):
                           rows)
 
 
-def report(record, attempts, cells):
+def report(record, pairs):
     results = record["runs"]
+    attempts = list(dict.fromkeys(attempt for attempt, _ in pairs))
     lines = [
         "<!-- Generated by studies/sink_topology/booster_study.py; do not edit. Rerun "
         f"`{COMMAND}`. -->",
@@ -514,13 +536,13 @@ def report(record, attempts, cells):
         "current from `vdd`, since the stand-in feeds every other branch. The least phase margin is taken over "
         "every corner and loop condition of section 4.",
         "",
-        attempts_table(results, attempts, cells),
+        attempts_table(results, pairs),
         "",
     ]
     section = 2
     for attempt in attempts:
         lines += [f"## {section}. Attempt {attempt}", ""]
-        for cell in cells:
+        for cell in [cell for other, cell in pairs if other == attempt]:
             corner, edges = edge_table(results, attempt, cell)
             lines += [
                 f"The table below gives attempt {attempt} on the {cell} sink at every corner at {VDD_V:g} V. "
@@ -545,13 +567,13 @@ def report(record, attempts, cells):
         "only, as during a ramp; in the held columns it is held through the switch's 100 Ω, as in track and "
         "in the noise bench. With the node on the capacitor alone the cascode cannot change its current below "
         "a few MHz, so the loop gain falls toward 0 dB at low frequency and the unity-gain frequency is the "
-        "last falling crossing. Each cell gives the phase margin in degrees and the unity-gain frequency in MHz.",
+        "last falling crossing. Each cell gives the phase margin in degrees and the unity-gain frequency in MHz, "
+        "or the peak loop gain where the gain never reaches 0 dB.",
         "",
     ]
-    for attempt in attempts:
-        for cell in cells:
-            lines += [f"The table below gives attempt {attempt} on the {cell} sink.", "",
-                      loop_table(results, attempt, cell), ""]
+    for attempt, cell in pairs:
+        lines += [f"The table below gives attempt {attempt} on the {cell} sink.", "",
+                  loop_table(results, attempt, cell), ""]
     section += 1
     lines += [
         f"## {section}. Devices",
@@ -583,29 +605,30 @@ def commit():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="gain-boosted ramp cascode on two sinks")
     parser.add_argument("--attempts", type=int, nargs="+", default=sorted(booster.ATTEMPTS))
-    parser.add_argument("--cells", nargs="+", default=list(CELLS), choices=list(CELLS))
+    parser.add_argument("--plain-attempts", type=int, nargs="*", default=[booster.FINAL],
+                        help="attempts also run on the plain sink (default: the final one)")
     parser.add_argument("--report-only", action="store_true",
                         help="rewrite the report from the record, with the notes as they now stand")
     args = parser.parse_args(argv)
 
     if args.report_only:
         record = json.loads(RECORD.read_text())
-        attempts = sorted({int(key.split("/")[0]) for key in record["summary"]})
-        cells = [cell for cell in CELLS if any(key.endswith(f"/{cell}") for key in record["summary"])]
-        REPORT.write_text(report(record, attempts, cells))
+        REPORT.write_text(report(record, pairs_of(record)))
         print(f"wrote {REPORT.relative_to(ROOT)} from {RECORD.relative_to(ROOT)}")
         return 0
 
+    pairs = [(attempt, "degenerated") for attempt in args.attempts]
+    pairs += [(attempt, "plain") for attempt in args.plain_attempts]
     started = time.time()
     base = base_point()
     results = {}
-    for attempt in args.attempts:
-        for cell in args.cells:
-            print(f"attempt {attempt}, {cell} sink: corners", flush=True)
-            execute_all(base, corner_runs(attempt, cell), results)
-            corner = worst_slope_corner(results, attempt, cell)
-            print(f"attempt {attempt}, {cell} sink: supply ends at {corner}", flush=True)
-            execute_all(base, edge_runs(attempt, cell, corner), results)
+    for attempt, cell in pairs:
+        print(f"attempt {attempt}, {cell} sink: corners", flush=True)
+        execute_all(base, corner_runs(attempt, cell), results)
+        corner = worst_slope_corner(results, attempt, cell)
+        print(f"attempt {attempt}, {cell} sink: supply ends at {corner}", flush=True)
+        execute_all(base, edge_runs(attempt, cell, corner), results)
+        (BUILD / "runs.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
 
     record = {
         "command": COMMAND,
@@ -613,12 +636,12 @@ def main(argv=None):
         "date":    time.strftime("%Y-%m-%d"),
         "minutes": (time.time() - started) / 60,
         "limits":  {"slope_pct": SLOPE_MAX_PCT, "flatness_pct": FLATNESS_MAX_PCT, "noise_mv": NOISE_MAX_MV},
-        "summary": {f"{attempt}/{cell}": summary(results, attempt, cell)
-                    for attempt in args.attempts for cell in args.cells},
+        "order":   [f"{attempt}/{cell}" for attempt, cell in pairs],
+        "summary": {f"{attempt}/{cell}": summary(results, attempt, cell) for attempt, cell in pairs},
         "runs":    results,
     }
     RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    REPORT.write_text(report(record, args.attempts, args.cells))
+    REPORT.write_text(report(record, pairs))
     print(f"wrote {RECORD.relative_to(ROOT)} and {REPORT.relative_to(ROOT)} in {record['minutes']:.1f} minutes")
     return 0
 

@@ -5,7 +5,7 @@
 * injects into vg; both sit in the cell. The first AC run drives Vloop and
 * gives T_v = -v(vg)/v(gcasc), the second drives Iloop and gives T_i as the
 * current into the booster output over the current into the gate.
-* T = (T_v T_i - 1)/(T_v + T_i + 2). The ramp node carries the 100 fF
+* T = (T_v T_i - 1)/(T_v + T_i + 2), written to loop_gain.txt. The ramp node carries the 100 fF
 * capacitor and is held at vport through rhold in series with lhold: 1 GH,
 * open above 1 kHz, for the ramp, or a short with the switch's 100 Ohm for
 * the track state and the noise bench.
@@ -56,17 +56,24 @@ let ti = -(1 + iv) / iv
 let t  = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tmag   = mag(t)
 let tphase = 180 / pi * cph(t)
-meas ac loop_dc find tmag at=1e3
-meas ac ugf when tmag=1 fall=last
-meas ac phase_u find tphase at=$&ugf
-let pm = 180 + phase_u
-let ugf_mhz = ugf / 1e6
-let dc_db = 20 * log10(loop_dc)
-echo "loop_dc_db = $&dc_db"
-echo "loop_ugf_mhz = $&ugf_mhz"
-echo "loop_pm_deg = $&pm"
-let tdb = 20 * log10(tmag)
+let tdb    = 20 * log10(tmag)
 wrdata loop_gain.txt tdb tphase
+meas ac loop_dc find tmag at=1e3
+let dc_db   = 20 * log10(loop_dc)
+let peak_db = vecmax(tdb)
+echo "loop_dc_db = $&dc_db"
+echo "loop_peak_db = $&peak_db"
+
+* A loop whose gain never reaches 0 dB has no unity-gain frequency, and
+* its two figures are left out of the log.
+if peak_db > 0
+    meas ac ugf when tmag=1 fall=last
+    meas ac phase_u find tphase at=$&ugf
+    let pm      = 180 + phase_u
+    let ugf_mhz = ugf / 1e6
+    echo "loop_ugf_mhz = $&ugf_mhz"
+    echo "loop_pm_deg = $&pm"
+end
 .endc
 
 .end
