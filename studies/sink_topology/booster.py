@@ -38,32 +38,30 @@ ATTEMPTS = {
         "compensation_count": 0,
         "ramp_cascode":       ("nfet_01v8_lvt", 12.0, 0.5),
     },
-    2: {
-        "topology":           "source",
-        "pair":               ("pfet_01v8_lvt", 1.0, 2.0),
-        "ratio":              2,
-        "tail":               ("pfet_01v8_lvt", 2.0, 2.0),
-        "tail_count":         2,
-        "mirror":             ("pfet_01v8_lvt", 2.0, 2.0),
-        "fold_cascode":       ("nfet_01v8_lvt", 1.0, 0.5),
-        "fold_units":         2,
-        "compensation":       ("nfet_01v8_lvt", 2.0, 2.0),
-        "compensation_count": 1,
-        "ramp_cascode":       ("nfet_01v8_lvt", 2.0, 0.5),
-    },
-    3: {
-        "topology":           "source",
-        "pair":               ("pfet_01v8_lvt", 2.0, 2.0),
-        "ratio":              4,
-        "tail":               ("pfet_01v8_lvt", 2.0, 2.0),
-        "tail_count":         4,
-        "mirror":             ("pfet_01v8_lvt", 2.0, 2.0),
-        "fold_cascode":       ("nfet_01v8_lvt", 1.0, 0.5),
-        "fold_units":         3,
-        "compensation":       ("nfet_01v8_lvt", 2.0, 2.0),
-        "compensation_count": 3,
-        "ramp_cascode":       ("nfet_01v8_lvt", 2.0, 0.5),
-    },
+}
+
+# Attempt 2: PMOS source load, longer PMOS, small ramp cascode, one
+# compensation finger
+ATTEMPTS[2] = {
+    **ATTEMPTS[1],
+    "topology":           "source",
+    "pair":               ("pfet_01v8_lvt", 1.0, 2.0),
+    "ratio":              2,
+    "tail":               ("pfet_01v8_lvt", 2.0, 2.0),
+    "mirror":             ("pfet_01v8_lvt", 2.0, 2.0),
+    "compensation_count": 1,
+    "ramp_cascode":       ("nfet_01v8_lvt", 2.0, 0.5),
+}
+
+# Attempt 3: twice the pair current at the budget's edge, a wider pair and
+# three compensation fingers
+ATTEMPTS[3] = {
+    **ATTEMPTS[2],
+    "pair":               ("pfet_01v8_lvt", 2.0, 2.0),
+    "ratio":              4,
+    "tail_count":         4,
+    "fold_units":         3,
+    "compensation_count": 3,
 }
 FINAL = 3
 
@@ -104,13 +102,19 @@ def _fold(design, sides):
     return sinks + resistors
 
 
-def _mirror(design):
-    """Attempt 1: both sides folded onto a PMOS mirror whose diode also biases the tail."""
-    plan = [_device("XPR", "pair", "fb", "rb1", "tail", "tail", design["pair"])]
+def _pair(design, reference_drain, reference_gate, tail_gate):
+    """The reference device, the sense devices on fa and the tail devices."""
+    plan = [_device("XPR", "pair", reference_drain, reference_gate, "tail", "tail", design["pair"])]
     plan += [_device(f"XPS{k}", "pair", "fa", "vx", "tail", "tail", design["pair"])
              for k in range(1, design["ratio"] + 1)]
-    plan += [_device(f"XPT{k}", "tail", "tail", "pm", "vdd", "vdd", design["tail"])
+    plan += [_device(f"XPT{k}", "tail", "tail", tail_gate, "vdd", "vdd", design["tail"])
              for k in range(1, design["tail_count"] + 1)]
+    return plan
+
+
+def _mirror(design):
+    """Attempt 1: both sides folded onto a PMOS mirror whose diode also biases the tail."""
+    plan = _pair(design, "fb", "rb1", "pm")
     plan += [
         _device("XPD", "mirror", "pm", "pm", "vdd", "vdd", design["mirror"]),
         _device("XPO", "mirror", "vg", "pm", "vdd", "vdd", design["mirror"]),
@@ -128,13 +132,7 @@ def _source(design):
         _device("XNB", "bias", "pb", "iref", "rb", "vss", unit),
         _device("XRB", "bias", "rb", None, "vss", "vss", resistor),
         _device("XPB", "bias", "pb", "pb", "vdd", "vdd", design["mirror"]),
-        _device("XPR", "pair", "vss", "rb", "tail", "tail", design["pair"]),
-    ]
-    plan += [_device(f"XPS{k}", "pair", "fa", "vx", "tail", "tail", design["pair"])
-             for k in range(1, design["ratio"] + 1)]
-    plan += [_device(f"XPT{k}", "tail", "tail", "pb", "vdd", "vdd", design["tail"])
-             for k in range(1, design["tail_count"] + 1)]
-    plan += [
+        *_pair(design, "vss", "rb", "pb"),
         _device("XPO", "mirror", "vg", "pb", "vdd", "vdd", design["mirror"]),
         _device("XNCA", "fold_cascode", "vg", "vcasc", "fa", "vss", design["fold_cascode"]),
     ]

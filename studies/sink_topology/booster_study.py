@@ -617,6 +617,8 @@ def main(argv=None):
         print(f"wrote {REPORT.relative_to(ROOT)} from {RECORD.relative_to(ROOT)}")
         return 0
 
+    # The commit is named before the runs, as the code that made them
+    made_by = commit()
     pairs = [(attempt, "degenerated") for attempt in args.attempts]
     pairs += [(attempt, "plain") for attempt in args.plain_attempts]
     started = time.time()
@@ -632,7 +634,7 @@ def main(argv=None):
 
     record = {
         "command": COMMAND,
-        "commit":  commit(),
+        "commit":  made_by,
         "date":    time.strftime("%Y-%m-%d"),
         "minutes": (time.time() - started) / 60,
         "limits":  {"slope_pct": SLOPE_MAX_PCT, "flatness_pct": FLATNESS_MAX_PCT, "noise_mv": NOISE_MAX_MV},
