@@ -73,6 +73,12 @@ DEGENERATION_MODEL  = "res_high_po"
 DEGENERATION_W_UM   = 0.35
 DEGENERATED_SHIFTS_V = tuple(float(shift) for shift in np.round(np.arange(0.10, 0.401, 0.01), 3))
 
+# The degenerated sink's drop unless the caller gives a list. The
+# quasi-static slope model does not rank the drops: it reads 1.74 % at
+# 75 mV and 1.78 % at 50 mV, where the benches of the sink-topology study
+# read 1.88 % and 1.76 %. The study chose 50 mV from the benches.
+CHOSEN_DROPS_V = (0.05,)
+
 # What the search picks: the most even margin of noise and flatness, or
 # the least slope change among points within both targets
 OBJECTIVES = {"plain": "margin", "degenerated": "slope"}
@@ -701,7 +707,7 @@ def grid_of(topology, cascodes=None, drops=None):
     if topology == "plain":
         grid = Grid(UNIT_RATIOS, UNIT_LENGTHS, (0.0,), CASCODES, SHIFTS_V)
     elif topology == "degenerated":
-        grid = Grid(DEGENERATED_RATIOS, DEGENERATED_LENGTHS, DROPS_V, SMALL_CASCODES, DEGENERATED_SHIFTS_V)
+        grid = Grid(DEGENERATED_RATIOS, DEGENERATED_LENGTHS, CHOSEN_DROPS_V, SMALL_CASCODES, DEGENERATED_SHIFTS_V)
     else:
         raise SizerError(f"the sizer does not size the {topology} sink yet")
     if drops is not None and topology != "degenerated":

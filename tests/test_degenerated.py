@@ -233,10 +233,9 @@ def test_slope_objective_breaks_a_near_tie_by_margin():
 def test_sizer_sizes_a_degenerated_sink_on_a_small_grid(monkeypatch):
     """One unit ratio, one drop and one cascode: the sizes make a design that checks and renders."""
     monkeypatch.setattr(sizer, "DEGENERATED_RATIOS", (4.0,))
-    monkeypatch.setattr(sizer, "DROPS_V", (0.075,))
     point = spec.load(design_case.POINT)
     point["sink"] = {"topology": "degenerated"}
-    sizing = sizer.size(point, cascodes=(sizer.Device(4.0, 0.5),))
+    sizing = sizer.size(point, cascodes=(sizer.Device(4.0, 0.5),), drops=(0.075,))
     design = sizing.design()
     spec.check_design(design)
     assert design[rampsink.NAME]["degeneration_device"] == sizer.DEGENERATION_MODEL
