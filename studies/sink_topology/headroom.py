@@ -19,7 +19,7 @@ COMMAND = ".venv/bin/python studies/sink_topology/headroom.py"
 # Candidates of the study whose stack is written, with their sizer calls
 CANDIDATES = (
     ("plain",             "plain", {}),
-    ("degenerated_small", "degenerated", {"cascodes": sizer.SMALL_CASCODES}),
+    ("degenerated_small", "degenerated", {"cascodes": sizer.SMALL_CASCODES, "drops": sizer.DROPS_V}),
     ("degenerated_50mv",  "degenerated", {"cascodes": sizer.SMALL_CASCODES, "drops": (0.05,)}),
 )
 COLUMNS = ("Corner", "Gate line (V)", "vcasc (V)", "V_x (V)", "Resistor drop (V)", "Unit V_DS (V)",
