@@ -716,6 +716,19 @@ def grid_of(topology, cascodes=None, drops=None):
                 grid.cascodes if cascodes is None else tuple(cascodes), grid.shifts)
 
 
+def _swept(table, ramp, grid, cascode, drop, ratio, units, tried):
+    """The unit of a ratio and drop with its sweeps and flatness at the hot corners; None for a unit that the
+    mismatch target rules out, which is entered in tried."""
+    if (ratio, drop) not in units:
+        units[(ratio, drop)] = unit_for_ratio(table, ramp, ratio, drop, grid.lengths)
+    unit, sigma = units[(ratio, drop)]
+    if unit is None:
+        tried.append({"ratio": ratio, "drop": drop, "unit": None, "sigma": sigma, "cascode": cascode})
+        return None, sigma, None, None
+    sweeps = {corner: ramp_sweep(table, ramp, unit, cascode, grid.shifts, corner) for corner in HOT}
+    return unit, sigma, sweeps, {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
+
+
 def search(table, ramp, freq, grid):
     """Units, cascodes and shifts of a grid, each with its worst flatness and noise; see choose().
 
@@ -730,14 +743,9 @@ def search(table, ramp, freq, grid):
     for cascode in grid.cascodes:
         for drop in grid.drops:
             for ratio in grid.ratios:
-                if (ratio, drop) not in units:
-                    units[(ratio, drop)] = unit_for_ratio(table, ramp, ratio, drop, grid.lengths)
-                unit, sigma = units[(ratio, drop)]
+                unit, sigma, sweeps, flat = _swept(table, ramp, grid, cascode, drop, ratio, units, tried)
                 if unit is None:
-                    tried.append({"ratio": ratio, "drop": drop, "unit": None, "sigma": sigma, "cascode": cascode})
                     continue
-                sweeps = {corner: ramp_sweep(table, ramp, unit, cascode, grid.shifts, corner) for corner in HOT}
-                flat = {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
                 held = quiet = 0
                 for row, shift in enumerate(grid.shifts):
                     entry = {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode,
@@ -777,14 +785,9 @@ def search_by_slope(table, ramp, freq, grid):
     for cascode in grid.cascodes:
         for drop in grid.drops:
             for ratio in grid.ratios:
-                if (ratio, drop) not in units:
-                    units[(ratio, drop)] = unit_for_ratio(table, ramp, ratio, drop, grid.lengths)
-                unit, sigma = units[(ratio, drop)]
+                unit, sigma, sweeps, flat = _swept(table, ramp, grid, cascode, drop, ratio, units, tried)
                 if unit is None:
-                    tried.append({"ratio": ratio, "drop": drop, "unit": None, "sigma": sigma, "cascode": cascode})
                     continue
-                sweeps = {corner: ramp_sweep(table, ramp, unit, cascode, grid.shifts, corner) for corner in HOT}
-                flat = {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
                 for row, shift in enumerate(grid.shifts):
                     entry = {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode,
                              "shift": shift,

@@ -30,7 +30,7 @@ The first review of the plan worked concrete cases with small ngspice decks on t
      - Noise and flatness barely overlap at 125 °C. The headroom rule would pick a native cascode, which gives 1.09 % to 1.11 %.
      - high
      - The cascode is chosen by simulated flatness at the worst corner. A topology study of three candidates records every attempt.
-     - The grid of ``studies/sink_noise``, which gives the margin of both rows at each unit (its report, section 1). The rows ``ramp_flatness`` and ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners (``doc/rampsink.md``, section 3). The sizer now chooses the unit's W/L, the cascode and its shift together, as the point of its search that leaves the noise and flatness bounds the most even margin, from the tables at every hot corner (``doc/sizing.md``). ``tests/test_sizer.py`` holds its flatness prediction within 0.15 point of the flatness bench at ss, 125 °C. The topology study is not built yet (``plan:study:sink_topology``).
+     - The grid of ``studies/sink_noise``, which gives the margin of both rows at each unit (its report, section 1). The rows ``ramp_flatness`` and ``ramp_noise`` on the extracted ``rampsink`` at all 15 corners (``doc/rampsink.md``, section 3). The sizer now chooses the unit's W/L, the cascode and its shift together, as the point of its search that leaves the noise and flatness bounds the most even margin, from the tables at every hot corner (``doc/sizing.md``). ``tests/test_sizer.py`` holds its flatness prediction within 0.15 point of the flatness bench at ss, 125 °C. The sink-topology study (``studies/sink_topology/study.py`` at 0692958, its report) sized five passive candidates with the sizer at the same noise limit and ran each in the project's benches on the schematic, and a sixth, the gain-boosted cascode, in a study of its own. It chose the degenerated sink with a small cascode, which holds flatness at 0.234 % and noise at 1.109 mV, both with wide margin. The signed-off cell keeps the plain sink until the layout writer draws the resistors (``plan:layout:sink_topology``).
    * - R4
      - The uncascoded core moves 19.3 %/V at tt, 27 °C over 1.1 V to 1.4 V.
      - high
@@ -157,7 +157,7 @@ The runs of sections 2 and 3 and the sizing study found two more faults of the p
      - The DC flatness row cannot see the cell's own capacitance at ``iramp``. On a 100 fF ramp the current that the capacitor sees fell 10 % to 29 % from 0.9 V to 0.4 V, and the cascode chosen by DC flatness alone (40/1 µm) made it worse (7 % to 19 % change along the ramp).
      - high
      - The cascode is sized for both rows in the second round of ``studies/sink_first_point``. No plain lvt cascode meets both, and the point with the least slope error that keeps flatness under 0.9 % was taken.
-     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit). Not met on the extracted cell (``doc/rampsink.md``, section 3), and listed in ``signoff/pending``.
+     - Row ``ramp_slope`` of the bench ``ramp`` (the capacitor's current in 0.1 V segments from 0.95 V to 0.35 V, against the flatness limit). Not met on the extracted cell (``doc/rampsink.md``, section 3), and listed in ``signoff/pending``. The sink-topology study (``studies/sink_topology/study.py`` at 0692958) tried the degenerated sink with a wide and a small cascode and the gain-boosted cascode against it. The chosen degenerated sink reads 1.76 % at worst on the schematic, and the attempts table of the study's report gives every attempt.
    * - P2
      - Without output cascodes the ramp sink sat near its V_dsat while the outputs sat at 0.5 V, so the sink copied up to 4.01 % less than an output at fs, −40 °C (first round of ``studies/sink_first_point``).
      - medium
@@ -202,7 +202,7 @@ Benches written apart from the project's were run on the extracted ``rampsink`` 
      - A gain-boosted cascode does not remove the ramp-slope error. With an ideal booster the capacitor current was still 3.3 % low at 0.35 V and 8.5 % low at 0.30 V at 125 °C, and a booster on a 1 µA budget rang by −6 % to +3 %.
      - medium
      - The topology study varies the cascode's channel area and its V_DS at 0.3 V, and keeps a booster only if it meets the row with real settling and current.
-     - Not built yet. Listed as ``plan:study:sink_topology``, and the row ``ramp_slope`` stays pending.
+     - Confirmed with kit devices. The booster study of ``studies/sink_topology`` (``booster_study.py`` at 2a09158) drew three folded-cascode boosters with a PMOS input pair from kit devices, biased from the gate line and ``vcasc``. The best held flatness at 0.016 % but read 2.83 % on ``ramp_slope`` and 2.65 mV of noise, drew 2.90 µA to 3.35 µA, and held 56° of phase margin at 6.8 MHz, under the 25 MHz of a 40 ns ramp. The booster was not kept, and ``ramp_slope`` stays pending with its attempts (the study's report, section 3).
 
 The same runs on the extracted cell of that time agreed with the project's benches on DC flatness (0.879 % at ss, 125 °C) and on the ramp slope (5.05 % to 5.10 % at 125 °C), and gave a ramp noise of 1.006 mV to 1.171 mV with an ideal reference, close to the project's own noise bench on the same cell.
 
@@ -259,7 +259,7 @@ The plan's start-up and noise sections were read again before the reference was 
      - ngspice 45 makes the body of ``res_xhigh_po`` a behavioural source without noise, so only the two end resistors of about 112 Ω make thermal noise. A 0.35 µm × 300 µm resistor reads 9.1e-16 A/√Hz against 1.0e-13 A/√Hz for 4kT/R.
      - high
      - The noise bench writes each device's share of the spectrum, and its post-script adds the body's share of every kit resistor as the ends' thermal share scaled by R_body/R_ends, from one probe run at the run's corner and temperature. The part added is printed as ``resistor_body_mv``.
-     - ``tests/test_benches.py`` and ``tests/test_post_resistors.py``: a kit resistor alone in the noise bench reads within 5 % of 4kT/R with the correction and about 100 times low without it, and a sink degenerated by a kit resistor reads within 5 % of the same sink on a plain resistor of the same value. Missing shares, a negative or undefined share and an unknown kit resistor stop the post-script with no figure. The noise row on the block carries the correction once the block holds a kit resistor. The sizer and the sink-topology study are to count 4kT/R for every resistor (``plan:sizer``, ``plan:study:sink_topology``).
+     - ``tests/test_benches.py`` and ``tests/test_post_resistors.py``: a kit resistor alone in the noise bench reads within 5 % of 4kT/R with the correction and about 100 times low without it, and a sink degenerated by a kit resistor reads within 5 % of the same sink on a plain resistor of the same value. Missing shares, a negative or undefined share and an unknown kit resistor stop the post-script with no figure. The noise row on the block carries the correction once the block holds a kit resistor. The sizer counts 4kT/R for the degenerated sink's resistors (``Bias.output_spectrum`` in ``arorampbias/sizer.py``), and the sink-topology study's noise runs carry the post-script's correction.
    * - R18
      - With R_s·C near 40 µs the start-up bench of the plan compares with the current at the end of its 60 µs run, so a line released 12 mV low passes at 15.7 µs while it reaches 5 % of its true value only at 28.3 µs.
      - high
@@ -314,14 +314,14 @@ The sizer changed the cell in two ways that the plan did not fix in detail: the 
      - The capacitor current along the ramp changes more with the larger units (5.59 % to 5.98 % at sf_125), and the unjudged error after 10 µs at 0 V grows from −7.2 mV to −9.8 mV.
      - low
      - The topology study takes the sized unit as its starting point.
-     - Row ``ramp_slope``, unmet and pending with its best figure, and ``plan:study:sink_topology``.
+     - Row ``ramp_slope``, unmet and pending with its best figure and the attempts of the sink-topology study (``studies/sink_topology/study.py`` at 0692958).
 
 The reviewer found that the reference cascode keeps 0.247 V to 0.456 V over its V_dsat at all 15 corners, that every branch stays within 0.76 % of its nominal multiple of ``iref`` under the stand-in, that the diode loop shows no peaking from 1 Hz to 1 GHz with or without R_s, and that the noise, compliance and coupling benches move by less than their margins.
 
 9. Review of the degenerated sink
 =================================
 
-The sink-topology study (``studies/sink_topology``, its report) chose a ramp sink degenerated by a kit resistor under each unit, with a small cascode. A reviewer who saw only the specification and this change worked it through with schematic decks on the kit's models: the cell as the sizer gave it (8/2 µm units each over 150 kΩ of ``res_xhigh_po`` at 1.41 µm, a 4/0.5 µm ramp cascode, 2/0.5 µm output and reference cascodes, the lines 0.23 V above the gate line), the project's benches with the benches' stand-in bias, and a copy of the kit's resistor with the model card's temperature coefficient applied by hand, because ngspice 45 reads the same body resistance at −40 °C, 27 °C and 125 °C. The runs were scratch decks that are not committed, and the start-up leg, R_s, the real bias branches and an extracted layout were not run. The table below gives the five findings, with the fix and the row or run that covers each.
+The sink-topology study (``studies/sink_topology``, its report) chose a ramp sink degenerated by a kit resistor under each unit, with a small cascode. A reviewer who saw only the specification and this change worked it through with schematic decks on the kit's models: the cell as the sizer gave it (8/2 µm units each over 150 kΩ of ``res_xhigh_po`` at 1.41 µm, a 4/0.5 µm ramp cascode, 2/0.5 µm output and reference cascodes, the lines 0.23 V above the gate line), the project's benches with the benches' stand-in bias, and a copy of the kit's resistor with the model card's temperature coefficient applied by hand, because ngspice 45 reads the same body resistance at −40 °C, 27 °C and 125 °C. The runs were scratch decks that are not committed, and the start-up leg, R_s, the real bias branches and an extracted layout were not run. After the review the study changed the resistor to ``res_high_po`` at 0.35 µm, which the poly resistor comparison of the same study recommends for matching and area, and whose temperature coefficient ngspice applies, and chose the 50 mV drop (10/2.5 µm units over 100 kΩ, 4/0.5 µm ramp cascode, lines 0.27 V above the gate line). The reviewer's figures are those of the ``res_xhigh_po`` variant. The table below gives the five findings, with the fix and the row or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -340,22 +340,22 @@ The sink-topology study (``studies/sink_topology``, its report) chose a ramp sin
    * - R27
      - ngspice drops the temperature coefficient of ``res_xhigh_po``. With the model card's tc1 = −2.47e-3 /K and tc2 = 2.7e-6 /K² applied by hand the resistor's drop is 88 mV at −40 °C and 59 mV at 125 °C, not 75 mV at both. The ramp cascode then has 0.084 V at 0.3 V at sf_m40, and ``ramp_slope`` at −40 °C moves from 0.93 % to 1.09 %. DC rows still pass (flatness 0.15 % to 0.39 %), and noise at ss_125 rises from 0.93 mV to 0.98 mV.
      - medium
-     - The degenerated sink is benched with the resistor's temperature coefficient applied, as the plan's resistor rows ask, before its figures are taken as the cell's.
-     - Not built yet. Listed as ``plan:study:card_tc``, which now names the degenerated sink.
+     - The degeneration takes ``res_high_po``, whose temperature coefficient ngspice applies (+504 ppm/K simulated against +514 ppm/K on the card, poly resistor comparison of the study).
+     - Fixed in the study's chosen sink. Every figure of the study's ``res_high_po`` candidates carries the coefficient. The plan's resistor rows for the reference (``plan:study:card_tc``) stay open.
    * - R28
      - The degenerated diode sets the gate line's pole. At fs_m40 with the coefficient applied it is 141 kΩ against 36 kΩ undegenerated, and the line's pole lies at 58 kHz to 77 kHz. Charged from 0 V by the 1 µA copy alone, the ramp current is within 1 % after 17.5 µs at fs_m40 and 14.0 µs at ss_125.
      - medium
      - After a 10 µs supply ramp only 3.6 time constants remain, so the start-up leg's precharge must leave the ramp current within 37 % of its final value for a 1 % settling criterion, or within 3.7 % for 0.1 %. The start-up bench is run with this cell at fs and ss, −40 °C and 125 °C.
      - Not built yet (``plan:cell:startup``, ``plan:bench:startup``).
    * - R29
-     - The cascode lines sit at the gate line plus 0.23 V, up to 0.836 V at fs_m40 with the coefficient applied, which leaves 0.26 V below the 1.1 V supply for the low-voltage bias branches that drive them.
+     - The cascode lines sit at the gate line plus 0.23 V, up to 0.836 V at fs_m40 with the coefficient applied, which leaves 0.26 V below the 1.1 V supply for the low-voltage bias branches that drive them. The chosen sink's lines sit 0.27 V above a gate line that is 0.035 V lower (the study's headroom tables).
      - low
      - The bias branches are specified for a line at 0.84 V at 1.1 V.
      - Not built yet (``plan:bias_branches``).
    * - R30
-     - Each resistor is 101.55 µm long. Fourteen of them with two end dummies take an estimated 3,200 µm² to 4,700 µm² at an assumed pitch, against about 1,950 µm² of capacitor and unit gate that the change removes.
+     - Each resistor is 101.55 µm long. Fourteen of them with two end dummies take an estimated 3,200 µm² to 4,700 µm² at an assumed pitch, against about 1,950 µm² of capacitor and unit gate that the change removes. The chosen ``res_high_po`` of 0.35/99.54 µm has a footprint of about 86 µm² each by the kit's device generator (poly resistor comparison), about 1,200 µm² for fourteen.
      - low
      - Each resistor is folded into segments when the layout writer draws it.
-     - Not built yet (``plan:layout:sink_topology``).
+     - Not built yet. Listed as ``plan:layout:sink_topology``.
 
 The same runs found that the rest held. The resistor bodies add 7.4 fF at each end, and 10 fF more at every sink source moved ``ramp_slope`` by 0.01 point. The units sit at V_DS 0.099 V to 0.130 V at the bottom of the ramp over the 15 corners, and the reference cascode at 0.22 V to 0.40 V. ``compliance.sp`` gave an output share of at most 0.54 % and a line figure of at most 0.39 %/V at six corners. A fixed-seed Monte Carlo at tt, −40 °C gave a worst pair σ of 1.25 % over seeds 1 to 40 and 0.95 % to 1.06 % over 100 seeds, against 1.04 % by hand, and the resistor adds about 2 % to σ. The repeat error was 0.010 mV to 0.020 mV, and the branch currents and the supply current do not change.

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from arorampbias import gmid, kit, netlist, ngspice, sizer, spec
+from arorampbias.post import noise as post
 from arorampbias.cells import Device, rampsink
 from arorampbias.layout import LayoutError
 
@@ -257,3 +258,46 @@ def test_drops_belong_to_the_degenerated_sink_alone():
     assert sizer.grid_of("degenerated", drops=(0.05,)).drops == (0.05,)
     with pytest.raises(sizer.SizerError, match="no resistor"):
         sizer.grid_of("plain", drops=(0.05,))
+
+
+# ---------------------------------------------------------------------------
+# Noise prediction of the chosen degenerated sink against its bench
+# ---------------------------------------------------------------------------
+
+# The sink that the sink-topology study chose: 10/2.5 um units over 100 kOhm
+CHOSEN = {"unit_w": 10.0, "unit_l": 2.5, "cascode_w": 4.0, "cascode_l": 0.5, "output_cascode_w": 2.0,
+          "cascode_shift_v": 0.27, "gate_capacitor_fingers": 191, "cascode_capacitor_fingers": 8,
+          "output_cascode_capacitor_fingers": 16, "degeneration_device": "res_high_po",
+          "degeneration_w": 0.35, "degeneration_l": 99.54}
+
+
+@pytest.fixture(scope="module")
+def chosen_noise(table, tmp_path_factory):
+    """The sizer's noise of the chosen sink as benched, and the noise bench's figure, at sf_125."""
+    import test_sizer
+    design = degenerated_design()
+    design[rampsink.NAME].update(CHOSEN)
+    spec.check_design(design)
+    corner = "sf_125"
+    ramp = sizer.requirements(design)
+    unit = sizer.Device(10.0, 2.5, r=100e3, r_w=0.35, amps=ramp.unit)
+    point = sizer.NoisePoint(table, ramp, unit, sizer.Device(4.0, 0.5), 0.27, corner)
+    finger = sizer.finger_capacitance(table, ramp, unit, 0.27)[corner]
+    cap = 191 * finger + sizer.array_gate_capacitance(table, ramp, unit)[corner]
+    predicted = sizer.total_mv(point.shares(sizer.Line(cap)), ("sink", "line", "cascode"))
+    folder = tmp_path_factory.mktemp("chosen_noise")
+    test_sizer._run_bench("noise", design, corner, folder)
+    return predicted, post.figures(folder, design)["ramp_noise_mv"]
+
+
+def test_degenerated_noise_prediction_catches_a_factor_of_two(chosen_noise):
+    """Held to 15 %: the shares of a degenerated stack off by a factor of two fail it."""
+    predicted, bench = chosen_noise
+    assert abs(predicted / bench - 1) <= 0.15, f"predicted {predicted:.4f} mV, bench {bench:.4f} mV"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the sizer reads the degenerated sink's noise about 10 % "
+                                       "low (1.003 mV against 1.109 mV), more than its 5 % margin")
+def test_degenerated_noise_prediction_within_the_sizer_s_margin(chosen_noise):
+    predicted, bench = chosen_noise
+    assert abs(predicted / bench - 1) <= sizer.NOISE_MARGIN, f"predicted {predicted:.4f} mV, bench {bench:.4f} mV"

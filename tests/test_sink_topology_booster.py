@@ -2,10 +2,11 @@
 # test_sink_topology_booster.py : booster netlist against its data
 # ---------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+import study_module
 
 ROOT   = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "studies" / "sink_topology"
@@ -14,14 +15,7 @@ FOLDER = ROOT / "studies" / "sink_topology"
 KIT_DEVICES = {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "res_xhigh_po"}
 
 
-def _load(name, path):
-    found  = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-booster = _load("sink_topology_booster", FOLDER / "booster.py")
+booster = study_module.load("sink_topology_booster", "studies/sink_topology/booster.py")
 
 
 def test_committed_netlist_is_the_rendered_one():

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(FOLDER))
 
 import booster                                                  # noqa: E402
-from arorampbias import kit, markdown, netlist, ngspice, spec   # noqa: E402
+from arorampbias import kit, markdown, netlist, ngspice, spec, studies  # noqa: E402
 from arorampbias.cells import rampsink                          # noqa: E402
 from arorampbias.post import noise as post                      # noqa: E402
 
@@ -37,12 +37,6 @@ NOTES   = FOLDER / "booster_notes.md"
 COMMAND = ".venv/bin/python studies/sink_topology/booster_study.py"
 JOBS    = 3
 
-# Each bench's includes, and the run folder's own file for each
-INCLUDES = {
-    ".include $ROOT/build/netlist/bench_bias.spice": ".include bench_bias.spice",
-    ".include $ROOT/benches/standin.spice":          ".include standin.spice",
-}
-
 # ---------------------------------------------------------------------------
 # Corners, supplies and rows
 # ---------------------------------------------------------------------------
@@ -56,8 +50,8 @@ LOOP_HOLDS      = {"ramp": ("1g", "1m"), "held": ("1p", "100")}
 LOOP_CONDITIONS = (("ramp", 0.35), ("ramp", 0.65), ("ramp", 0.95), ("held", 0.65), ("held", 1.0))
 
 
-class StudyError(RuntimeError):
-    """A run or a figure that the study cannot use."""
+# A run or a figure that the study cannot use
+StudyError = studies.StudyError
 
 
 # The specification's rows, then the project's own
@@ -200,11 +194,7 @@ def cell_text(base, cell, attempt, loop=False):
 
 def bench_text(bench):
     """A bench of benches/rampsink with its includes local, a vdd pin on the cell and the study's figures."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    for include, local in INCLUDES.items():
-        if sum(line.strip() == include for line in text.splitlines()) != 1:
-            raise StudyError(f"benches/rampsink/{bench}.sp: expected one line `{include}`")
-        text = text.replace(include, local)
+    text = studies.with_local_includes((BENCHES / f"{bench}.sp").read_text(), f"benches/rampsink/{bench}.sp")
     dut = re.search(r"^Xdut (.*) 0 rampsink$", text, re.MULTILINE)
     if not dut:
         raise StudyError(f"benches/rampsink/{bench}.sp: no `Xdut ... 0 rampsink` line")

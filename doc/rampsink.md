@@ -22,6 +22,12 @@ The sizes come from the sizer (`python -m arorampbias size`), which reads the re
 
 Both cascode lines sit 0.1 V above the gate line. Against the sizes that two studies chose before the sizer existed (1.49/13.5 µm units, a 0.08 V shift, 140 and 40 fingers), the units are larger for mismatch, the shift is higher because the wide-swing diode gives the sink its full 2 µA and costs flatness at the old shift, and the capacitors follow their rules. The gate line's series resistor R_s of 1.58 MΩ, which the sizer sizes for the reference's share of the noise, belongs to the reference and is not drawn yet.
 
+### 1.1 Sink topology
+
+The sink-topology study (`studies/sink_topology/report.md`) chose a degenerated array: each working unit stands on its own `res_high_po` resistor of 0.35/99.54 µm (100 kΩ, a 50 mV drop) to ground, the units are 10/2.5 µm near weak inversion, the ramp cascode is 4/0.5 µm and the output and reference cascodes 2/0.5 µm, and both cascode lines sit 0.27 V above the gate line. The resistor carries the sink's saturation voltage without the channel's excess noise, so the unit can run at gm/ID near 19 and the sink's drain falls from about 0.24 V to about 0.18 V at 125 °C. On the schematic it reads 1.76 % on `ramp_slope` at worst against 7.6 % for the plain cell, with flatness at 0.234 % and noise at 1.109 mV. The row is still missed at 27 °C and 125 °C, and the study's attempts table gives every topology tried, including a gain-boosted cascode from kit devices that was not kept.
+
+The table `[sink]` of a spec point selects the topology. The sizer's default is the degenerated sink, and the template draws its resistors with three terminals (body on `vss`). The layout writer draws the plain sink only, so `designs/rampbias.toml` names `topology = "plain"`, and the sizes, ports and results below are those of the plain cell (`plan:layout:sink_topology`).
+
 ## 2. Ports
 
 The cell has the ports below. The outputs and the ramp sink sink current from the blocks that they feed.

@@ -2,7 +2,7 @@
 
 # sink_topology: headroom at 125 °C
 
-The tables below were written by `.venv/bin/python studies/sink_topology/headroom.py` at commit 6428eebda4c9. Each gives the sizer's DC operating point of one candidate at the bottom of the ramp (V_cap = 0.3 V) at the 125 °C corners, from the device tables with the body effect added as gmb/gm. V_x is the sink's drain, the unit's V_DS is V_x less its resistor's drop, and ngspice's resistor is taken at its 27 °C value.
+The tables below were written by `.venv/bin/python studies/sink_topology/headroom.py` at commit 4559d39f1e65. Each gives the sizer's DC operating point of one candidate at the bottom of the ramp (V_cap = 0.3 V) at the 125 °C corners, from the device tables with the body effect added as gmb/gm. V_x is the sink's drain, the unit's V_DS is V_x less its resistor's drop, and ngspice's resistor is taken at its 27 °C value.
 
 ## plain
 
