@@ -729,6 +729,18 @@ def _swept(table, ramp, grid, cascode, drop, ratio, units, tried):
     return unit, sigma, sweeps, {corner: flatness(sweep, ramp) for corner, sweep in sweeps.items()}
 
 
+def _entry(ratio, drop, unit, sigma, cascode, shift, flat, row):
+    """One point of the search with its worst flatness; noise and slope are filled in later."""
+    return {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode, "shift": shift,
+            "flatness": worst({corner: float(values[row]) for corner, values in flat.items()}),
+            "noise": None, "slope": None}
+
+
+def _worst_slope(table, ramp, unit, cascode, sweeps, row):
+    return worst({corner: float(slope_change(table, ramp, unit, cascode, sweep, row, corner))
+                  for corner, sweep in sweeps.items()})
+
+
 def search(table, ramp, freq, grid):
     """Units, cascodes and shifts of a grid, each with its worst flatness and noise; see choose().
 
@@ -748,10 +760,7 @@ def search(table, ramp, freq, grid):
                     continue
                 held = quiet = 0
                 for row, shift in enumerate(grid.shifts):
-                    entry = {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode,
-                             "shift": shift,
-                             "flatness": worst({corner: float(values[row]) for corner, values in flat.items()}),
-                             "noise": None, "slope": None}
+                    entry = _entry(ratio, drop, unit, sigma, cascode, shift, flat, row)
                     if entry["flatness"][0] <= flat_limit:
                         held += 1
                         value, corner, whole = noise_of(table, ramp, unit, cascode, shift, freq, cache,
@@ -763,9 +772,7 @@ def search(table, ramp, freq, grid):
                         if whole and value <= noise_limit:
                             quiet += 1
                             entry["quiet"] = True
-                            entry["slope"] = worst({name: float(slope_change(table, ramp, unit, cascode, sweep,
-                                                                              row, name))
-                                                    for name, sweep in sweeps.items()})
+                            entry["slope"] = _worst_slope(table, ramp, unit, cascode, sweeps, row)
                     tried.append(entry)
                 if held and not quiet:
                     break
@@ -789,14 +796,9 @@ def search_by_slope(table, ramp, freq, grid):
                 if unit is None:
                     continue
                 for row, shift in enumerate(grid.shifts):
-                    entry = {"ratio": ratio, "drop": drop, "unit": unit, "sigma": sigma, "cascode": cascode,
-                             "shift": shift,
-                             "flatness": worst({corner: float(values[row]) for corner, values in flat.items()}),
-                             "noise": None, "slope": None}
+                    entry = _entry(ratio, drop, unit, sigma, cascode, shift, flat, row)
                     if entry["flatness"][0] <= flat_limit:
-                        entry["slope"] = worst({name: float(slope_change(table, ramp, unit, cascode, sweep,
-                                                                          row, name))
-                                                for name, sweep in sweeps.items()})
+                        entry["slope"] = _worst_slope(table, ramp, unit, cascode, sweeps, row)
                     tried.append(entry)
 
     least = None

@@ -166,16 +166,15 @@ def devices(point):
             name = f"{names[role]}{used[role]}"
             gate = "vss" if role == "dummy" else "iref"
             group = "output" if role.startswith("output") else role
+            source = unit["source"]
             if degenerated and role != "dummy":
                 source = f"{name.lower()}_source"
-                plan.append(Device(name=name, role=role, drain=drains[role], gate=gate, group=group,
-                                   **dict(unit, source=source)))
                 resistors.append(Device(name=f"XR{name[1:]}", role="degeneration", drain=source, gate="",
                                         source="vss", body="vss", model=sizes["degeneration_device"],
                                         w=sizes["degeneration_w"], l=sizes["degeneration_l"],
                                         group="degeneration"))
-            else:
-                plan.append(Device(name=name, role=role, drain=drains[role], gate=gate, group=group, **unit))
+            plan.append(Device(name=name, role=role, drain=drains[role], gate=gate, group=group,
+                               **dict(unit, source=source)))
 
     plan.append(Device(name="XCASC", role="cascode", drain="iramp", gate="vcasc", source="sink", body="vss",
                        model=sizes["cascode_device"], w=sizes["cascode_w"], l=sizes["cascode_l"],
