@@ -24,7 +24,7 @@ Both cascode lines sit 0.1 V above the gate line. Against the sizes that two stu
 
 ### 1.1 Sink topology
 
-The sink-topology study (`studies/sink_topology/report.md`) chose a degenerated array: each working unit stands on its own `res_high_po` resistor of 0.35/99.54 µm (100 kΩ, a 50 mV drop) to ground, the units are 10/2.5 µm near weak inversion, the ramp cascode is 4/0.5 µm and the output and reference cascodes 2/0.5 µm, and both cascode lines sit 0.27 V above the gate line. The resistor carries the sink's saturation voltage without the channel's excess noise, so the unit can run at gm/ID near 19 and the sink's drain falls from about 0.24 V to about 0.18 V at 125 °C. On the schematic it reads 1.76 % on `ramp_slope` at worst against 7.6 % for the plain cell, with flatness at 0.234 % and noise at 1.109 mV. The row is still missed at 27 °C and 125 °C, and the study's attempts table gives every topology tried, including a gain-boosted cascode from kit devices that was not kept.
+The sink-topology study (`studies/sink_topology/report.md`) chose a degenerated array: each working unit stands on its own `res_high_po` resistor of 0.35/99.54 µm (100 kΩ, a 50 mV drop) to ground, the units are 10/2.5 µm near weak inversion, the ramp cascode is 4/0.5 µm and the output and reference cascodes 2/0.5 µm, and both cascode lines sit 0.27 V above the gate line. The resistor carries the sink's saturation voltage without the channel's excess noise, so the unit can run at gm/ID near 19 and the sink's drain falls from about 0.24 V to about 0.18 V at 125 °C. On the schematic it reads 1.76 % on `ramp_slope` at worst against 7.6 % for the plain cell, with flatness at 0.234 % and noise at 1.109 mV (`studies/sink_topology/study.py` at 0692958, all 15 corners for the chosen sink and seven for the plain cell). The row is still missed at 27 °C and 125 °C, and the study's attempts table gives every topology tried, including a gain-boosted cascode from kit devices that was not kept.
 
 The table `[sink]` of a spec point selects the topology. The sizer's default is the degenerated sink, and the template draws its resistors with three terminals (body on `vss`). The layout writer draws the plain sink only, so `designs/rampbias.toml` names `topology = "plain"`, and the sizes, ports and results below are those of the plain cell (`plan:layout:sink_topology`).
 
