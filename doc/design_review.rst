@@ -85,17 +85,17 @@ A second review of the plan raised three cases by reading the plan and the speci
      - The ramp node falls to 0 V after the comparator trips, the sink enters triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the gate line rose 2.05 mV to 2.76 mV, the outputs jumped 2.2 % to 2.3 %, and the next ramp read 13.4 mV to 14.8 mV low. The case held.
      - high
      - The ports table of ``rampsink`` requires ``iramp`` to stay at or above 0.3 V between ramps, so the sampling switch returns to track when the comparator trips.
-     - Row ``ramp_repeat`` of the bench ``ramp`` (first ramp after 10 µs in track against repeated ramps, 100 fF). The same bench prints the error of a ramp after 10 µs at 0 V as ``zero_err_mv``, which no row judges (``doc/rampsink.md``, section 2).
+     - Row ``ramp_repeat`` of the bench ``ramp`` (first ramp after 10 µs in track against repeated ramps, 100 fF). The same bench prints the error of a ramp after 10 µs at 0 V as ``zero_err_mv``, which no row judges (``doc/rampsink.md``, section 3).
    * - S2
      - The outputs had no cascode. On a ``pfet_01v8_lvt`` diode load to a supply swept from 1.1 V to 1.4 V an output moved 5.7 %/V to 7.7 %/V at −40 °C and 27 °C, and its share of the ramp current was 5.4 % to 6.9 % off with the output at 1.2 V. The case held.
      - high
      - Each output has its own ``nfet_01v8_lvt`` cascode on a cascode line of its own (``vcasco``). A design review worked the change through first (section 3).
      - Rows ``output_line`` and ``output_share`` of the bench ``compliance`` (diode loads on a swept supply, outputs swept from 0.3 V to VDD).
    * - S3
-     - The gate line is charged only by the 1 µA copy. For the array alone the currents settled within 5 % after 11.8 µs to 14.1 µs (20 pF), and after up to 18.45 µs at ss, 125 °C with the 23.5 pF of the present point (``studies/output_cascode_review``, case ``startup``). That leaves 1.5 µs of the specification's 20 µs for the reference core and its start-up leg.
+     - The gate line is charged only by the 1 µA copy. On the extracted cell of the sized point, with an ideal reference that feeds the 1 µA copy from t = 0, the array alone fails the specification's 20 µs start-up limit at ss and fs, 125 °C. The case held.
      - high
-     - The start-up leg must precharge the gate line and switch the precharge off near the line's final voltage. The diode's 1/gm is counted in the line's time constant.
-     - Not built yet (start-up leg and bench). Listed in ``signoff/pending`` as ``plan:cell:startup``.
+     - The start-up leg must precharge the gate line and switch the precharge off near the line's final voltage, because the start-up row cannot be met without the precharge. The diode's 1/gm is counted in the line's time constant.
+     - Not built yet (start-up leg and bench). Listed in ``signoff/pending`` as ``plan:cell:startup`` and ``rampbias:spec:startup``.
 
 3. Review of the output cascodes
 ================================

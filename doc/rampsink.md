@@ -41,7 +41,7 @@ The cell has the ports below. The outputs and the ramp sink sink current from th
 | `iramp` | output | 2 µA cascoded ramp sink, compliance 0.3 V to 1.0 V |
 | `vss` | ground | ground and substrate |
 
-`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line. After 10 µs at 0 V the next ramp reads 6.9 mV to 7.4 mV low at the present sizes (figure `zero_err_mv` of the bench `ramp` in the run of section 3), and read 13 mV to 15 mV low at the sizes of the first probe (`studies/review_cases`).
+`iramp` must stay at or above 0.3 V between ramps, so the converter's sampling switch must return to track when the comparator trips. A ramp node left at 0 V drives the sink into triode, and its return to saturation kicks the shared gate line, so the ramps that follow read low (section 3 gives the error after 10 µs at 0 V). An output held below 0.3 V, for example by a load that is switched off, kicks the shared gate line in the same way when it returns, so the ramps that follow read low as well.
 
 In the layout `iref`, `vcasc`, `vcasco`, `iramp`, `iout1` and `iout2` leave at the top edge on met2, `iout3` and `iout4` at the bottom edge, and `vss` on the guard ring. `XRCASC` is placed at the end of the lower tier of output cascodes.
 
@@ -53,7 +53,7 @@ The figures below were printed by `signoff run signoff/rampbias.toml` at commit 
 |---|---|---|---|---|
 | Ramp current change, 0.3 V to 1.0 V | ≤ 1 % | 0.924 % | ss_125 | met |
 | Input-referred ramp noise, 100 fF, 0.8 V | ≤ 1.2 mV | 1.163 mV | ff_125 | met |
-| Capacitor current change along a 100 fF ramp (own) | ≤ 1 % | 7.25 % | sf_125 | not met, pending |
+| Capacitor current change along a 100 fF ramp, 0.95 V to 0.35 V in 0.1 V segments (own) | ≤ 1 % | 7.25 % | sf_125 | not met, pending |
 | First ramp after a 10 µs hold against repeated ramps (own) | ≤ 1.56 mV | 0.018 mV | fs_m40 | met |
 | Output share, outputs from 0.3 V to VDD (own) | ≤ 5 % | 1.13 % | ss_125 | met |
 | Output current against the load supply, 1.1 V to 1.4 V (own) | ≤ 5 %/V | 0.60 %/V | ss_m40 | met |
@@ -69,12 +69,12 @@ The figures below were printed by `signoff run signoff/rampbias.toml` at commit 
 | Largest mismatch figure of any sample (own) | ≤ 4.5 % | 2.73 % | tt_m40 | met |
 | Total supply current | ≤ 20 µA | not measured | | pending, no reference yet |
 
-The cell measures 9,717 µm² and carries 559 fF of extracted wiring capacitance. With 1 µA into `iref` the ramp sink carries 2.003 µA to 2.008 µA at 0.65 V (`flatness.iramp_ua`), because the wide-swing diode sits at the drain voltage of its copies. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (up to 1.42 %), which no row judges yet, and the error of a ramp after 10 µs with the node at 0 V, which the ports table forbids, as `zero_err_mv` (down to −10.4 mV).
+The cell measures 9,717 µm² and carries 559 fF of extracted wiring capacitance. With 1 µA into `iref` the ramp sink carries 2.003 µA to 2.008 µA at 0.65 V (`flatness.iramp_ua`), because the wide-swing diode sits at the drain voltage of its copies. The same run prints the change of an output during each ramp as `ramp_to_output_pct` (up to 1.42 %), which no row judges yet. It also prints the error of a ramp after 10 µs with the node at 0 V, which the ports table forbids, as `zero_err_mv`. That ramp reads up to 10.4 mV low, timed from 0.95 V to 0.45 V against the steady ramps, so a conversion timed over the whole ramp reads proportionally more.
 
 The output change while another output steps reads 0.9995 % on the extracted cell and 0.06 % on the schematic at sf_125 (`signoff sim ... coupling --schematic`, the same sizes), so the drawn wiring into `vcasco` and the gate line sets it, and neither doubling the `vcasco` capacitor nor the gate-line capacitor moves the schematic figure. The row is met without margin, and the routing is an open item (`plan:layout:output_coupling`).
 
 The noise figure is the weighted integral of the bench `noise` from 1 Hz to 10 GHz, from its post-script. It runs from 0.992 mV to 1.163 mV (ff_125). The sizer predicted 1.130 mV at its worst corner (sf_125), 2.8 % under the bench, and 1.127 mV against the schematic's bench at tt_125 in `tests/test_sizer.py`. About 0.4 mV of it in quadrature is the ramp cascode's own noise, which the sink's drain node lets through above gm/(2πC) of that node (sizing report, section 3). The benches feed `iref` from a noiseless source, so the reference's own noise is not in the figure. Its share must be filtered by the gate line's series resistor before the noise row can hold with the real reference.
 
-The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID of 7.5 to 7.8, which the noise row allows at 125 °C, the sink has a V_dsat of 0.225 V to 0.231 V and sits at about 0.24 V (sizing report, section 4). A 0.3 V ramp node then leaves about 0.06 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node, and each femtofarad of change is about 1 % of slope on 100 fF. The sizer takes a 0.1 V shift for the flatness margin, which raises the slope change from 5.64 % at 0.08 V to 7.25 %.
+The capacitor current along a real ramp is the figure that the cell does not meet. At gm/ID of 7.5 to 7.8, which the noise row allows at 125 °C, the sink has a V_dsat of 0.225 V to 0.231 V and sits at about 0.24 V (sizing report, section 4). A 0.3 V ramp node then leaves about 0.06 V for the cascode, which leaves saturation below about 0.4 V. Its channel then loads the ramp node, and each femtofarad of change is about 1 % of slope on 100 fF. The sizer takes a 0.1 V shift for the flatness margin, which raises the slope change from 5.64 % at 0.08 V to 7.25 %. Below 0.35 V, the end of the row's window but inside the port's range, the capacitor current falls further, so the row fails there by more.
 
 The mismatch rows are sampled at tt only, with 40 fixed seeds at each of −40 °C, 27 °C and 125 °C, on the extracted cell. Each figure is the output pair's current ratio less its nominal ratio, so the diode's own mismatch, common to every branch, drops out. The worst pair reads 1.127 % at −40 °C against 1.119 % by Pelgrom, gm/ID × A_VT × √(1/(n_a WL) + 1/(n_b WL)), from the fitted A_VT and the table's gm/ID. `make mc` (300 samples at tt, 27 °C) was not rerun on these units. A σ about the mean cannot see a branch drawn at the wrong size, which shifts the mean. The own row `mismatch_bound` therefore holds every sample of every figure within 4.5 %, and `branch_ratio` holds each output within 5 % of half the ramp sink at every corner. The faults `mirror_doubled_ratio` and `mirror_doubled_bound` draw output 2 at twice the unit's W, in the schematic and the layout alike, and each of the two rows catches it. The fault `reference_cascode_removed` draws the plain diode again and must fail `branch_copy`.
