@@ -92,7 +92,7 @@ A second review of the plan raised three cases by reading the plan and the speci
      - Each output has its own ``nfet_01v8_lvt`` cascode on a cascode line of its own (``vcasco``). A design review worked the change through first (section 3).
      - Rows ``output_line`` and ``output_share`` of the bench ``compliance`` (diode loads on a swept supply, outputs swept from 0.3 V to VDD).
    * - S3
-     - The gate line is charged only by the 1 µA copy. On the extracted cell of the sized point, with an ideal reference that feeds the 1 µA copy from t = 0, the array alone fails the specification's 20 µs start-up limit at ss and fs, 125 °C. The case held.
+     - The gate line is charged only by the 1 µA copy. On the extracted cell of the sized point, with an ideal reference that feeds the 1 µA copy from t = 0, the array alone fails the specification's 20 µs start-up limit at ss and fs, 125 °C. This was found by transient decks outside the project's benches, which are not committed. The case held.
      - high
      - The start-up leg must precharge the gate line and switch the precharge off near the line's final voltage, because the start-up row cannot be met without the precharge. The diode's 1/gm is counted in the line's time constant.
      - Not built yet (start-up leg and bench). Listed in ``signoff/pending`` as ``plan:cell:startup`` and ``rampbias:spec:startup``.
